@@ -1,0 +1,6 @@
+* gs_inv_1 schematic
+
+.subckt gs_inv_1 A Y VPWR VGND VPB VNB
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ends

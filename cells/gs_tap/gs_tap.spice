@@ -1,0 +1,4 @@
+* gs_tap schematic
+
+.subckt gs_tap VPWR VGND
+.ends

@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan of the library was reviewed before any cell was drawn. This table keeps each finding with its failing case, its severity, the fix taken into the plan, and the test or run that covers it in this repository. A finding that nothing covers yet says so, and has a row of its own in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A 1 at D discharges X, the pfet gated by X raises Y, and an inverter from Y gave Q = 0, so every stored value and error count was inverted.
+     - high
+     - The polarities are fixed as X = !D, Y = D, Q = D, with Q driven from the latch's complement node YB through an inverter.
+     - Nothing yet. signoff's logic check and the s1_capture and s2_capture figures will cover it once the flip-flops are drawn (pending ``todo:review_R1``).
+   * - R2
+     - A min_pulse_width of separation plus the S2 window fails signoff, since the cell still stores through S1 at a clock-high 30% shorter. A clock-high below that sum also disables S2 without warning.
+     - high
+     - Liberty states the functional min_pulse_width found by bisection, and set_clock_high_ps is a separate figure and cell attribute. A project test shows that a pulse narrower than the separation is lost at 0.9 times that clock-high.
+     - Nothing yet (pending ``todo:review_R2``).
+   * - R3
+     - A shortened delay chain also shrinks the measured separation, so the SET grid caught it only when a t0 point fell into a narrow band.
+     - high
+     - dsff_set adds aimed pulses just under tau_max_ps and at 0.95 times the separation, and the short-chain fault is split into one entry against the SET row and one against the separation row.
+     - Nothing yet (pending ``todo:review_R3``).
+   * - R4
+     - About 8,700 transients were planned for CI, well past 60 minutes on two cores.
+     - high
+     - Every bench states a run count, each grid is simulated once, skew_chain runs at tt only with bisection on charge, and the full grids move to ``make study``.
+     - The CI time of each landing is stated in its closing note. No bench of the budget is written yet (pending ``todo:review_R4``).
+   * - R5
+     - The closing path slows less than the nfet stack from tt to ss, so the S1 window fell short of the S1 hold at ss.
+     - high
+     - Each closing path is sized from the hold at ss with 15% margin, and the hold, clock-high and study clock period are recomputed at both corners.
+     - Nothing yet. The rows dsff_window_covers_hold and sdff_window_covers_hold will cover it (pending ``todo:review_R5``).
+   * - R6
+     - With D held at 1, CLKBD and CLKD stay high after CLK falls, so S2 fought the precharge pfet for about 230 ps every cycle.
+     - medium
+     - S2 and the precharge never conduct together, and dsff_windows prints contention_ps against a binding row.
+     - Nothing yet. The row dsff_no_contention will cover it (pending ``todo:review_R6``).
+   * - R7
+     - The off precharge pfet leaks enough into X to hold it high, so the high-level keeper row passed without the keeper pfet.
+     - medium
+     - x_high_restored_pct is read 1 ns after a charge-sharing step and a strike on X of half its critical charge, and the keeper fault is split into a pfet and an nfet patch, each against its own row.
+     - Nothing yet (pending ``todo:review_R7``).
+   * - R8
+     - The coarse grid never reached a pulse ending just before the S2 window closes, and a first 50% crossing of Q read the wrong edge.
+     - high
+     - dsff_latency bisects on the pulse end time and takes clock-to-Q at Q's last 50% crossing into the stored value, and q_excursion_pct is printed.
+     - Nothing yet (pending ``todo:review_R8``).
+   * - R9
+     - A literal 14 um tap pitch left 13.44 um between taps, too narrow for gs_dsff_1.
+     - medium
+     - Taps are placed by ``tapcell -distance 14``, and no row cell is wider than 27 um.
+     - In part. signoff's drc check places gs_inv_1 and gs_fill_1 between gs_tap cells and passes. Placement by tapcell waits for the routed block (pending ``todo:review_R9``).
+
+Cases of the second review
+--------------------------
+
+These cases were found by reading the plan. Each concerns a part that is not built yet, so the rule is recorded here and the case stands in ``signoff/pending`` until the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 15
+
+   * - case
+     - failing case
+     - rule for the part
+     - state
+   * - C1
+     - A falling D that meets the falling-D hold of Liberty, which covers S1 alone, can still arrive within the separation. A short SET at the edge then hides D from S1, S2 samples the new 0, and a pulse well under tau_max_ps is stored while timing analysis is clean.
+     - Liberty and the user guide give a SET hold for falling D of at least the separation plus the S2 window, and the block's D paths are checked against it. The functional hold arc is left as it is.
+     - not built yet (``todo:case_set_hold_falling_d``)
+   * - C2
+     - At a clock-high of exactly separation plus window2, CLK falls while S2 is still pulling X low late in its window, and the precharge lifts X before the latch has switched, so a 1 is lost at the clock-high that Liberty states.
+     - set_clock_high in Liberty is found by bisecting the clock-high with the aimed pulses at each corner, until the stored 1 is lost. The sum stays as the reported figure of the locked row.
+     - not built yet (``todo:case_set_clock_high_bisect``)
+   * - C3
+     - A pulse that starts just before S1's hold ends one hold after CLKD rises, so S2 needs a window of about twice the hold, more than the 1.15 times the hold that the sizing rule gives. A wider window then lets the latency search find captures later than hold plus separation.
+     - The S2 window is sized for S1's hold plus S2's own discharge time, with 15% margin at both corners. dsff_latency searches only pulses up to the separation in width.
+     - not built yet (``todo:case_s2_window_and_latency``)

@@ -1,0 +1,184 @@
+# Template geometry
+
+source [file join [file dirname [info script]] template.tcl]
+
+namespace eval gs {}
+
+# Check a number
+proc gs::number {value what} {
+    if {![string is double -strict $value]} {
+        error "$what is not a number: '$value'"
+    }
+    return $value
+}
+
+# Snap to the grid
+proc gs::snap {value {step ""}} {
+    if {$step eq ""} {set step $::gs::grid}
+    gs::number $value "value"
+    gs::number $step "grid step"
+    if {$step <= 0} {error "grid step must be positive: $step"}
+    set snapped [expr {round(double($value) / $step) * $step}]
+    return [format %.4f $snapped]
+}
+
+# Convert um to Magic internal units
+# Magic's sky130A internal unit is 5 nm, so every coordinate must sit on the manufacturing grid.
+proc gs::internal {value} {
+    gs::number $value "coordinate"
+    set units [expr {double($value) / $::gs::grid}]
+    if {abs($units - round($units)) > 1e-6} {
+        error "coordinate $value um is off the $::gs::grid um grid"
+    }
+    return [expr {int(round($units))}]
+}
+
+# Give the width of a cell
+proc gs::cell_width {sites} {
+    if {![string is integer -strict $sites] || $sites < 1} {
+        error "site count must be a positive whole number: '$sites'"
+    }
+    return [gs::snap [expr {$sites * $::gs::site_width}]]
+}
+
+# List li1 track positions
+proc gs::li1_tracks {width} {
+    gs::number $width "cell width"
+    set tracks {}
+    for {set x $::gs::li1_offset} {$x < $width - 1e-9} {set x [expr {$x + $::gs::li1_pitch}]} {
+        lappend tracks [gs::snap $x]
+    }
+    return $tracks
+}
+
+# List met1 track positions
+proc gs::met1_tracks {} {
+    set tracks {}
+    for {set i 0} {$i < $::gs::met1_tracks} {incr i} {
+        lappend tracks [gs::snap [expr {$::gs::met1_offset + $i * $::gs::met1_pitch}]]
+    }
+    return $tracks
+}
+
+# List met1 tracks clear of the rails
+proc gs::free_met1_tracks {} {
+    set half_rail [expr {$::gs::rail_met1_width / 2.0}]
+    set low [expr {$half_rail + $::gs::met1_space + $::gs::mcon_size / 2.0 + $::gs::mcon_met1_enclosure}]
+    set high [expr {$::gs::row_height - $low}]
+    set free {}
+    foreach y [gs::met1_tracks] {
+        if {$y >= $low - 1e-9 && $y <= $high + 1e-9} {lappend free $y}
+    }
+    return $free
+}
+
+# Check a rectangle
+proc gs::rect {rect} {
+    if {[llength $rect] != 4} {error "rectangle needs four numbers: '$rect'"}
+    foreach value $rect {gs::number $value "rectangle coordinate"}
+    lassign $rect x1 y1 x2 y2
+    if {$x2 <= $x1 || $y2 <= $y1} {error "rectangle is empty or inverted: '$rect'"}
+    return $rect
+}
+
+# Find track crossings inside a pin
+# An mcon centred on the crossing must lie wholly inside the li1 pin, since li1 needs no enclosure of mcon.
+proc gs::track_crossings {rect width} {
+    lassign [gs::rect $rect] x1 y1 x2 y2
+    set half [expr {$::gs::mcon_size / 2.0}]
+    set crossings {}
+    foreach x [gs::li1_tracks $width] {
+        if {$x - $half < $x1 - 1e-9 || $x + $half > $x2 + 1e-9} continue
+        foreach y [gs::free_met1_tracks] {
+            if {$y - $half < $y1 - 1e-9 || $y + $half > $y2 + 1e-9} continue
+            lappend crossings [list $x $y]
+        }
+    }
+    return $crossings
+}
+
+# Place gate centres of a multi-finger device
+proc gs::gate_centres {centre fingers pitch} {
+    gs::number $centre "device centre"
+    gs::number $pitch "gate pitch"
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "finger count must be a positive whole number: '$fingers'"
+    }
+    if {$pitch <= 0} {error "gate pitch must be positive: $pitch"}
+    set gates {}
+    for {set i 0} {$i < $fingers} {incr i} {
+        lappend gates [gs::snap [expr {$centre + ($i - ($fingers - 1) / 2.0) * $pitch}]]
+    }
+    return $gates
+}
+
+# Place devices side by side in a row
+# Returns the left diffusion edge of each device, with the side clearance kept at both ends.
+proc gs::row_positions {widths gap width} {
+    gs::number $gap "device gap"
+    gs::number $width "cell width"
+    if {[llength $widths] == 0} {error "no device widths given"}
+    set x $::gs::side_diff
+    set lefts {}
+    foreach w $widths {
+        gs::number $w "device width"
+        if {$w <= 0} {error "device width must be positive: $w"}
+        lappend lefts [gs::snap $x]
+        set x [expr {$x + $w + $gap}]
+    }
+    set right [expr {$x - $gap}]
+    if {$right > $width - $::gs::side_diff + 1e-9} {
+        error [format "devices end at %.3f um, past the side clearance of a %.3f um cell" $right $width]
+    }
+    return $lefts
+}
+
+# Check side clearance of a shape
+proc gs::check_sides {layer rect width} {
+    lassign [gs::rect $rect] x1 y1 x2 y2
+    switch -- $layer {
+        li1 {set clearance $::gs::side_li1}
+        met1 {set clearance $::gs::side_met1}
+        poly {set clearance $::gs::side_poly}
+        diff {set clearance $::gs::side_diff}
+        default {error "no side clearance for layer '$layer'"}
+    }
+    if {$x1 < $clearance - 1e-9 || $x2 > $width - $clearance + 1e-9} {
+        error [format "%s shape %s lies within %.3f um of a side" $layer $rect $clearance]
+    }
+    return $rect
+}
+
+# Turn a straight wire into a rectangle
+proc gs::segment {x1 y1 x2 y2 width} {
+    foreach value [list $x1 $y1 $x2 $y2] {gs::number $value "wire end"}
+    gs::number $width "wire width"
+    if {$width <= 0} {error "wire width must be positive: $width"}
+    set half [expr {$width / 2.0}]
+    if {abs($y1 - $y2) < 1e-9 && abs($x1 - $x2) > 1e-9} {
+        set left [expr {min($x1, $x2)}]
+        set right [expr {max($x1, $x2)}]
+        return [list [gs::snap $left] [gs::snap [expr {$y1 - $half}]] [gs::snap $right] [gs::snap [expr {$y1 + $half}]]]
+    }
+    if {abs($x1 - $x2) < 1e-9 && abs($y1 - $y2) > 1e-9} {
+        set low [expr {min($y1, $y2)}]
+        set high [expr {max($y1, $y2)}]
+        return [list [gs::snap [expr {$x1 - $half}]] [gs::snap $low] [gs::snap [expr {$x1 + $half}]] [gs::snap $high]]
+    }
+    error "wire from ($x1, $y1) to ($x2, $y2) is not straight or has no length"
+}
+
+# Size an mcon and its landing pads
+# The met1 pad takes the longer enclosure along x, as the kit's L1M1_PR via does.
+proc gs::mcon_pads {x y} {
+    gs::number $x "via x"
+    gs::number $y "via y"
+    set half [expr {$::gs::mcon_size / 2.0}]
+    set long [expr {$half + $::gs::mcon_met1_enclosure_end}]
+    set short [expr {$half + $::gs::mcon_met1_enclosure}]
+    set cut [list [gs::snap [expr {$x - $half}]] [gs::snap [expr {$y - $half}]] \
+                  [gs::snap [expr {$x + $half}]] [gs::snap [expr {$y + $half}]]]
+    set met1 [list [gs::snap [expr {$x - $long}]] [gs::snap [expr {$y - $short}]] \
+                   [gs::snap [expr {$x + $long}]] [gs::snap [expr {$y + $short}]]]
+    return [dict create mcon $cut li1 $cut met1 $met1]
+}
