@@ -20,20 +20,26 @@ def template(path):
             match = pattern.match(line)
             if match:
                 values[match.group(1)] = float(match.group(2))
-    for key in ("row_height", "implant_split", "implant_bottom", "implant_top"):
+    for key in ("row_height", "implant_split", "implant_bottom", "implant_top", "tap_implant_strip"):
         if key not in values:
             raise SystemExit(f"finish_gds: {key} missing from {path}")
     return values
 
 
-def islands(region, low, high, width, dbu):
+def islands(region, label, own_low, own_high, other_low, other_high, width, strip, name):
     """Widen each implant that lies in the other half to the cell width."""
     result = db.Region()
     for polygon in region.each_merged():
         box = polygon.bbox()
-        if box.bottom < low or box.top > high:
+        if box.bottom >= own_low and box.top <= own_high:
             continue
-        result.insert(db.Box(0, box.bottom, width, box.top))
+        if box.bottom >= other_low and box.top <= other_high:
+            # Keep a strip of the band on both sides, or it meets a neighbour's band only at a corner
+            if box.bottom - other_low < strip or other_high - box.top < strip:
+                raise SystemExit(f"finish_gds: {name} has {label} at {box} leaving less than the implant strip")
+            result.insert(db.Box(0, box.bottom, width, box.top))
+            continue
+        raise SystemExit(f"finish_gds: {name} has {label} across the implant split at {box}")
     return result
 
 
@@ -45,7 +51,10 @@ def main(argv):
 
     # Read Magic's layout
     layout = db.Layout()
-    layout.read(source)
+    try:
+        layout.read(source)
+    except RuntimeError as error:
+        raise SystemExit(f"finish_gds: cannot read {source}: {error}")
     cell = layout.cell(name)
     if cell is None:
         raise SystemExit(f"finish_gds: no cell {name} in {source}")
@@ -69,8 +78,9 @@ def main(argv):
     split = to_dbu(numbers["implant_split"])
     bottom = to_dbu(numbers["implant_bottom"])
     top = to_dbu(numbers["implant_top"])
-    p_islands = islands(derived_p, bottom, split, width, dbu)
-    n_islands = islands(derived_n, split, top, width, dbu)
+    strip = to_dbu(numbers["tap_implant_strip"])
+    p_islands = islands(derived_p, "psdm", split, top, bottom, split, width, strip, name)
+    n_islands = islands(derived_n, "nsdm", bottom, split, split, top, width, strip, name)
 
     # Draw full-width bands with the tap islands swapped
     band_n = db.Region(db.Box(0, bottom, width, split))

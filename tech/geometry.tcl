@@ -6,10 +6,17 @@ namespace eval gs {}
 
 # Check a number
 proc gs::number {value what} {
-    if {![string is double -strict $value]} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
         error "$what is not a number: '$value'"
     }
     return $value
+}
+
+# Check a cell width
+proc gs::width {width} {
+    gs::number $width "cell width"
+    if {$width <= 0} {error "cell width must be positive: $width"}
+    return $width
 }
 
 # Snap to the grid
@@ -43,7 +50,7 @@ proc gs::cell_width {sites} {
 
 # List li1 track positions
 proc gs::li1_tracks {width} {
-    gs::number $width "cell width"
+    gs::width $width
     set tracks {}
     for {set x $::gs::li1_offset} {$x < $width - 1e-9} {set x [expr {$x + $::gs::li1_pitch}]} {
         lappend tracks [gs::snap $x]
@@ -116,7 +123,8 @@ proc gs::gate_centres {centre fingers pitch} {
 # Returns the left diffusion edge of each device, with the side clearance kept at both ends.
 proc gs::row_positions {widths gap width} {
     gs::number $gap "device gap"
-    gs::number $width "cell width"
+    if {$gap < 0} {error "device gap must not be negative: $gap"}
+    gs::width $width
     if {[llength $widths] == 0} {error "no device widths given"}
     set x $::gs::side_diff
     set lefts {}
@@ -135,6 +143,7 @@ proc gs::row_positions {widths gap width} {
 
 # Check side clearance of a shape
 proc gs::check_sides {layer rect width} {
+    gs::width $width
     lassign [gs::rect $rect] x1 y1 x2 y2
     switch -- $layer {
         li1 {set clearance $::gs::side_li1}
