@@ -191,3 +191,12 @@ proc gs::mcon_pads {x y} {
                    [gs::snap [expr {$x + $long}]] [gs::snap [expr {$y + $short}]]]
     return [dict create mcon $cut li1 $cut met1 $met1]
 }
+
+# Shift a rectangle
+proc gs::shift {rect dx dy} {
+    lassign [gs::rect $rect] x1 y1 x2 y2
+    gs::number $dx "shift"
+    gs::number $dy "shift"
+    return [list [gs::snap [expr {$x1 + $dx}]] [gs::snap [expr {$y1 + $dy}]] \
+                 [gs::snap [expr {$x2 + $dx}]] [gs::snap [expr {$y2 + $dy}]]]
+}

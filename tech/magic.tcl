@@ -157,13 +157,6 @@ proc gs::finger_shape {definition kind} {
     return $shape
 }
 
-# Shift a rectangle
-proc gs::shift {rect dx dy} {
-    lassign $rect x1 y1 x2 y2
-    return [list [gs::snap [expr {$x1 + $dx}]] [gs::snap [expr {$y1 + $dy}]] \
-                 [gs::snap [expr {$x2 + $dx}]] [gs::snap [expr {$y2 + $dy}]]]
-}
-
 # Place a transistor of one or more fingers
 # Fingers are tiled from single-finger generator cells so that neighbours share one source or drain
 # column. Returns the placed diffusion, gate columns, source and drain li1 columns and gate pads.

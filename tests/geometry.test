@@ -576,4 +576,52 @@ test sides-width-zero-1 {zero cell width} -body {
     gs::check_sides li1 {0.2 0.5 0.7 1.0} 0
 } -returnCodes error -match glob -result {cell width must be positive*}
 
+# Turn wires into rectangles
+test segment-horizontal-1 {a horizontal li1 wire} -body {
+    gs::segment 0.24 1.295 1.2 1.295 0.17
+} -result {0.2400 1.2100 1.2000 1.3800}
+
+test segment-vertical-1 {a vertical wire drawn downwards} -body {
+    gs::segment 0.72 2.775 0.72 0.555 0.14
+} -result {0.6500 0.5550 0.7900 2.7750}
+
+test segment-diagonal-1 {a wire 0.005 um off straight fails} -body {
+    gs::segment 0.24 1.295 1.2 1.3 0.17
+} -returnCodes error -match glob -result {*is not straight or has no length}
+
+test segment-point-1 {a wire of no length fails} -body {
+    gs::segment 0.24 1.295 0.24 1.295 0.17
+} -returnCodes error -match glob -result {*is not straight or has no length}
+
+test segment-width-zero-1 {a wire of no width fails} -body {
+    gs::segment 0.24 1.295 1.2 1.295 0
+} -returnCodes error -match glob -result {wire width must be positive*}
+
+test segment-text-1 {a word for an end fails} -body {
+    gs::segment left 1.295 1.2 1.295 0.17
+} -returnCodes error -match glob -result {wire end is not a number*}
+
+# Size mcon pads
+test mcon-pads-1 {pads of an mcon on a crossing} -body {
+    set pads [gs::mcon_pads 0.72 1.295]
+    list [dict get $pads mcon] [dict get $pads li1] [dict get $pads met1]
+} -result {{0.6350 1.2100 0.8050 1.3800} {0.6350 1.2100 0.8050 1.3800} {0.5750 1.1800 0.8650 1.4100}}
+
+test mcon-pads-text-1 {a word for a position fails} -body {
+    gs::mcon_pads 0.72 track
+} -returnCodes error -match glob -result {via y is not a number*}
+
+# Shift rectangles
+test shift-1 {a rectangle moved up and left} -body {
+    gs::shift {0.135 -0.41 0.305 -0.24} -0.22 1.2
+} -result {-0.0850 0.7900 0.0850 0.9600}
+
+test shift-garbled-1 {a rectangle of three numbers fails} -body {
+    gs::shift {0.135 -0.41 0.305} 0 0
+} -returnCodes error -match glob -result {rectangle needs four numbers*}
+
+test shift-text-1 {a word for the shift fails} -body {
+    gs::shift {0.135 -0.41 0.305 -0.24} up 0
+} -returnCodes error -match glob -result {shift is not a number*}
+
 cleanupTests
