@@ -200,3 +200,41 @@ proc gs::shift {rect dx dy} {
     return [list [gs::snap [expr {$x1 + $dx}]] [gs::snap [expr {$y1 + $dy}]] \
                  [gs::snap [expr {$x2 + $dx}]] [gs::snap [expr {$y2 + $dy}]]]
 }
+
+# Place the gates and contacts of a strip
+# Neighbouring devices share the contact column between them, so each gate sits half its
+# length plus the contact offset from the columns on either side.
+proc gs::strip_positions {x0 lengths} {
+    gs::number $x0 "strip start"
+    if {[llength $lengths] == 0} {error "a strip needs at least one gate"}
+    set contacts [list [gs::snap $x0]]
+    set gates {}
+    set x $x0
+    foreach length $lengths {
+        gs::number $length "gate length"
+        if {$length < 0.15 - 1e-9} {error "gate length $length is below the 0.15 um minimum"}
+        set step [expr {$length / 2.0 + $::gs::contact_offset}]
+        set x [expr {$x + $step}]
+        lappend gates [gs::snap $x]
+        set x [expr {$x + $step}]
+        lappend contacts [gs::snap $x]
+    }
+    return [dict create gates $gates contacts $contacts]
+}
+
+# Give the li1 span of a gate contact level
+proc gs::level {name} {
+    switch -- $name {
+        low {return [list $::gs::low_li_bottom $::gs::low_li_top $::gs::low_licon $::gs::low_track]}
+        high {return [list $::gs::high_li_bottom $::gs::high_li_top $::gs::high_licon $::gs::high_track]}
+        default {error "gate contact level must be low or high: '$name'"}
+    }
+}
+
+# Find the first li1 track at or right of a position
+proc gs::track_at_or_after {x} {
+    gs::number $x "position"
+    set index [expr {int(ceil(($x - $::gs::li1_offset) / $::gs::li1_pitch - 1e-9))}]
+    if {$index < 0} {set index 0}
+    return [gs::snap [expr {$::gs::li1_offset + $index * $::gs::li1_pitch}]]
+}

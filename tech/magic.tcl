@@ -210,6 +210,131 @@ proc gs::device {kind w l fingers centre diff_edge anchor {gate_contact top}} {
     return $placed
 }
 
+# Draw a strip of devices with shared contact columns
+# Each column is {net length nfet_width pfet_width level}, with a width of 0 where that row has no
+# device. The gate is joined through both rows and contacted at the given level between them.
+proc gs::strip {x0 columns} {
+    set lengths {}
+    foreach column $columns {lappend lengths [lindex $column 1]}
+    set positions [gs::strip_positions $x0 $lengths]
+    set gates [dict get $positions gates]
+    set contacts [dict get $positions contacts]
+    set count [llength $contacts]
+    for {set i 0} {$i < $count} {incr i} {
+        set n_span($i) {}
+        set p_span($i) {}
+    }
+
+    set index 0
+    foreach column $columns gate $gates {
+        lassign $column net length n_width p_width level
+        lassign [gs::level $level] li_bottom li_top licon_centre
+        set half_poly [expr {$length / 2.0}]
+        set low_poly {}
+        set high_poly {}
+
+        # Place the devices of this column
+        if {$n_width > 0} {
+            set device [gs::device nfet $n_width $length 1 $gate $::gs::ndiff_bottom bottom none]
+            lassign [lindex [dict get $device poly] 0] - - - low_poly
+            set span [list [expr {$::gs::ndiff_bottom - 0.02}] [expr {$::gs::ndiff_bottom + $n_width + 0.02}]]
+            foreach i [list $index [expr {$index + 1}]] {set n_span($i) [gs::widest $n_span($i) $span]}
+        }
+        if {$p_width > 0} {
+            set device [gs::device pfet $p_width $length 1 $gate $::gs::pdiff_top top none]
+            lassign [lindex [dict get $device poly] 0] - high_poly - -
+            set span [list [expr {$::gs::pdiff_top - $p_width - 0.02}] [expr {$::gs::pdiff_top + 0.02}]]
+            foreach i [list $index [expr {$index + 1}]] {set p_span($i) [gs::widest $p_span($i) $span]}
+        }
+
+        # Run the gate through the contact level
+        set pad_bottom [expr {$licon_centre - $::gs::licon_size / 2.0 - $::gs::poly_pad_extension}]
+        set pad_top [expr {$licon_centre + $::gs::licon_size / 2.0 + $::gs::poly_pad_extension}]
+        set bottom [expr {$low_poly eq "" ? $pad_bottom : $low_poly}]
+        set top [expr {$high_poly eq "" ? $pad_top : $high_poly}]
+        gs::paint poly [list [expr {$gate - $half_poly}] $bottom [expr {$gate + $half_poly}] $top]
+
+        # Contact the gate
+        set half_pad [expr {max($::gs::poly_pad_half_width, $half_poly)}]
+        set half_cut [expr {$::gs::licon_size / 2.0}]
+        gs::paint poly [list [expr {$gate - $half_pad}] $pad_bottom [expr {$gate + $half_pad}] $pad_top]
+        gs::paint locali [list [expr {$gate - $half_cut}] $li_bottom [expr {$gate + $half_cut}] $li_top]
+        gs::paint polycont [list [expr {$gate - $half_cut}] [expr {$licon_centre - $half_cut}] \
+                                [expr {$gate + $half_cut}] [expr {$licon_centre + $half_cut}]]
+        incr index
+    }
+
+    set n_spans {}
+    set p_spans {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend n_spans $n_span($i)
+        lappend p_spans $p_span($i)
+    }
+    return [dict create gates $gates contacts $contacts n $n_spans p $p_spans]
+}
+
+# Widen a span to cover another
+proc gs::widest {span other} {
+    if {$span eq ""} {return $other}
+    return [list [expr {min([lindex $span 0], [lindex $other 0])}] [expr {max([lindex $span 1], [lindex $other 1])}]]
+}
+
+# Give the li1 of a contact column
+proc gs::contact_rect {strip index row} {
+    set span [lindex [dict get $strip $row] $index]
+    if {$span eq ""} {error "strip has no $row contact at column $index"}
+    set x [lindex [dict get $strip contacts] $index]
+    set half [expr {$::gs::li1_width / 2.0}]
+    return [list [expr {$x - $half}] [lindex $span 0] [expr {$x + $half}] [lindex $span 1]]
+}
+
+# Tie a contact column to its rail
+proc gs::rail {strip index row} {
+    lassign [gs::contact_rect $strip $index $row] x1 y1 x2 y2
+    if {$row eq "n"} {
+        gs::paint locali [list $x1 0 $x2 $y2]
+    } else {
+        gs::paint locali [list $x1 $y1 $x2 $::gs::row_height]
+    }
+}
+
+# Draw a vertical li1 strip through both rows
+proc gs::vstrip {x {net ""}} {
+    set half [expr {$::gs::li1_width / 2.0}]
+    set rect [list [expr {$x - $half}] $::gs::strip_bottom [expr {$x + $half}] $::gs::strip_top]
+    gs::paint locali $rect
+    if {$net ne ""} {gs::label $net $rect locali}
+    return $rect
+}
+
+# Join a contact column to a strip within its row
+proc gs::bridge {strip index row x} {
+    lassign [gs::contact_rect $strip $index $row] x1 y1 x2 y2
+    set half [expr {$::gs::li1_width / 2.0}]
+    gs::paint locali [list [expr {min($x1, $x - $half)}] $y1 [expr {max($x2, $x + $half)}] $y2]
+}
+
+# Draw an li1 run along a contact level
+proc gs::run {level x1 x2} {
+    lassign [gs::level $level] bottom top
+    set half [expr {$::gs::li1_width / 2.0}]
+    gs::paint locali [list [expr {min($x1, $x2) - $half}] $bottom [expr {max($x1, $x2) + $half}] $top]
+}
+
+# Draw a met1 wire along a track with an mcon at each stop
+proc gs::track_wire {y stops} {
+    if {[llength $stops] < 2} {error "a track wire needs two stops or more"}
+    foreach x $stops {gs::mcon $x $y}
+    set xs [lsort -real $stops]
+    gs::wire metal1 [lindex $xs 0] $y [lindex $xs end] $y
+}
+
+# Name an inner net
+proc gs::label {name rect layer} {
+    gs::box $rect
+    magic::label $name c $layer
+}
+
 # Record a pin
 proc gs::pin {name rect layer direction use} {
     variable pins

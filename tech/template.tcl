@@ -48,6 +48,29 @@ namespace eval gs {
     variable nwell_pdiff_enclosure 0.18
     variable nwell_ndiff_space 0.34
 
+    # Device rows
+    variable ndiff_bottom 0.29
+    variable ndiff_top_max 0.84
+    variable pdiff_top 3.05
+    variable pdiff_bottom_min 2.09
+    variable contact_offset 0.145
+    variable break_pitch 0.56
+    variable strip_offset 0.12
+    variable strip_bottom 0.27
+    variable strip_top 3.07
+
+    # Gate contact levels between the rows
+    variable low_li_bottom 1.03
+    variable low_li_top 1.38
+    variable low_licon 1.205
+    variable low_track 1.295
+    variable high_li_bottom 1.55
+    variable high_li_top 1.90
+    variable high_licon 1.725
+    variable high_track 1.665
+    variable poly_pad_half_width 0.135
+    variable poly_pad_extension 0.08
+
     # Tap spacing for tapcell
     variable tap_distance 14
 }
