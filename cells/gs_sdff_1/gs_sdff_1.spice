@@ -5,8 +5,8 @@
 * Delay the clock for the closing path
 XMA1N CLKN CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMA1P CLKN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
-XMA2N CLKD CLKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
-XMA2P CLKD CLKN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.3
+XMA2N CLKD CLKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.4
+XMA2P CLKD CLKN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.4
 
 * Close the window unless X has fallen
 XMBN1 VGND CLKD NB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

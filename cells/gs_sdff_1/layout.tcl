@@ -7,7 +7,7 @@ set clearance [expr {$::gs::li1_width * 2}]
 # Lay out the strips from left to right
 set clk_pin $::gs::li1_offset
 set a_start [expr {$clk_pin + $clearance + $offset}]
-set a_columns {{CLK 0.15 0.42 0.64 high} {CLKN 0.3 0.42 0.64 low}}
+set a_columns {{CLK 0.15 0.42 0.64 high} {CLKN 0.4 0.42 0.64 low}}
 set b_columns {{CLKD 0.15 0.42 0.42 high} {X 0.15 0.42 0.42 low}}
 set e1_columns {{CLK 0.15 0.42 0 high} {X 0.15 0.42 0.64 low}}
 set e2_columns {{YB 0.6 0.42 0.42 high} {Y 0.15 0.42 0.42 low}}
@@ -16,7 +16,7 @@ set d_columns {{X 0.15 0.42 0.42 low} {XB 0.5 0.42 0.42 high}}
 set c_columns {{CLK 0.15 0.55 0.84 high} {D 0.15 0.55 0 low} {CLKB 0.15 0.55 0 high}}
 
 # Measure the cell before drawing it
-set a_end [lindex [dict get [gs::strip_positions $a_start {0.15 0.3}] contacts] end]
+set a_end [lindex [dict get [gs::strip_positions $a_start {0.15 0.4}] contacts] end]
 set b_start [expr {$a_end + $break}]
 set b_end [lindex [dict get [gs::strip_positions $b_start {0.15 0.15}] contacts] end]
 set e1_start [expr {$b_end + $break}]

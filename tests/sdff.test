@@ -1,0 +1,120 @@
+# gs_sdff_1 bench figures against a second simulation
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests cases waveform.tcl]
+set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set library [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
+set config [file join $root signoff gatedsampling.toml]
+set scratch [file join $root build tests sdff_[pid]]
+file mkdir $scratch
+
+# Start ngspice as the kit intends
+# The kit's spinit selects HSPICE-compatible behaviour, which moves X's low level at ss by a factor of six.
+file copy -force [file join $pdk_root sky130A libs.tech combined spinit] [file join $scratch .spiceinit]
+set env(SPICE_USERINIT_DIR) $scratch
+
+# Read a bench's figures at one corner from signoff
+proc bench_figures {bench corner} {
+    global root config
+    puts "  signoff sim $bench at $corner"
+    set here [pwd]
+    cd $root
+    set status [catch {exec signoff sim $config $bench --corner $corner 2>@1} output]
+    cd $here
+    if {![regexp -line "^$bench $corner: (.*)\$" $output -> line]} {error "signoff sim $bench printed no figures:\n$output"}
+    set figures [dict create]
+    foreach {-> name value} [regexp -all -inline {(\w+)=([-0-9.e]+)(?:,|$)} $line] {
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# Run one case of the raw deck and read its waveform
+proc raw_case {name values {corner tt}} {
+    global root library scratch
+    set conditions [dict create tt {1.8 25} ss {1.6 100}]
+    lassign [dict get $conditions $corner] vdd temp
+    dict set values @CORNER@ $corner
+    dict set values @VDD@ $vdd
+    dict set values @TEMP@ $temp
+    set handle [open [file join $root tests cases sdff_raw.spice]]
+    set deck [read $handle]
+    close $handle
+    set output [file join $scratch $name.txt]
+    dict set values @LIB@ $library
+    dict set values @EXTRACTED@ [file join $root build extracted]
+    dict set values @OUTPUT@ $output
+    set deck [string map $values $deck]
+    set path [file join $scratch $name.spice]
+    set handle [open $path w]
+    puts $handle $deck
+    close $handle
+    puts "  ngspice $name"
+    exec ngspice -b $path > [file join $scratch $name.out] 2>@1
+    return [waveform::read $output]
+}
+
+# Stimulus of the window and hold cases
+set edge_clock "Vclk clk 0 pulse(0 {vdd} 1n 40p 40p 1.5n 4n)"
+set edge_data "Vd d 0 pwl(0 0 0.4n 0 0.44n {dlevel*vdd} {1.0n+dfall} {dlevel*vdd} {1.04n+dfall} 0)"
+set stopped_clock "Vclk clk 0 pwl(0 0 1n 0 1.04n {vdd})"
+set keeper_data "Vd d 0 pwl(0 {(1-high)*vdd} 1.6n {(1-high)*vdd} 1.64n {high*vdd})"
+
+# Extract the cells once
+puts "  signoff extract gs_sdff_1 gs_inv_1"
+exec signoff extract $config gs_sdff_1 gs_inv_1 2>@1
+
+set windows [bench_figures sdff_windows tt]
+set keeper [bench_figures sdff_keeper tt]
+set keeper_slow [bench_figures sdff_keeper ss]
+
+test sdff-window-raw {the window from the raw waveform matches the bench within 1 ps} -body {
+    set wave [raw_case window [dict create @DLEVEL@ 0 @DFALL@ 400p @HIGH@ 1 @CHARGE@ 0 \
+        @CLOCK@ $edge_clock @DATA@ $edge_data @TRAN@ "1p 2.2n"]]
+    set start [waveform::crossing $wave v(clk) 0.9 rise]
+    set end [waveform::crossing $wave v(xdut.clkb) 0.9 fall $start]
+    set raw [expr {($end - $start) * 1e12}]
+    set bench [dict get $windows window_ps]
+    puts "    window: raw $raw ps, bench $bench ps"
+    expr {abs($raw - $bench) <= 1.0}
+} -result 1
+
+test sdff-hold-above {D held 2 ps past the bench's hold stores a 1} -body {
+    set fall [format %.3fp [expr {[dict get $windows hold_ps] + 2}]]
+    set wave [raw_case hold_above [dict create @DLEVEL@ 1 @DFALL@ $fall @HIGH@ 1 @CHARGE@ 0 \
+        @CLOCK@ $edge_clock @DATA@ $edge_data @TRAN@ "1p 3n"]]
+    expr {[waveform::at $wave v(q) 2.9e-9] > 0.9}
+} -result 1
+
+test sdff-hold-below {D held 2 ps short of the bench's hold stores a 0} -body {
+    set fall [format %.3fp [expr {[dict get $windows hold_ps] - 2}]]
+    set wave [raw_case hold_below [dict create @DLEVEL@ 1 @DFALL@ $fall @HIGH@ 1 @CHARGE@ 0 \
+        @CLOCK@ $edge_clock @DATA@ $edge_data @TRAN@ "1p 3n"]]
+    expr {[waveform::at $wave v(q) 2.9e-9] < 0.9}
+} -result 1
+
+test sdff-x-high-raw {X after half the critical charge matches the bench within 1% of VDD} -body {
+    set charge [format %.4ff [expr {[dict get $keeper critical_fc] / 2}]]
+    set wave [raw_case x_high [dict create @DLEVEL@ 0 @DFALL@ 400p @HIGH@ 1 @CHARGE@ $charge \
+        @CLOCK@ $stopped_clock @DATA@ $keeper_data @TRAN@ "1p 2.8n"]]
+    set raw [expr {100 * [waveform::at $wave v(xdut.x) 2.8e-9] / 1.8}]
+    set bench [dict get $keeper x_high_restored_pct]
+    puts "    x high: raw $raw %, bench $bench %"
+    expr {abs($raw - $bench) <= 1.0}
+} -result 1
+
+# Compare the low level at ss, where the off precharge pfet leaks enough to move X
+test sdff-x-low-raw {the highest X through 10 us at ss matches the bench within 2%} -body {
+    set wave [raw_case x_low [dict create @DLEVEL@ 0 @DFALL@ 400p @HIGH@ 0 @CHARGE@ 0 \
+        @CLOCK@ $stopped_clock @DATA@ $keeper_data @TRAN@ "100p 10.002u 0 2n"] ss]
+    set raw [expr {100 * [waveform::peak $wave v(xdut.x) 1.7e-9 10.002e-6] / 1.6}]
+    set bench [dict get $keeper_slow x_low_max_pct]
+    puts "    x low: raw $raw %, bench $bench %"
+    expr {abs($raw - $bench) <= 0.02 * abs($bench) + 1e-6}
+} -result 1
+
+file delete -force $scratch
+cleanupTests
