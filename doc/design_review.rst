@@ -19,7 +19,7 @@ Findings of the first review
      - A 1 at D discharges X, the pfet gated by X raises Y, and an inverter from Y gave Q = 0, so every stored value and error count was inverted.
      - high
      - The polarities are fixed as X = !D, Y = D, Q = D, with Q driven from the latch's complement node YB through an inverter.
-     - Nothing yet. signoff's logic check and the s1_capture and s2_capture figures will cover it once the flip-flops are drawn (pending ``todo:review_R1``).
+     - In part. signoff's logic check passes on gs_sdff_1 at tt and ss, which holds Q = D. gs_dsff_1 and its s1_capture and s2_capture figures are not built yet (pending ``todo:review_R1``).
    * - R2
      - A min_pulse_width of separation plus the S2 window fails signoff, since the cell still stores through S1 at a clock-high 30% shorter. A clock-high below that sum also disables S2 without warning.
      - high
@@ -39,7 +39,7 @@ Findings of the first review
      - The closing path slows less than the nfet stack from tt to ss, so the S1 window fell short of the S1 hold at ss.
      - high
      - Each closing path is sized from the hold at ss with 15% margin, and the hold, clock-high and study clock period are recomputed at both corners.
-     - Nothing yet. The rows dsff_window_covers_hold and sdff_window_covers_hold will cover it (pending ``todo:review_R5``).
+     - In part. The row sdff_window_covers_hold passes at tt and ss with the window 49% and 31% over the hold on the extracted netlist. The row dsff_window_covers_hold waits for gs_dsff_1 (pending ``todo:review_R5``).
    * - R6
      - With D held at 1, CLKBD and CLKD stay high after CLK falls, so S2 fought the precharge pfet for about 230 ps every cycle.
      - medium
@@ -49,7 +49,7 @@ Findings of the first review
      - The off precharge pfet leaks enough into X to hold it high, so the high-level keeper row passed without the keeper pfet.
      - medium
      - x_high_restored_pct is read 1 ns after a charge-sharing step and a strike on X of half its critical charge, and the keeper fault is split into a pfet and an nfet patch, each against its own row.
-     - Nothing yet (pending ``todo:review_R7``).
+     - In part. The faults sdff_no_pfet_keeper and sdff_no_nfet_keeper are caught by sdff_x_high and sdff_x_low on every sign-off. The gs_dsff_1 pair waits for that cell (pending ``todo:review_R7``).
    * - R8
      - The coarse grid never reached a pulse ending just before the S2 window closes, and a first 50% crossing of Q read the wrong edge.
      - high

@@ -128,7 +128,7 @@ gs::track_wire $::gs::high_track [list $clk_pin [lindex [dict get $a gates] 0] \
 gs::track_wire $::gs::low_track [list [lindex [dict get $b gates] 1] [lindex [dict get $e1 gates] 1] \
     [lindex [dict get $d gates] 0] $x_strip]
 gs::track_wire $::gs::low_track [list [lindex [dict get $c gates] 1] $d_pin]
-gs::track_wire 2.775 [list [lindex [dict get $b contacts] 0] $clkb_strip $clkb_jumper]
+gs::track_wire [lindex [gs::met1_tracks] end-1] [list [lindex [dict get $b contacts] 0] $clkb_strip $clkb_jumper]
 
 # Declare the pins
 gs::pin CLK $clk_rect locali input signal
