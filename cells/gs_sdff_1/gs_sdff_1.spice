@@ -5,13 +5,13 @@
 * Delay the clock for the closing path
 XMA1N CLKN CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMA1P CLKN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
-XMA2N CLKD CLKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.4
-XMA2P CLKD CLKN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.4
+XMA2N CLKW CLKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.4
+XMA2P CLKW CLKN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.4
 
 * Close the window unless X has fallen
-XMBN1 VGND CLKD NB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMBN1 VGND CLKW NB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMBN2 NB X CLKB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMBP1 CLKB CLKD VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMBP1 CLKB CLKW VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMBP2 VPWR X CLKB VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
 * Precharge X and sample D

@@ -8,7 +8,7 @@ set clearance [expr {$::gs::li1_width * 2}]
 set clk_pin $::gs::li1_offset
 set a_start [expr {$clk_pin + $clearance + $offset}]
 set a_columns {{CLK 0.15 0.42 0.64 high} {CLKN 0.4 0.42 0.64 low}}
-set b_columns {{CLKD 0.15 0.42 0.42 high} {X 0.15 0.42 0.42 low}}
+set b_columns {{CLKW 0.15 0.42 0.42 high} {X 0.15 0.42 0.42 low}}
 set e1_columns {{CLK 0.15 0.42 0 high} {X 0.15 0.42 0.64 low}}
 set e2_columns {{YB 0.6 0.42 0.42 high} {Y 0.15 0.42 0.42 low}}
 set e3_columns {{YB 0.15 0.55 0.96 low}}
@@ -48,16 +48,16 @@ gs::vstrip $clkn_strip CLKN
 gs::bridge $a 0 n $clkn_strip
 gs::bridge $a 0 p $clkn_strip
 gs::run low $clkn_strip [lindex [dict get $a gates] 1]
-set clkd_strip [expr {$a_end + $offset}]
-gs::vstrip $clkd_strip CLKD
-gs::bridge $a 2 n $clkd_strip
-gs::bridge $a 2 p $clkd_strip
+set clkw_strip [expr {$a_end + $offset}]
+gs::vstrip $clkw_strip CLKW
+gs::bridge $a 2 n $clkw_strip
+gs::bridge $a 2 p $clkw_strip
 
 # Close the window
 set b [gs::strip $b_start $b_columns]
 gs::rail $b 0 n
 gs::rail $b 1 p
-gs::run high $clkd_strip [lindex [dict get $b gates] 0]
+gs::run high $clkw_strip [lindex [dict get $b gates] 0]
 set clkb_strip [expr {$b_end + $offset}]
 gs::vstrip $clkb_strip CLKB
 gs::bridge $b 2 n $clkb_strip

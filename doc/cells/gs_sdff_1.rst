@@ -42,7 +42,7 @@ net     meaning
 X       precharged dynamic node
 XB      inverse of X, drives the keeper
 CLKN    CLK after the first closing-path inverter
-CLKD    CLK after the second closing-path inverter
+CLKW    CLK after the second closing-path inverter, closes the window
 CLKB    S1 closing signal, high during the S1 window
 N1A     S1 stack node below the CLK device
 N1B     S1 stack node below the D device
