@@ -1,6 +1,6 @@
 # gatedsampling build
 
-CELLS := gs_inv_1 gs_tap gs_fill_1 gs_sdff_1
+CELLS := gs_inv_1 gs_tap gs_fill_1 gs_sdff_1 gs_dsff_1
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -238,3 +238,42 @@ proc gs::track_at_or_after {x} {
     if {$index < 0} {set index 0}
     return [gs::snap [expr {$::gs::li1_offset + $index * $::gs::li1_pitch}]]
 }
+
+# Read device sizes from a schematic
+proc gs::schematic_sizes {path} {
+    if {![file exists $path]} {error "no schematic $path"}
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set sizes [dict create]
+    foreach line [split $text "\n"] {
+        if {![regexp {^\s*(X\S+)\s.*\ssky130_fd_pr__[np]fet_01v8\s+(.*)$} $line -> device parameters]} continue
+        if {![regexp {\mw=(\S+)} $parameters -> w] || ![regexp {\ml=(\S+)} $parameters -> l]} {
+            error "device $device in $path has no w or l"
+        }
+        gs::number $w "width of $device"
+        gs::number $l "length of $device"
+        dict set sizes $device [list $w $l]
+    }
+    if {[dict size $sizes] == 0} {error "no transistors in $path"}
+    return $sizes
+}
+
+# Describe a strip column by its schematic devices
+# Either device may be "-" where that row has none; both must share one gate length.
+proc gs::column {sizes net nfet pfet level} {
+    set n_width 0
+    set p_width 0
+    set length ""
+    foreach {device kind} [list $nfet n $pfet p] {
+        if {$device eq "-"} continue
+        if {![dict exists $sizes $device]} {error "no device $device in the schematic"}
+        lassign [dict get $sizes $device] w l
+        if {$length ne "" && $l != $length} {error "devices of the $net column have lengths $length and $l"}
+        set length $l
+        if {$kind eq "n"} {set n_width $w} else {set p_width $w}
+    }
+    if {$length eq ""} {error "the $net column has no device"}
+    gs::level $level
+    return [list $net $length $n_width $p_width $level]
+}

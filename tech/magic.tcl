@@ -329,6 +329,22 @@ proc gs::track_wire {y stops} {
     gs::wire metal1 [lindex $xs 0] $y [lindex $xs end] $y
 }
 
+# Drop a gate pad to a met1 track
+# The vertical met1 leaves the pad's own track and crosses only the unused track between them.
+proc gs::jumper {x from to} {
+    gs::mcon $x $from
+    set half [expr {$::gs::met1_width / 2.0}]
+    set end [expr {$to > $from ? $to + $half : $to - $half}]
+    gs::wire metal1 $x $from $x $end
+}
+
+# Draw a met1 wire along a track from its first to its last position
+proc gs::track_line {y positions} {
+    set xs [lsort -real $positions]
+    set half [expr {$::gs::met1_width / 2.0}]
+    gs::wire metal1 [expr {[lindex $xs 0] - $half}] $y [expr {[lindex $xs end] + $half}] $y
+}
+
 # Name an inner net
 proc gs::label {name rect layer} {
     gs::box $rect

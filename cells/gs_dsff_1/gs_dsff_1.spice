@@ -1,0 +1,67 @@
+* gs_dsff_1 schematic
+
+.subckt gs_dsff_1 CLK D Q VPWR VGND VPB VNB
+
+* Delay the clock for the S1 closing path
+XMA1N CLKN CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMA1P CLKN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XMA2N CLKW CLKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.4
+XMA2P CLKW CLKN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.4
+
+* Close the S1 window unless X has fallen
+XMBN1 VGND CLKW NB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMBN2 NB X CLKB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMBP1 CLKB CLKW VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMBP2 VPWR X CLKB VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+
+* Delay the clock by the separation in ID2
+XMD1N DN1 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.45
+XMD1P DN1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.45
+XMD2N CLKD DN1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.45
+XMD2P CLKD DN1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.45
+
+* Delay CLKD for the S2 closing path
+XME1N CLKDN CLKD VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XME1P CLKDN CLKD VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XME2N CLKDW CLKDN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.4
+XME2P CLKDW CLKDN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.4
+
+* Close the S2 window unless X has fallen
+XMFN1 VGND CLKDW NBD VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMFN2 NBD X CLKBD VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMFP1 CLKBD CLKDW VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMFP2 VPWR X CLKBD VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+
+* Precharge X only while both CLK and CLKD are low
+XMPRD NP CLKD VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
+XMPRC X CLK NP VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
+
+* Sample D twice
+XMS1C X CLK N1A VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMS1D N1A D N1B VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMS1S N1B CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMS2C X CLKD N2A VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMS2D N2A D N2B VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMS2S N2B CLKBD VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+
+* Keep X at both levels
+XMXBN XB X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMXBP XB X VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMKN VGND XB X VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMKP VPWR XB X VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+
+* Drive Y from X while CLK is high
+XMYC VGND CLK NY VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMYN NY X Y VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMYP VPWR X Y VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+
+* Hold Y while CLK is low
+XMLFN Y YB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.6
+XMLFP Y YB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.6
+XMLN VGND Y YB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMLP VPWR Y YB VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+
+* Drive Q from YB
+XMQN Q YB VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMQP Q YB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
+.ends

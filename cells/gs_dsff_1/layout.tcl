@@ -1,0 +1,215 @@
+# gs_dsff_1 layout
+
+set sizes [gs::schematic_sizes [file join $cell_dir gs_dsff_1.spice]]
+set break $::gs::break_pitch
+set offset $::gs::strip_offset
+set clearance [expr {$::gs::li1_width * 2}]
+set low $::gs::low_track
+set high $::gs::high_track
+set tracks [gs::met1_tracks]
+set n_track [lindex $tracks 1]
+set clock_track [lindex $tracks 6]
+set local_track [lindex $tracks 7]
+
+# Describe the strips from left to right
+set a1_columns [list [gs::column $sizes CLK XMA1N XMA1P high] [gs::column $sizes CLKN XMA2N XMA2P low]]
+set b1_columns [list [gs::column $sizes CLKW XMBN1 XMBP1 high] [gs::column $sizes X XMBN2 XMBP2 low]]
+set c1_columns [list [gs::column $sizes CLKB XMS1S - high] [gs::column $sizes D XMS1D - low] \
+                    [gs::column $sizes CLK XMS1C XMPRC high]]
+set c2_columns [list [gs::column $sizes CLKD XMS2C XMPRD high] [gs::column $sizes D XMS2D - low] \
+                    [gs::column $sizes CLKBD XMS2S - high]]
+set b2_columns [list [gs::column $sizes X XMFN2 XMFP2 low] [gs::column $sizes CLKDW XMFN1 XMFP1 high]]
+set a2_columns [list [gs::column $sizes CLKDN XME2N XME2P low] [gs::column $sizes CLKD XME1N XME1P high]]
+set id2_columns [list [gs::column $sizes DN1 XMD2N XMD2P low] [gs::column $sizes CLK XMD1N XMD1P high]]
+set k_columns [list [gs::column $sizes X XMXBN XMXBP low] [gs::column $sizes XB XMKN XMKP high]]
+set e1_columns [list [gs::column $sizes CLK XMYC - high] [gs::column $sizes X XMYN XMYP low]]
+set e2_columns [list [gs::column $sizes YB XMLFN XMLFP high] [gs::column $sizes Y XMLN XMLP low]]
+set e3_columns [list [gs::column $sizes YB XMQN XMQP low]]
+
+# Give the last contact of a strip that starts at x
+proc strip_end {x columns} {
+    set lengths {}
+    foreach column $columns {lappend lengths [lindex $column 1]}
+    return [lindex [dict get [gs::strip_positions $x $lengths] contacts] end]
+}
+
+# Measure the cell before drawing it
+set clk_pin $::gs::li1_offset
+set a1_start [expr {$clk_pin + $clearance + $offset}]
+set b1_start [expr {[strip_end $a1_start $a1_columns] + $break}]
+set c1_start [expr {[strip_end $b1_start $b1_columns] + $break}]
+set c1_end [strip_end $c1_start $c1_columns]
+set x_strip [expr {$c1_end + $offset}]
+set d_pin [gs::track_at_or_after [expr {$x_strip + $clearance}]]
+set c2_start [expr {max($d_pin + $clearance, $c1_end + $break)}]
+set b2_start [expr {[strip_end $c2_start $c2_columns] + $break}]
+set a2_start [expr {[strip_end $b2_start $b2_columns] + $break}]
+set id2_start [expr {[strip_end $a2_start $a2_columns] + 2 * $offset + $clearance}]
+set k_start [expr {[strip_end $id2_start $id2_columns] + 2 * $offset + $clearance}]
+set e1_start [expr {[strip_end $k_start $k_columns] + $break}]
+set e2_start [expr {[strip_end $e1_start $e1_columns] + $break}]
+set e3_start [expr {[strip_end $e2_start $e2_columns] + $break}]
+set q_pin [gs::track_at_or_after [expr {[strip_end $e3_start $e3_columns] + $offset}]]
+set sites [expr {int(round(($q_pin + $::gs::li1_offset) / $::gs::site_width))}]
+
+set width [gs::cell_begin gs_dsff_1 $sites]
+gs::rails
+gs::wells
+
+# Delay the clock for the S1 window
+set a1 [gs::strip $a1_start $a1_columns]
+gs::rail $a1 1 n
+gs::rail $a1 1 p
+set clkn_strip [expr {$a1_start - $offset}]
+gs::vstrip $clkn_strip CLKN
+gs::bridge $a1 0 n $clkn_strip
+gs::bridge $a1 0 p $clkn_strip
+gs::run low $clkn_strip [lindex [dict get $a1 gates] 1]
+set clkw_strip [expr {[lindex [dict get $a1 contacts] end] + $offset}]
+gs::vstrip $clkw_strip CLKW
+gs::bridge $a1 2 n $clkw_strip
+gs::bridge $a1 2 p $clkw_strip
+
+# Close the S1 window
+set b1 [gs::strip $b1_start $b1_columns]
+gs::rail $b1 0 n
+gs::rail $b1 1 p
+gs::run high $clkw_strip [lindex [dict get $b1 gates] 0]
+set clkb_strip [expr {[lindex [dict get $b1 contacts] end] + $offset}]
+gs::vstrip $clkb_strip CLKB
+gs::bridge $b1 2 n $clkb_strip
+gs::bridge $b1 2 p $clkb_strip
+gs::track_wire $local_track [list [lindex [dict get $b1 contacts] 0] $clkb_strip]
+gs::label NB [gs::contact_rect $b1 1 n] locali
+
+# Sample D in S1 and precharge through CLK
+set c1 [gs::strip $c1_start $c1_columns]
+gs::rail $c1 0 n
+gs::run high $clkb_strip [lindex [dict get $c1 gates] 0]
+gs::vstrip $x_strip X
+gs::bridge $c1 3 n $x_strip
+gs::bridge $c1 3 p $x_strip
+gs::label N1B [gs::contact_rect $c1 1 n] locali
+gs::label N1A [gs::contact_rect $c1 2 n] locali
+gs::label NP [gs::contact_rect $c1 2 p] locali
+
+# Sample D in S2 and precharge through CLKD
+set c2 [gs::strip $c2_start $c2_columns]
+gs::rail $c2 3 n
+gs::rail $c2 0 p
+gs::label N2A [gs::contact_rect $c2 1 n] locali
+gs::label N2B [gs::contact_rect $c2 2 n] locali
+gs::track_wire $local_track [list [lindex [dict get $c1 contacts] 2] [lindex [dict get $c2 contacts] 1]]
+
+# Close the S2 window
+set b2 [gs::strip $b2_start $b2_columns]
+gs::rail $b2 2 n
+gs::rail $b2 1 p
+set clkbd_strip [expr {$b2_start - $offset}]
+gs::vstrip $clkbd_strip CLKBD
+gs::bridge $b2 0 n $clkbd_strip
+gs::bridge $b2 0 p $clkbd_strip
+gs::run high $clkbd_strip [lindex [dict get $c2 gates] 2]
+gs::track_wire $local_track [list $clkbd_strip [lindex [dict get $b2 contacts] 2]]
+gs::label NBD [gs::contact_rect $b2 1 n] locali
+
+# Delay CLKD for the S2 window
+set a2 [gs::strip $a2_start $a2_columns]
+gs::rail $a2 1 n
+gs::rail $a2 1 p
+set clkdw_strip [expr {$a2_start - $offset}]
+gs::vstrip $clkdw_strip CLKDW
+gs::bridge $a2 0 n $clkdw_strip
+gs::bridge $a2 0 p $clkdw_strip
+gs::run high $clkdw_strip [lindex [dict get $b2 gates] 1]
+set clkdn_strip [expr {[lindex [dict get $a2 contacts] end] + $offset}]
+gs::vstrip $clkdn_strip CLKDN
+gs::bridge $a2 2 n $clkdn_strip
+gs::bridge $a2 2 p $clkdn_strip
+gs::run low $clkdn_strip [lindex [dict get $a2 gates] 0]
+
+# Delay CLK by the separation
+set id2 [gs::strip $id2_start $id2_columns]
+gs::rail $id2 1 n
+gs::rail $id2 1 p
+set clkd_strip [expr {$id2_start - $offset}]
+gs::vstrip $clkd_strip CLKD
+gs::bridge $id2 0 n $clkd_strip
+gs::bridge $id2 0 p $clkd_strip
+set dn1_strip [expr {[lindex [dict get $id2 contacts] end] + $offset}]
+gs::vstrip $dn1_strip DN1
+gs::bridge $id2 2 n $dn1_strip
+gs::bridge $id2 2 p $dn1_strip
+gs::run low $dn1_strip [lindex [dict get $id2 gates] 0]
+
+# Keep X
+set k [gs::strip $k_start $k_columns]
+gs::rail $k 1 n
+gs::rail $k 1 p
+set xb_strip [expr {$k_start - $offset}]
+gs::vstrip $xb_strip XB
+gs::bridge $k 0 n $xb_strip
+gs::bridge $k 0 p $xb_strip
+gs::run high $xb_strip [lindex [dict get $k gates] 1]
+set x_keeper_strip [expr {[lindex [dict get $k contacts] end] + $offset}]
+gs::vstrip $x_keeper_strip
+gs::bridge $k 2 n $x_keeper_strip
+gs::bridge $k 2 p $x_keeper_strip
+gs::run low [lindex [dict get $k gates] 0] $x_keeper_strip
+
+# Drive Y from X
+set e1 [gs::strip $e1_start $e1_columns]
+gs::rail $e1 0 n
+gs::rail $e1 1 p
+set y_strip [expr {[lindex [dict get $e1 contacts] end] + $break / 2.0}]
+gs::vstrip $y_strip Y
+gs::bridge $e1 2 n $y_strip
+gs::bridge $e1 2 p $y_strip
+gs::label NY [gs::contact_rect $e1 1 n] locali
+
+# Hold Y with the latch pair
+set e2 [gs::strip $e2_start $e2_columns]
+gs::rail $e2 1 n
+gs::rail $e2 1 p
+gs::bridge $e2 0 n $y_strip
+gs::bridge $e2 0 p $y_strip
+gs::run low $y_strip [lindex [dict get $e2 gates] 1]
+set yb_strip [expr {[lindex [dict get $e2 contacts] end] + $offset}]
+gs::vstrip $yb_strip YB
+gs::bridge $e2 2 n $yb_strip
+gs::bridge $e2 2 p $yb_strip
+gs::run high [lindex [dict get $e2 gates] 0] $yb_strip
+
+# Drive Q
+set e3 [gs::strip $e3_start $e3_columns]
+gs::rail $e3 0 n
+gs::rail $e3 0 p
+gs::run low $yb_strip [lindex [dict get $e3 gates] 0]
+set q_rect [gs::vstrip $q_pin]
+gs::bridge $e3 1 n $q_pin
+gs::bridge $e3 1 p $q_pin
+
+# Route CLK along the upper pfet track
+set clk_rect [gs::vstrip $clk_pin]
+set clock_gates [list [lindex [dict get $a1 gates] 0] [lindex [dict get $c1 gates] 2] \
+                     [lindex [dict get $id2 gates] 1] [lindex [dict get $e1 gates] 0]]
+foreach gate $clock_gates {gs::jumper $gate $high $clock_track}
+gs::mcon $clk_pin $clock_track
+gs::track_line $clock_track [concat $clk_pin $clock_gates]
+
+# Route X along the nfet track
+set x_gates [list [lindex [dict get $b1 gates] 1] [lindex [dict get $b2 gates] 0] [lindex [dict get $e1 gates] 1]]
+foreach gate $x_gates {gs::jumper $gate $low $n_track}
+set x_contacts [list $x_strip [lindex [dict get $c2 contacts] 0] $x_keeper_strip]
+foreach x $x_contacts {gs::mcon $x $n_track}
+gs::track_line $n_track [concat $x_gates $x_contacts]
+
+# Route D and CLKD between the rows
+set d_rect [gs::vstrip $d_pin]
+gs::track_wire $low [list [lindex [dict get $c1 gates] 1] $d_pin [lindex [dict get $c2 gates] 1]]
+gs::track_wire $high [list [lindex [dict get $c2 gates] 0] [lindex [dict get $a2 gates] 1] $clkd_strip]
+
+# Declare the pins
+gs::pin CLK $clk_rect locali input signal
+gs::pin D $d_rect locali input signal
+gs::pin Q $q_rect locali output signal
