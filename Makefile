@@ -20,7 +20,8 @@ all: cells
 cells: $(GDS) $(LEF)
 
 # Draw a cell in its own run folder
-build/run/%/done: cells/%/layout.tcl $(TECH)
+.SECONDEXPANSION:
+build/run/%/done: cells/%/layout.tcl cells/$$*/$$*.spice $(TECH)
 	@echo "[magic] drawing $*"
 	@rm -rf build/run/$* && mkdir -p build/run/$*
 	@cd build/run/$* && $(MAGIC) $(CURDIR)/tech/build_cell.tcl $(CURDIR)/cells/$* . . > magic.log 2>&1 \

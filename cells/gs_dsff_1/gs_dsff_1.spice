@@ -5,8 +5,8 @@
 * Delay the clock for the S1 closing path
 XMA1N CLKN CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMA1P CLKN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
-XMA2N CLKW CLKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.4
-XMA2P CLKW CLKN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.4
+XMA2N CLKW CLKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.55
+XMA2P CLKW CLKN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.55
 
 * Close the S1 window unless X has fallen
 XMBN1 VGND CLKW NB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -15,16 +15,16 @@ XMBP1 CLKB CLKW VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMBP2 VPWR X CLKB VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
 * Delay the clock by the separation in ID2
-XMD1N DN1 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.45
-XMD1P DN1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.45
-XMD2N CLKD DN1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.45
-XMD2P CLKD DN1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.45
+XMD1N DN1 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
+XMD1P DN1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=1.0
+XMD2N CLKD DN1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMD2P CLKD DN1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
 
 * Delay CLKD for the S2 closing path
 XME1N CLKDN CLKD VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XME1P CLKDN CLKD VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
-XME2N CLKDW CLKDN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.4
-XME2P CLKDW CLKDN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.4
+XME2N CLKDW CLKDN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
+XME2P CLKDW CLKDN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=1.0
 
 * Close the S2 window unless X has fallen
 XMFN1 VGND CLKDW NBD VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -47,8 +47,8 @@ XMS2S N2B CLKBD VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 * Keep X at both levels
 XMXBN XB X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMXBP XB X VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMKN VGND XB X VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
-XMKP VPWR XB X VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XMKN VGND XB X VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
+XMKP VPWR XB X VPB sky130_fd_pr__pfet_01v8 w=0.42 l=1.0
 
 * Drive Y from X while CLK is high
 XMYC VGND CLK NY VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

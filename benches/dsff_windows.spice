@@ -1,0 +1,170 @@
+gs_dsff_1 separation, windows, hold, captures and contention
+
+* Supply, clock and data
+* CLK crosses half swing at 1.02 ns and falls at 2.56 ns. D starts at drise and stays high until
+* dfall, both measured from the CLK edge. dlevel = 0 holds D low.
+.param dlevel=0 drise=-600p dfall=400p
+Vdd vdd 0 {vdd}
+Vclk clk 0 pulse(0 {vdd} 1n 40p 40p 1.5n 5n)
+Vd d 0 pwl(0 0 {1.0n+drise} 0 {1.04n+drise} {dlevel*vdd} {1.0n+dfall} {dlevel*vdd} {1.04n+dfall} 0)
+
+* Flip-flop with an inverter load
+Xdut clk d q vdd 0 vdd 0 gs_dsff_1
+Xload q qb vdd 0 vdd 0 gs_inv_1
+
+.control
+set num_threads=1
+setplot const
+let runs = 0
+let separation = 0
+let window1 = 0
+let window2 = 0
+let captured = 0
+let low = 0
+let high = 0
+
+* Measure separation and windows with D held low
+tran 1p 3n
+let half = v(vdd)[0] / 2
+meas tran separation_s trig v(clk) val=$&half rise=1 targ v(xdut.clkd) val=$&half rise=1
+meas tran window1_s trig v(clk) val=$&half rise=1 targ v(xdut.clkb) val=$&half fall=1
+meas tran window2_s trig v(xdut.clkd) val=$&half rise=1 targ v(xdut.clkbd) val=$&half fall=1
+let separation_ps = separation_s * 1e12
+let window1_ps = window1_s * 1e12
+let window2_ps = window2_s * 1e12
+let set_clock_high_ps = separation_ps + window2_ps
+echo "separation_ps = $&separation_ps"
+echo "window1_ps = $&window1_ps"
+echo "window2_ps = $&window2_ps"
+echo "set_clock_high_ps = $&set_clock_high_ps"
+let const.half = half
+let const.separation = separation_s
+let const.window1 = window1_s
+let const.window2 = window2_s
+let const.runs = 1
+setplot const
+
+* Find the time that precharge and S2 both conduct through a cycle with D held at 1
+* The precharge path needs CLK and CLKD low, and the S2 stack needs CLKD, D and CLKBD high.
+alterparam dlevel = 1
+alterparam dfall = 4n
+reset
+tran 1p 5.5n
+let half = v(vdd)[0] / 2
+let precharge_on = (v(clk) lt half) * (v(xdut.clkd) lt half)
+let s2_on = (v(xdut.clkd) gt half) * (v(d) gt half) * (v(xdut.clkbd) gt half)
+let both_on = precharge_on * s2_on
+let overlap = integ(both_on)
+let contention_ps = overlap[length(overlap) - 1] * 1e12
+echo "contention_ps = $&contention_ps"
+let const.runs = const.runs + 1
+setplot const
+
+* Store a 1 through S1 alone, with D falling before CLKD rises
+* The pulse ends at the close of the S1 window, or 20 ps before CLKD rises if that is sooner.
+let s1_fall = window1
+if s1_fall gt separation - 20e-12
+  let s1_fall = separation - 20e-12
+end
+alterparam dfall = $&s1_fall
+reset
+tran 1p 3n
+meas tran q_s1 find v(q) at=2.9n
+let half = v(vdd)[0] / 2
+let s1_capture = q_s1 gt half
+echo "s1_capture = $&s1_capture"
+let const.runs = const.runs + 1
+setplot const
+
+* Store a 1 through S2 alone, with D rising after the S1 window has closed
+let s2_rise = window1 + 20e-12
+let s2_fall = separation + window2
+alterparam drise = $&s2_rise
+alterparam dfall = $&s2_fall
+reset
+tran 1p 3n
+meas tran q_s2 find v(q) at=2.9n
+let half = v(vdd)[0] / 2
+let s2_capture = q_s2 gt half
+echo "s2_capture = $&s2_capture"
+let const.runs = const.runs + 1
+setplot const
+
+* Bisect on the D-high time that S1 alone turns into a 1
+* D falls at least 20 ps before CLKD rises, so S2 never sees it high.
+alterparam drise = -600p
+let high = separation - 20e-12
+alterparam dfall = $&high
+reset
+tran 1p 3n
+meas tran q_end find v(q) at=2.9n
+let half = v(vdd)[0] / 2
+let const.captured = q_end gt half
+let const.runs = const.runs + 1
+setplot const
+if captured
+  while high - low > 1e-12
+    let middle = (low + high) / 2
+    alterparam dfall = $&middle
+    reset
+    tran 1p 3n
+    meas tran q_end find v(q) at=2.9n
+    let const.runs = const.runs + 1
+    if q_end gt v(vdd)[0] / 2
+      let const.high = const.middle
+    else
+      let const.low = const.middle
+    end
+    setplot const
+  end
+  let hold_ps = high * 1e12
+  let window_minus_hold_ps = window1 * 1e12 - hold_ps
+  echo "hold_ps = $&hold_ps"
+  echo "window_minus_hold_ps = $&window_minus_hold_ps"
+else
+  echo "no hold: S1 alone stored no 1 before CLKD rose"
+end
+
+* Bisect on the D-high time that S2 alone turns into a 1
+* D rises 20 ps after the S1 window has closed, inside the S2 window, as it does when a pulse
+* that hid D from S1 ends.
+let hold1 = high
+let s2_rise = window1 + 20e-12
+let low = 0
+let high = separation + window2 - s2_rise
+alterparam drise = $&s2_rise
+let s2_fall = s2_rise + high
+alterparam dfall = $&s2_fall
+reset
+tran 1p 3n
+meas tran q_end find v(q) at=2.9n
+let half = v(vdd)[0] / 2
+let const.captured = q_end gt half
+let const.runs = const.runs + 1
+setplot const
+if captured
+  while high - low > 1e-12
+    let middle = (low + high) / 2
+    let s2_fall = s2_rise + middle
+    alterparam dfall = $&s2_fall
+    reset
+    tran 1p 3n
+    meas tran q_end find v(q) at=2.9n
+    let const.runs = const.runs + 1
+    if q_end gt v(vdd)[0] / 2
+      let const.high = const.middle
+    else
+      let const.low = const.middle
+    end
+    setplot const
+  end
+  let hold2_ps = high * 1e12
+  let window2_over_holds = window2 / (hold1 + high)
+  echo "hold2_ps = $&hold2_ps"
+  echo "window2_over_holds = $&window2_over_holds"
+else
+  echo "no S2 hold: D high to the close of the S2 window stored no 1"
+end
+echo "ngspice runs: $&runs"
+.endc
+.end
