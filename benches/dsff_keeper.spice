@@ -22,7 +22,7 @@ set num_threads=1
 setplot const
 let runs = 0
 let low_charge = 0
-let high_charge = 100e-15
+let high_charge = 50e-15
 let flipped = 0
 
 * Find the critical charge of X by bisection
@@ -35,7 +35,7 @@ let const.runs = const.runs + 1
 let const.flipped = x_end lt v(vdd)[0] / 2
 setplot const
 if flipped
-  while high_charge - low_charge > 0.2e-15
+  while high_charge - low_charge > 0.4e-15
     let middle = (low_charge + high_charge) / 2
     alterparam q = $&middle
     reset
@@ -63,7 +63,7 @@ if flipped
   let critical_fc = high_charge * 1e15
   echo "critical_fc = $&critical_fc"
 else
-  echo "no critical charge: 100 fC on X did not flip it"
+  echo "no critical charge: 50 fC on X did not flip it"
 end
 
 * Hold a stored 1 through 10 us with the clock stopped high
@@ -76,6 +76,51 @@ let const.runs = const.runs + 1
 let x_low_max_pct = 100 * x_peak / v(vdd)[0]
 echo "x_low_max_pct = $&x_low_max_pct"
 setplot const
+
+* Find the critical charge added to a low X by bisection
+* A pfet drain strike adds charge, so q is negative. It flips X when X is above half swing 1 ns later.
+let low_charge = 0
+let high_charge = 50e-15
+let added = -high_charge
+alterparam q = $&added
+reset
+tran 1p 3.8n
+meas tran x_end find v(xdut.x) at=3.8n
+let const.runs = const.runs + 1
+let const.flipped = x_end gt v(vdd)[0] / 2
+setplot const
+if flipped
+  while high_charge - low_charge > 0.4e-15
+    let middle = (low_charge + high_charge) / 2
+    let added = -middle
+    alterparam q = $&added
+    reset
+    tran 1p 3.8n
+    meas tran x_end find v(xdut.x) at=3.8n
+    let const.runs = const.runs + 1
+    if x_end gt v(vdd)[0] / 2
+      let const.high_charge = const.middle
+    else
+      let const.low_charge = const.middle
+    end
+    setplot const
+  end
+
+  * Strike with half of it and read X 1 ns later
+  let added = -high_charge / 2
+  alterparam q = $&added
+  reset
+  tran 1p 3.8n
+  meas tran x_end find v(xdut.x) at=3.8n
+  let const.runs = const.runs + 1
+  let x_low_restored_pct = 100 * x_end / v(vdd)[0]
+  echo "x_low_restored_pct = $&x_low_restored_pct"
+  setplot const
+  let critical_low_fc = high_charge * 1e15
+  echo "critical_low_fc = $&critical_low_fc"
+else
+  echo "no critical charge: 50 fC added to X did not flip it"
+end
 echo "ngspice runs: $&runs"
 .endc
 .end

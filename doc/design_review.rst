@@ -19,7 +19,7 @@ Findings of the first review
      - A 1 at D discharges X, the pfet gated by X raises Y, and an inverter from Y gave Q = 0, so every stored value and error count was inverted.
      - high
      - The polarities are fixed as X = !D, Y = D, Q = D, with Q driven from the latch's complement node YB through an inverter.
-     - In part. signoff's logic check passes on gs_sdff_1 at tt and ss, which holds Q = D. gs_dsff_1 and its s1_capture and s2_capture figures are not built yet (pending ``todo:review_R1``).
+     - signoff's logic check passes on gs_sdff_1 and gs_dsff_1 at tt and ss, which holds Q = D, and the rows dsff_s1_capture and dsff_s2_capture pass at both corners.
    * - R2
      - A min_pulse_width of separation plus the S2 window fails signoff, since the cell still stores through S1 at a clock-high 30% shorter. A clock-high below that sum also disables S2 without warning.
      - high
@@ -39,17 +39,17 @@ Findings of the first review
      - The closing path slows less than the nfet stack from tt to ss, so the S1 window fell short of the S1 hold at ss.
      - high
      - Each closing path is sized from the hold at ss with 15% margin, and the hold, clock-high and study clock period are recomputed at both corners.
-     - In part. The row sdff_window_covers_hold passes at tt and ss with the window 49% and 31% over the hold on the extracted netlist. The row dsff_window_covers_hold waits for gs_dsff_1 (pending ``todo:review_R5``).
+     - The rows sdff_window_covers_hold and dsff_window_covers_hold pass at tt and ss. On the extracted netlist the window is 49% and 31% over the hold in gs_sdff_1, and 58% and 74% in gs_dsff_1.
    * - R6
      - With D held at 1, CLKBD and CLKD stay high after CLK falls, so S2 fought the precharge pfet for about 230 ps every cycle.
      - medium
      - S2 and the precharge never conduct together, and dsff_windows prints contention_ps against a binding row.
-     - Nothing yet. The row dsff_no_contention will cover it (pending ``todo:review_R6``).
+     - In part. gs_dsff_1 precharges X through series pfets gated by CLK and CLKD, and the row dsff_no_contention passes with 0 ps at both corners. The shortest CLK-low pulse waits for the Liberty characteriser (pending ``todo:review_R6``).
    * - R7
      - The off precharge pfet leaks enough into X to hold it high, so the high-level keeper row passed without the keeper pfet.
      - medium
      - x_high_restored_pct is read 1 ns after a charge-sharing step and a strike on X of half its critical charge, and the keeper fault is split into a pfet and an nfet patch, each against its own row.
-     - In part. The faults sdff_no_pfet_keeper and sdff_no_nfet_keeper are caught by sdff_x_high and sdff_x_low on every sign-off. The gs_dsff_1 pair waits for that cell (pending ``todo:review_R7``).
+     - In part. sdff_no_pfet_keeper, sdff_no_nfet_keeper and dsff_no_pfet_keeper are caught on every sign-off. dsff_no_nfet_keeper is not caught by dsff_x_low, because the series precharge of gs_dsff_1 leaks less into X than the samplers leak out. The same patch is caught by the project's row dsff_x_low_restored as dsff_no_nfet_keeper_strike, and the uncaught entry stays open (pending ``gatedsampling:faults:dsff_no_nfet_keeper`` and ``todo:review_R7``).
    * - R8
      - The coarse grid never reached a pulse ending just before the S2 window closes, and a first 50% crossing of Q read the wrong edge.
      - high
@@ -59,12 +59,12 @@ Findings of the first review
      - A literal 14 um tap pitch left 13.44 um between taps, too narrow for gs_dsff_1.
      - medium
      - Taps are placed by ``tapcell -distance 14``, and no row cell is wider than 27 um.
-     - In part. signoff's drc check places gs_inv_1 and gs_fill_1 between gs_tap cells and passes. Placement by tapcell waits for the routed block (pending ``todo:review_R9``).
+     - In part. gs_dsff_1 is 21.12 um wide, and signoff's drc check places every row cell between gs_tap cells and passes. Placement by tapcell waits for the routed block (pending ``todo:review_R9``).
 
 Cases of the second review
 --------------------------
 
-These cases were found by reading the plan. Each concerns a part that is not built yet, so the rule is recorded here and the case stands in ``signoff/pending`` until the part exists.
+These cases were found by reading the plan. Where a case concerns a part that is not built yet, the rule is recorded here and the case stands in ``signoff/pending`` until the part exists.
 
 .. list-table::
    :header-rows: 1
@@ -85,4 +85,4 @@ These cases were found by reading the plan. Each concerns a part that is not bui
    * - C3
      - A pulse that starts just before S1's hold ends one hold after CLKD rises, so S2 needs a window of about twice the hold, more than the 1.15 times the hold that the sizing rule gives. A wider window then lets the latency search find captures later than hold plus separation.
      - The S2 window is sized for S1's hold plus S2's own discharge time, with 15% margin at both corners. dsff_latency searches only pulses up to the separation in width.
-     - not built yet (``todo:case_s2_window_and_latency``)
+     - Fixed for the window. The bench dsff_windows measures the S2 hold, and the project's row dsff_window2_covers_holds holds window 2 to at least 1.15 times the sum of both holds (1.38 at tt, 1.18 at ss). The bounded latency search waits for dsff_latency (``todo:case_s2_window_and_latency``).

@@ -1,0 +1,298 @@
+# gs_dsff_1 bench figures against a second simulation
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests cases waveform.tcl]
+set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set library [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
+set config [file join $root signoff gatedsampling.toml]
+set scratch [file join $root build tests dsff_[pid]]
+set extracted [file join $scratch extracted]
+file mkdir $scratch
+
+# Start ngspice as the kit intends
+# The kit's spinit selects HSPICE-compatible behaviour, which changes the results.
+file copy -force [file join $pdk_root sky130A libs.tech combined spinit] [file join $scratch .spiceinit]
+set env(SPICE_USERINIT_DIR) $scratch
+
+# Run signoff from the project root
+# Each run gets its own folder under the scratch folder, because signoff refuses a folder
+# that another run of the same bench or cells is using.
+proc run_signoff {args} {
+    global root
+    set here [pwd]
+    cd $root
+    set status [catch {exec signoff {*}$args 2>@1} output]
+    cd $here
+    return $output
+}
+
+# Read a bench's figures at one corner from signoff
+proc bench_figures {bench corner} {
+    global config scratch
+    puts "  signoff sim $bench at $corner"
+    set output [run_signoff sim $config $bench --corner $corner --out [file join $scratch sim_${bench}_$corner]]
+    if {![regexp -line "^$bench $corner: (.*)\$" $output -> line]} {error "signoff sim $bench printed no figures:\n$output"}
+    set figures [dict create]
+    foreach {-> name value} [regexp -all -inline {(\w+)=([-+0-9.e]+)(?:,|$)} $line] {
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# Write a time in picoseconds as a SPICE value
+proc picoseconds {value} {
+    return [format %.3fp $value]
+}
+
+# Write the clock with a given high time at half swing
+# The 40 ps edges add half of each to the pulse width, so the width is the high time less 40 ps.
+proc clock_line {high_ps} {
+    return "Vclk clk 0 pulse(0 {vdd} 1n 40p 40p [picoseconds [expr {$high_ps - 40}]] 5n)"
+}
+
+# Stimulus shared with the benches
+set edge_clock [clock_line 1540]
+set edge_data "Vd d 0 pwl(0 0 {1.0n+drise} 0 {1.04n+drise} {dlevel*vdd} {1.0n+dfall} {dlevel*vdd} {1.04n+dfall} 0)"
+set stopped_clock "Vclk clk 0 pwl(0 0 1n 0 1.04n {vdd})"
+set keeper_data "Vd d 0 pwl(0 {(1-high)*vdd} 2.6n {(1-high)*vdd} 2.64n {high*vdd})"
+set defaults [dict create @DLEVEL@ 0 @DRISE@ -600p @DFALL@ 400p @HIGH@ 1 @CHARGE@ 0 \
+    @CLOCK@ $edge_clock @DATA@ $edge_data @TRAN@ "1p 3n"]
+
+# Run one case of the raw deck and read its waveform
+proc raw_case {name values {corner tt}} {
+    global root library scratch extracted defaults
+    set conditions [dict create tt {1.8 25} ss {1.6 100}]
+    lassign [dict get $conditions $corner] vdd temp
+    set values [dict merge $defaults $values]
+    set output [file join $scratch $name.txt]
+    dict set values @CORNER@ $corner
+    dict set values @VDD@ $vdd
+    dict set values @TEMP@ $temp
+    dict set values @LIB@ $library
+    dict set values @EXTRACTED@ $extracted
+    dict set values @OUTPUT@ $output
+
+    set handle [open [file join $root tests cases dsff_raw.spice]]
+    set deck [string map $values [read $handle]]
+    close $handle
+    set path [file join $scratch $name.spice]
+    set handle [open $path w]
+    puts $handle $deck
+    close $handle
+
+    puts "  ngspice $name"
+    exec ngspice -b $path > [file join $scratch $name.out] 2>@1
+    return [waveform::read $output]
+}
+
+# List every crossing of a level in one direction
+# The search restarts at the sample after each crossing, since waveform::crossing would
+# otherwise find the same one again.
+proc crossings {wave name level edge} {
+    set times {}
+    set after 0
+    while {![catch {waveform::crossing $wave $name $level $edge $after} time]} {
+        lappend times $time
+        set next ""
+        foreach row [dict get $wave rows] {
+            if {[lindex $row 0] > $time} {
+                set next [lindex $row 0]
+                break
+            }
+        }
+        if {$next eq ""} break
+        set after $next
+    }
+    return $times
+}
+
+# Read Q at the end of a capture case
+proc stored {wave} {
+    set q [waveform::at $wave v(q) 2.9e-9]
+    puts "    Q at 2.9 ns: $q V"
+    return [expr {$q > 0.9}]
+}
+
+# Run the D-low case once for the three edge tests
+proc held_low {} {
+    global held_low_wave
+    if {![info exists held_low_wave]} {
+        set held_low_wave [raw_case held_low {}]
+    }
+    return $held_low_wave
+}
+
+# Extract the cells once
+puts "  signoff extract gs_dsff_1 gs_inv_1"
+run_signoff extract $config gs_dsff_1 gs_inv_1 --out [file join $scratch extract] --to $extracted
+foreach cell {gs_dsff_1 gs_inv_1} {
+    if {![file exists [file join $extracted $cell.spice]]} {error "signoff extract wrote no $cell.spice"}
+}
+
+set windows [bench_figures dsff_windows tt]
+set keeper [bench_figures dsff_keeper tt]
+set keeper_slow [bench_figures dsff_keeper ss]
+
+set separation [dict get $windows separation_ps]
+set window1 [dict get $windows window1_ps]
+set window2 [dict get $windows window2_ps]
+set clock_high [dict get $windows set_clock_high_ps]
+set hold [dict get $windows hold_ps]
+set hold2 [dict get $windows hold2_ps]
+set s2_rise [expr {$window1 + 20}]
+set s2_close [expr {$separation + $window2}]
+
+test dsff-separation-raw {CLK to CLKD from the raw waveform matches the bench within 1 ps} -body {
+    set wave [held_low]
+    set start [waveform::crossing $wave v(clk) 0.9 rise]
+    set end [waveform::crossing $wave v(xdut.clkd) 0.9 rise $start]
+    set raw [expr {($end - $start) * 1e12}]
+    puts "    separation: raw $raw ps, bench $separation ps"
+    expr {abs($raw - $separation) <= 1.0}
+} -result 1
+
+test dsff-window1-raw {the S1 window from the raw waveform matches the bench within 1 ps} -body {
+    set wave [held_low]
+    set start [waveform::crossing $wave v(clk) 0.9 rise]
+    set end [waveform::crossing $wave v(xdut.clkb) 0.9 fall $start]
+    set raw [expr {($end - $start) * 1e12}]
+    puts "    window1: raw $raw ps, bench $window1 ps"
+    expr {abs($raw - $window1) <= 1.0}
+} -result 1
+
+test dsff-window2-raw {the S2 window from the raw waveform matches the bench within 1 ps} -body {
+    set wave [held_low]
+    set start [waveform::crossing $wave v(xdut.clkd) 0.9 rise]
+    set end [waveform::crossing $wave v(xdut.clkbd) 0.9 fall $start]
+    set raw [expr {($end - $start) * 1e12}]
+    puts "    window2: raw $raw ps, bench $window2 ps"
+    expr {abs($raw - $window2) <= 1.0}
+} -result 1
+
+test dsff-hold-above {D falling 2 ps past the bench's hold stores a 1} -body {
+    puts "    D falls [expr {$hold + 2}] ps after the edge, hold $hold ps"
+    stored [raw_case hold_above [dict create @DLEVEL@ 1 @DFALL@ [picoseconds [expr {$hold + 2}]]]]
+} -result 1
+
+test dsff-hold-below {D falling 2 ps short of the bench's hold stores a 0} -body {
+    puts "    D falls [expr {$hold - 2}] ps after the edge, hold $hold ps"
+    stored [raw_case hold_below [dict create @DLEVEL@ 1 @DFALL@ [picoseconds [expr {$hold - 2}]]]]
+} -result 0
+
+test dsff-hold2-above {D high 2 ps past the bench's S2 hold stores a 1} -body {
+    set fall [expr {$s2_rise + $hold2 + 2}]
+    puts "    D high from $s2_rise ps to $fall ps after the edge, hold2 $hold2 ps"
+    stored [raw_case hold2_above [dict create @DLEVEL@ 1 @DRISE@ [picoseconds $s2_rise] @DFALL@ [picoseconds $fall]]]
+} -result 1
+
+test dsff-hold2-below {D high 2 ps short of the bench's S2 hold stores a 0} -body {
+    set fall [expr {$s2_rise + $hold2 - 2}]
+    puts "    D high from $s2_rise ps to $fall ps after the edge, hold2 $hold2 ps"
+    stored [raw_case hold2_below [dict create @DLEVEL@ 1 @DRISE@ [picoseconds $s2_rise] @DFALL@ [picoseconds $fall]]]
+} -result 0
+
+# End the pulse as the bench does, at the S1 window's close or 20 ps before CLKD rises
+test dsff-s1-capture-raw {D high only around the S1 window gives the bench's s1_capture} -body {
+    set fall [expr {min($window1, $separation - 20)}]
+    puts "    D falls $fall ps after the edge"
+    set raw [stored [raw_case s1_capture [dict create @DLEVEL@ 1 @DFALL@ [picoseconds $fall]]]]
+    set bench [dict get $windows s1_capture]
+    puts "    s1 capture: raw $raw, bench $bench"
+    expr {$raw == $bench}
+} -result 1
+
+test dsff-s2-capture-raw {D high only around the S2 window gives the bench's s2_capture} -body {
+    puts "    D high from $s2_rise ps to $s2_close ps after the edge"
+    set raw [stored [raw_case s2_capture [dict create @DLEVEL@ 1 @DRISE@ [picoseconds $s2_rise] @DFALL@ [picoseconds $s2_close]]]]
+    set bench [dict get $windows s2_capture]
+    puts "    s2 capture: raw $raw, bench $bench"
+    expr {$raw == $bench}
+} -result 1
+
+# Integrate over the samples as ngspice's integ does, so that both count the same steps
+test dsff-contention-raw {precharge and S2 overlap through a cycle matches the bench within 1 ps} -body {
+    set wave [raw_case contention [dict create @DLEVEL@ 1 @DFALL@ 4n @TRAN@ "1p 5.5n"]]
+    set columns {}
+    foreach name {v(clk) v(d) v(xdut.clkd) v(xdut.clkbd)} {
+        lappend columns [waveform::column $wave $name]
+    }
+
+    set overlap 0.0
+    set previous {}
+    foreach row [dict get $wave rows] {
+        lassign [lmap column $columns {lindex $row $column}] clk d clkd clkbd
+        set precharge [expr {$clk < 0.9 && $clkd < 0.9}]
+        set s2 [expr {$clkd > 0.9 && $d > 0.9 && $clkbd > 0.9}]
+        set time [lindex $row 0]
+        set both [expr {$precharge && $s2}]
+        if {$previous ne ""} {
+            lassign $previous time0 both0
+            set overlap [expr {$overlap + ($time - $time0) * ($both + $both0) / 2.0}]
+        }
+        set previous [list $time $both]
+    }
+    set raw [expr {$overlap * 1e12}]
+    set bench [dict get $windows contention_ps]
+    puts "    contention: raw $raw ps, bench $bench ps"
+
+    # Find how long CLK has been low each time CLKD falls
+    set clk_falls [crossings $wave v(clk) 0.9 fall]
+    set gaps {}
+    foreach clkd_fall [crossings $wave v(xdut.clkd) 0.9 fall] {
+        set clk_fall ""
+        foreach time $clk_falls {
+            if {$time < $clkd_fall} {set clk_fall $time}
+        }
+        if {$clk_fall ne ""} {lappend gaps [expr {($clkd_fall - $clk_fall) * 1e12}]}
+    }
+    if {[llength $gaps] == 0} {error "CLKD never falls after CLK in the contention run"}
+    puts "    CLK low before CLKD falls: least [tcl::mathfunc::min {*}$gaps] ps"
+    expr {abs($raw - $bench) <= 1.0}
+} -result 1
+
+test dsff-x-high-raw {X after half the critical charge matches the bench within 1% of VDD} -body {
+    set charge [format %.4ff [expr {[dict get $keeper critical_fc] / 2}]]
+    set wave [raw_case x_high [dict create @CHARGE@ $charge \
+        @CLOCK@ $stopped_clock @DATA@ $keeper_data @TRAN@ "1p 3.8n"]]
+    set raw [expr {100 * [waveform::at $wave v(xdut.x) 3.8e-9] / 1.8}]
+    set bench [dict get $keeper x_high_restored_pct]
+    puts "    x high: raw $raw %, bench $bench %"
+    expr {abs($raw - $bench) <= 1.0}
+} -result 1
+
+# Compare the low level at ss, where the off precharge pfets leak most
+test dsff-x-low-raw {the highest X through 10 us at ss matches the bench within 2%} -body {
+    set wave [raw_case x_low [dict create @HIGH@ 0 \
+        @CLOCK@ $stopped_clock @DATA@ $keeper_data @TRAN@ "100p 10.003u 0 2n"] ss]
+    set raw [expr {100 * [waveform::peak $wave v(xdut.x) 2.7e-9 10.003e-6] / 1.6}]
+    set bench [dict get $keeper_slow x_low_max_pct]
+    puts "    x low: raw $raw %, bench $bench %"
+    expr {abs($raw - $bench) <= 0.02 * abs($bench) + 1e-6}
+} -result 1
+
+# Shorten only the clock's high time
+test dsff-r2-short-clock {CLK high for 0.9 of set_clock_high loses a D seen only by S2} -body {
+    set high [expr {0.9 * $clock_high}]
+    puts "    CLK high $high ps, D high from $s2_rise ps to $s2_close ps after the edge"
+    stored [raw_case r2_short [dict create @DLEVEL@ 1 @DRISE@ [picoseconds $s2_rise] @DFALL@ [picoseconds $s2_close] \
+        @CLOCK@ [clock_line $high]]]
+} -result 0
+
+test dsff-r2-full-clock {CLK high for set_clock_high stores a D seen only by S2} -body {
+    puts "    CLK high $clock_high ps, D high from $s2_rise ps to $s2_close ps after the edge"
+    stored [raw_case r2_full [dict create @DLEVEL@ 1 @DRISE@ [picoseconds $s2_rise] @DFALL@ [picoseconds $s2_close] \
+        @CLOCK@ [clock_line $clock_high]]]
+} -result 1
+
+test dsff-late-s2-capture {D rising hold2 + 10 ps before the S2 window closes stores a 1} -body {
+    set rise [expr {$s2_close - $hold2 - 10}]
+    puts "    CLK high $clock_high ps, D rises $rise ps after the edge and stays high"
+    stored [raw_case late_s2 [dict create @DLEVEL@ 1 @DRISE@ [picoseconds $rise] @DFALL@ 4n \
+        @CLOCK@ [clock_line $clock_high]]]
+} -result 1
+
+file delete -force $scratch
+cleanupTests

@@ -2,7 +2,7 @@
 
 gatedsampling is a SKY130 standard-cell library for studying how pulsed, precharged flip-flops capture single-event transients. Its two central cells are the dual-sampling flip-flop gs_dsff_1 and its semidynamic single-sampler peer gs_sdff_1. Both are compared with the kit's sky130_fd_sc_hd__dfxtp_1 after extraction, under injected collected charge and with skewed inverters ahead of them. The supporting cells are drawn in the library's own row template so that they abut and route in a dense block.
 
-This release holds the row template, its first cells and the single-sampler flip-flop.
+This release holds the row template, its first cells and both flip-flops.
 
 | cell | function | sites | area (um2) |
 |---|---|---|---|
@@ -10,6 +10,7 @@ This release holds the row template, its first cells and the single-sampler flip
 | gs_tap | well and substrate ties | 1 | 1.5984 |
 | gs_fill_1 | filler | 1 | 1.5984 |
 | gs_sdff_1 | semidynamic D flip-flop, rising edge | 26 | 41.5584 |
+| gs_dsff_1 | dual-sampling D flip-flop, rising edge, SET-filtering | 44 | 70.3296 |
 
 The template is described in `doc/template.rst`, each cell in `doc/cells/`, and the open findings of the design review in `doc/design_review.rst`.
 
