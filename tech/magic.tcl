@@ -314,6 +314,20 @@ proc gs::bridge {strip index row x} {
     gs::paint locali [list [expr {min($x1, $x - $half)}] $y1 [expr {max($x2, $x + $half)}] $y2]
 }
 
+# Bridge a contact column to a strip in every row that has it
+proc gs::bridges {strip index x} {
+    foreach row {n p} {
+        if {[lindex [dict get $strip $row] $index] ne ""} {gs::bridge $strip $index $row $x}
+    }
+}
+
+# Join a contact column to a new vertical strip
+proc gs::join {strip index x {net ""}} {
+    set rect [gs::vstrip $x $net]
+    gs::bridges $strip $index $x
+    return $rect
+}
+
 # Draw an li1 run along a contact level
 proc gs::run {level x1 x2} {
     lassign [gs::level $level] bottom top

@@ -61,14 +61,10 @@ set a1 [gs::strip $a1_start $a1_columns]
 gs::rail $a1 1 n
 gs::rail $a1 1 p
 set clkn_strip [expr {$a1_start - $offset}]
-gs::vstrip $clkn_strip CLKN
-gs::bridge $a1 0 n $clkn_strip
-gs::bridge $a1 0 p $clkn_strip
+gs::join $a1 0 $clkn_strip CLKN
 gs::run low $clkn_strip [lindex [dict get $a1 gates] 1]
 set clkw_strip [expr {[lindex [dict get $a1 contacts] end] + $offset}]
-gs::vstrip $clkw_strip CLKW
-gs::bridge $a1 2 n $clkw_strip
-gs::bridge $a1 2 p $clkw_strip
+gs::join $a1 2 $clkw_strip CLKW
 
 # Close the S1 window
 set b1 [gs::strip $b1_start $b1_columns]
@@ -76,9 +72,7 @@ gs::rail $b1 0 n
 gs::rail $b1 1 p
 gs::run high $clkw_strip [lindex [dict get $b1 gates] 0]
 set clkb_strip [expr {[lindex [dict get $b1 contacts] end] + $offset}]
-gs::vstrip $clkb_strip CLKB
-gs::bridge $b1 2 n $clkb_strip
-gs::bridge $b1 2 p $clkb_strip
+gs::join $b1 2 $clkb_strip CLKB
 gs::track_wire $local_track [list [lindex [dict get $b1 contacts] 0] $clkb_strip]
 gs::label NB [gs::contact_rect $b1 1 n] locali
 
@@ -86,9 +80,7 @@ gs::label NB [gs::contact_rect $b1 1 n] locali
 set c1 [gs::strip $c1_start $c1_columns]
 gs::rail $c1 0 n
 gs::run high $clkb_strip [lindex [dict get $c1 gates] 0]
-gs::vstrip $x_strip X
-gs::bridge $c1 3 n $x_strip
-gs::bridge $c1 3 p $x_strip
+gs::join $c1 3 $x_strip X
 gs::label N1B [gs::contact_rect $c1 1 n] locali
 gs::label N1A [gs::contact_rect $c1 2 n] locali
 gs::label NP [gs::contact_rect $c1 2 p] locali
@@ -106,9 +98,7 @@ set b2 [gs::strip $b2_start $b2_columns]
 gs::rail $b2 2 n
 gs::rail $b2 1 p
 set clkbd_strip [expr {$b2_start - $offset}]
-gs::vstrip $clkbd_strip CLKBD
-gs::bridge $b2 0 n $clkbd_strip
-gs::bridge $b2 0 p $clkbd_strip
+gs::join $b2 0 $clkbd_strip CLKBD
 gs::run high $clkbd_strip [lindex [dict get $c2 gates] 2]
 gs::track_wire $local_track [list $clkbd_strip [lindex [dict get $b2 contacts] 2]]
 gs::label NBD [gs::contact_rect $b2 1 n] locali
@@ -118,14 +108,10 @@ set a2 [gs::strip $a2_start $a2_columns]
 gs::rail $a2 1 n
 gs::rail $a2 1 p
 set clkdw_strip [expr {$a2_start - $offset}]
-gs::vstrip $clkdw_strip CLKDW
-gs::bridge $a2 0 n $clkdw_strip
-gs::bridge $a2 0 p $clkdw_strip
+gs::join $a2 0 $clkdw_strip CLKDW
 gs::run high $clkdw_strip [lindex [dict get $b2 gates] 1]
 set clkdn_strip [expr {[lindex [dict get $a2 contacts] end] + $offset}]
-gs::vstrip $clkdn_strip CLKDN
-gs::bridge $a2 2 n $clkdn_strip
-gs::bridge $a2 2 p $clkdn_strip
+gs::join $a2 2 $clkdn_strip CLKDN
 gs::run low $clkdn_strip [lindex [dict get $a2 gates] 0]
 
 # Delay CLK by the separation
@@ -133,13 +119,9 @@ set id2 [gs::strip $id2_start $id2_columns]
 gs::rail $id2 1 n
 gs::rail $id2 1 p
 set clkd_strip [expr {$id2_start - $offset}]
-gs::vstrip $clkd_strip CLKD
-gs::bridge $id2 0 n $clkd_strip
-gs::bridge $id2 0 p $clkd_strip
+gs::join $id2 0 $clkd_strip CLKD
 set dn1_strip [expr {[lindex [dict get $id2 contacts] end] + $offset}]
-gs::vstrip $dn1_strip DN1
-gs::bridge $id2 2 n $dn1_strip
-gs::bridge $id2 2 p $dn1_strip
+gs::join $id2 2 $dn1_strip DN1
 gs::run low $dn1_strip [lindex [dict get $id2 gates] 0]
 
 # Keep X
@@ -147,14 +129,10 @@ set k [gs::strip $k_start $k_columns]
 gs::rail $k 1 n
 gs::rail $k 1 p
 set xb_strip [expr {$k_start - $offset}]
-gs::vstrip $xb_strip XB
-gs::bridge $k 0 n $xb_strip
-gs::bridge $k 0 p $xb_strip
+gs::join $k 0 $xb_strip XB
 gs::run high $xb_strip [lindex [dict get $k gates] 1]
 set x_keeper_strip [expr {[lindex [dict get $k contacts] end] + $offset}]
-gs::vstrip $x_keeper_strip
-gs::bridge $k 2 n $x_keeper_strip
-gs::bridge $k 2 p $x_keeper_strip
+gs::join $k 2 $x_keeper_strip
 gs::run low [lindex [dict get $k gates] 0] $x_keeper_strip
 
 # Drive Y from X
@@ -162,22 +140,17 @@ set e1 [gs::strip $e1_start $e1_columns]
 gs::rail $e1 0 n
 gs::rail $e1 1 p
 set y_strip [expr {[lindex [dict get $e1 contacts] end] + $break / 2.0}]
-gs::vstrip $y_strip Y
-gs::bridge $e1 2 n $y_strip
-gs::bridge $e1 2 p $y_strip
+gs::join $e1 2 $y_strip Y
 gs::label NY [gs::contact_rect $e1 1 n] locali
 
 # Hold Y with the latch pair
 set e2 [gs::strip $e2_start $e2_columns]
 gs::rail $e2 1 n
 gs::rail $e2 1 p
-gs::bridge $e2 0 n $y_strip
-gs::bridge $e2 0 p $y_strip
+gs::bridges $e2 0 $y_strip
 gs::run low $y_strip [lindex [dict get $e2 gates] 1]
 set yb_strip [expr {[lindex [dict get $e2 contacts] end] + $offset}]
-gs::vstrip $yb_strip YB
-gs::bridge $e2 2 n $yb_strip
-gs::bridge $e2 2 p $yb_strip
+gs::join $e2 2 $yb_strip YB
 gs::run high [lindex [dict get $e2 gates] 0] $yb_strip
 
 # Drive Q
@@ -185,9 +158,7 @@ set e3 [gs::strip $e3_start $e3_columns]
 gs::rail $e3 0 n
 gs::rail $e3 0 p
 gs::run low $yb_strip [lindex [dict get $e3 gates] 0]
-set q_rect [gs::vstrip $q_pin]
-gs::bridge $e3 1 n $q_pin
-gs::bridge $e3 1 p $q_pin
+set q_rect [gs::join $e3 1 $q_pin]
 
 # Route CLK along the upper pfet track
 set clk_rect [gs::vstrip $clk_pin]

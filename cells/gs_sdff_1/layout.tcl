@@ -44,14 +44,10 @@ set a [gs::strip $a_start $a_columns]
 gs::rail $a 1 n
 gs::rail $a 1 p
 set clkn_strip [expr {$a_start - $offset}]
-gs::vstrip $clkn_strip CLKN
-gs::bridge $a 0 n $clkn_strip
-gs::bridge $a 0 p $clkn_strip
+gs::join $a 0 $clkn_strip CLKN
 gs::run low $clkn_strip [lindex [dict get $a gates] 1]
 set clkw_strip [expr {$a_end + $offset}]
-gs::vstrip $clkw_strip CLKW
-gs::bridge $a 2 n $clkw_strip
-gs::bridge $a 2 p $clkw_strip
+gs::join $a 2 $clkw_strip CLKW
 
 # Close the window
 set b [gs::strip $b_start $b_columns]
@@ -59,9 +55,7 @@ gs::rail $b 0 n
 gs::rail $b 1 p
 gs::run high $clkw_strip [lindex [dict get $b gates] 0]
 set clkb_strip [expr {$b_end + $offset}]
-gs::vstrip $clkb_strip CLKB
-gs::bridge $b 2 n $clkb_strip
-gs::bridge $b 2 p $clkb_strip
+gs::join $b 2 $clkb_strip CLKB
 gs::label NB [gs::contact_rect $b 1 n] locali
 
 # Drive Y from X
@@ -69,22 +63,17 @@ set e1 [gs::strip $e1_start $e1_columns]
 gs::rail $e1 0 n
 gs::rail $e1 1 p
 set y_strip [expr {$e1_end + $break / 2.0}]
-gs::vstrip $y_strip Y
-gs::bridge $e1 2 n $y_strip
-gs::bridge $e1 2 p $y_strip
+gs::join $e1 2 $y_strip Y
 gs::label NY [gs::contact_rect $e1 1 n] locali
 
 # Hold Y with the latch pair
 set e2 [gs::strip $e2_start $e2_columns]
 gs::rail $e2 1 n
 gs::rail $e2 1 p
-gs::bridge $e2 0 n $y_strip
-gs::bridge $e2 0 p $y_strip
+gs::bridges $e2 0 $y_strip
 gs::run low $y_strip [lindex [dict get $e2 gates] 1]
 set yb_strip [expr {$e2_end + $offset}]
-gs::vstrip $yb_strip YB
-gs::bridge $e2 2 n $yb_strip
-gs::bridge $e2 2 p $yb_strip
+gs::join $e2 2 $yb_strip YB
 gs::run high [lindex [dict get $e2 gates] 0] $yb_strip
 
 # Drive Q
@@ -92,29 +81,22 @@ set e3 [gs::strip $e3_start $e3_columns]
 gs::rail $e3 0 n
 gs::rail $e3 0 p
 gs::run low $yb_strip [lindex [dict get $e3 gates] 0]
-set q_rect [gs::vstrip $q_pin]
-gs::bridge $e3 1 n $q_pin
-gs::bridge $e3 1 p $q_pin
+set q_rect [gs::join $e3 1 $q_pin]
 
 # Keep X
 set d [gs::strip $d_start $d_columns]
 gs::rail $d 1 n
 gs::rail $d 1 p
-gs::vstrip $xb_strip XB
-gs::bridge $d 0 n $xb_strip
-gs::bridge $d 0 p $xb_strip
+gs::join $d 0 $xb_strip XB
 gs::run high $xb_strip [lindex [dict get $d gates] 1]
 set x_strip [expr {$d_end + $break / 2.0}]
-gs::vstrip $x_strip X
-gs::bridge $d 2 n $x_strip
-gs::bridge $d 2 p $x_strip
+gs::join $d 2 $x_strip X
 
 # Precharge X and sample D
 set c [gs::strip $c_start $c_columns]
 gs::rail $c 3 n
 gs::rail $c 1 p
-gs::bridge $c 0 n $x_strip
-gs::bridge $c 0 p $x_strip
+gs::bridges $c 0 $x_strip
 gs::run high [lindex [dict get $c gates] 2] $clkb_jumper
 gs::vstrip $clkb_jumper
 gs::label N1A [gs::contact_rect $c 1 n] locali
