@@ -24,7 +24,7 @@ Findings of the first review
      - A min_pulse_width of separation plus the S2 window fails signoff, since the cell still stores through S1 at a clock-high 30% shorter. A clock-high below that sum also disables S2 without warning.
      - high
      - Liberty states the functional min_pulse_width found by bisection, and set_clock_high_ps is a separate figure and cell attribute. A project test shows that a pulse narrower than the separation is lost at 0.9 times that clock-high.
-     - Nothing yet (pending ``todo:review_R2``).
+     - In part. dsff_windows reports set_clock_high_ps (758 ps at tt, 1200 ps at ss). The project test dsff-r2-full-clock stores a D seen only by S2 at that clock-high. Its partner dsff-r2-short-clock, written as the fix asks, fails and is a listed miss, because the precharge of gs_dsff_1 waits for CLKD, so S2 goes on sampling after CLK falls and the 1 is still stored at 0.9 times that clock-high. Liberty's min_pulse_width and the cell attribute wait for the characteriser (pending ``todo:review_R2``).
    * - R3
      - A shortened delay chain also shrinks the measured separation, so the SET grid caught it only when a t0 point fell into a narrow band.
      - high
@@ -81,7 +81,7 @@ These cases were found by reading the plan. Where a case concerns a part that is
    * - C2
      - At a clock-high of exactly separation plus window2, CLK falls while S2 is still pulling X low late in its window, and the precharge lifts X before the latch has switched, so a 1 is lost at the clock-high that Liberty states.
      - set_clock_high in Liberty is found by bisecting the clock-high with the aimed pulses at each corner, until the stored 1 is lost. The sum stays as the reported figure of the locked row.
-     - not built yet (``todo:case_set_clock_high_bisect``)
+     - Already handled by the design. gs_dsff_1 takes the other permitted option, a precharge through series pfets gated by CLK and CLKD, so CLK falling does not lift X. The project test dsff-late-s2-capture stores a 1 with CLK high for exactly set_clock_high_ps and D high only for the S2 hold plus 10 ps before the S2 window closes. Filling the Liberty attribute by bisection waits for Liberty and dsff_set (``todo:case_set_clock_high_bisect``).
    * - C3
      - A pulse that starts just before S1's hold ends one hold after CLKD rises, so S2 needs a window of about twice the hold, more than the 1.15 times the hold that the sizing rule gives. A wider window then lets the latency search find captures later than hold plus separation.
      - The S2 window is sized for S1's hold plus S2's own discharge time, with 15% margin at both corners. dsff_latency searches only pulses up to the separation in width.

@@ -24,7 +24,7 @@ proc run_signoff {args} {
     global root
     set here [pwd]
     cd $root
-    set status [catch {exec signoff {*}$args 2>@1} output]
+    catch {exec signoff {*}$args 2>@1} output
     cd $here
     return $output
 }
@@ -53,7 +53,7 @@ proc clock_line {high_ps} {
     return "Vclk clk 0 pulse(0 {vdd} 1n 40p 40p [picoseconds [expr {$high_ps - 40}]] 5n)"
 }
 
-# Stimulus shared with the benches
+# Copy the benches' stimulus
 set edge_clock [clock_line 1540]
 set edge_data "Vd d 0 pwl(0 0 {1.0n+drise} 0 {1.04n+drise} {dlevel*vdd} {1.0n+dfall} {dlevel*vdd} {1.04n+dfall} 0)"
 set stopped_clock "Vclk clk 0 pwl(0 0 1n 0 1.04n {vdd})"
@@ -112,7 +112,7 @@ proc crossings {wave name level edge} {
 # Read Q at the end of a capture case
 proc stored {wave} {
     set q [waveform::at $wave v(q) 2.9e-9]
-    puts "    Q at 2.9 ns: $q V"
+    puts [format "    Q at 2.9 ns: %.3f V" $q]
     return [expr {$q > 0.9}]
 }
 
@@ -132,10 +132,12 @@ foreach cell {gs_dsff_1 gs_inv_1} {
     if {![file exists [file join $extracted $cell.spice]]} {error "signoff extract wrote no $cell.spice"}
 }
 
+# Read the bench figures
 set windows [bench_figures dsff_windows tt]
 set keeper [bench_figures dsff_keeper tt]
 set keeper_slow [bench_figures dsff_keeper ss]
 
+# Name the figures the cases use
 set separation [dict get $windows separation_ps]
 set window1 [dict get $windows window1_ps]
 set window2 [dict get $windows window2_ps]
@@ -150,7 +152,7 @@ test dsff-separation-raw {CLK to CLKD from the raw waveform matches the bench wi
     set start [waveform::crossing $wave v(clk) 0.9 rise]
     set end [waveform::crossing $wave v(xdut.clkd) 0.9 rise $start]
     set raw [expr {($end - $start) * 1e12}]
-    puts "    separation: raw $raw ps, bench $separation ps"
+    puts [format "    separation: raw %.2f ps, bench %s ps" $raw $separation]
     expr {abs($raw - $separation) <= 1.0}
 } -result 1
 
@@ -159,7 +161,7 @@ test dsff-window1-raw {the S1 window from the raw waveform matches the bench wit
     set start [waveform::crossing $wave v(clk) 0.9 rise]
     set end [waveform::crossing $wave v(xdut.clkb) 0.9 fall $start]
     set raw [expr {($end - $start) * 1e12}]
-    puts "    window1: raw $raw ps, bench $window1 ps"
+    puts [format "    window1: raw %.2f ps, bench %s ps" $raw $window1]
     expr {abs($raw - $window1) <= 1.0}
 } -result 1
 
@@ -168,36 +170,36 @@ test dsff-window2-raw {the S2 window from the raw waveform matches the bench wit
     set start [waveform::crossing $wave v(xdut.clkd) 0.9 rise]
     set end [waveform::crossing $wave v(xdut.clkbd) 0.9 fall $start]
     set raw [expr {($end - $start) * 1e12}]
-    puts "    window2: raw $raw ps, bench $window2 ps"
+    puts [format "    window2: raw %.2f ps, bench %s ps" $raw $window2]
     expr {abs($raw - $window2) <= 1.0}
 } -result 1
 
 test dsff-hold-above {D falling 2 ps past the bench's hold stores a 1} -body {
-    puts "    D falls [expr {$hold + 2}] ps after the edge, hold $hold ps"
+    puts [format "    D falls %.2f ps after the edge, hold %s ps" [expr {$hold + 2}] $hold]
     stored [raw_case hold_above [dict create @DLEVEL@ 1 @DFALL@ [picoseconds [expr {$hold + 2}]]]]
 } -result 1
 
 test dsff-hold-below {D falling 2 ps short of the bench's hold stores a 0} -body {
-    puts "    D falls [expr {$hold - 2}] ps after the edge, hold $hold ps"
+    puts [format "    D falls %.2f ps after the edge, hold %s ps" [expr {$hold - 2}] $hold]
     stored [raw_case hold_below [dict create @DLEVEL@ 1 @DFALL@ [picoseconds [expr {$hold - 2}]]]]
 } -result 0
 
 test dsff-hold2-above {D high 2 ps past the bench's S2 hold stores a 1} -body {
     set fall [expr {$s2_rise + $hold2 + 2}]
-    puts "    D high from $s2_rise ps to $fall ps after the edge, hold2 $hold2 ps"
+    puts [format "    D high from %.2f ps to %.2f ps after the edge, hold2 %s ps" $s2_rise $fall $hold2]
     stored [raw_case hold2_above [dict create @DLEVEL@ 1 @DRISE@ [picoseconds $s2_rise] @DFALL@ [picoseconds $fall]]]
 } -result 1
 
 test dsff-hold2-below {D high 2 ps short of the bench's S2 hold stores a 0} -body {
     set fall [expr {$s2_rise + $hold2 - 2}]
-    puts "    D high from $s2_rise ps to $fall ps after the edge, hold2 $hold2 ps"
+    puts [format "    D high from %.2f ps to %.2f ps after the edge, hold2 %s ps" $s2_rise $fall $hold2]
     stored [raw_case hold2_below [dict create @DLEVEL@ 1 @DRISE@ [picoseconds $s2_rise] @DFALL@ [picoseconds $fall]]]
 } -result 0
 
 # End the pulse as the bench does, at the S1 window's close or 20 ps before CLKD rises
 test dsff-s1-capture-raw {D high only around the S1 window gives the bench's s1_capture} -body {
     set fall [expr {min($window1, $separation - 20)}]
-    puts "    D falls $fall ps after the edge"
+    puts [format "    D falls %.2f ps after the edge" $fall]
     set raw [stored [raw_case s1_capture [dict create @DLEVEL@ 1 @DFALL@ [picoseconds $fall]]]]
     set bench [dict get $windows s1_capture]
     puts "    s1 capture: raw $raw, bench $bench"
@@ -205,7 +207,7 @@ test dsff-s1-capture-raw {D high only around the S1 window gives the bench's s1_
 } -result 1
 
 test dsff-s2-capture-raw {D high only around the S2 window gives the bench's s2_capture} -body {
-    puts "    D high from $s2_rise ps to $s2_close ps after the edge"
+    puts [format "    D high from %.2f ps to %.2f ps after the edge" $s2_rise $s2_close]
     set raw [stored [raw_case s2_capture [dict create @DLEVEL@ 1 @DRISE@ [picoseconds $s2_rise] @DFALL@ [picoseconds $s2_close]]]]
     set bench [dict get $windows s2_capture]
     puts "    s2 capture: raw $raw, bench $bench"
@@ -215,11 +217,14 @@ test dsff-s2-capture-raw {D high only around the S2 window gives the bench's s2_
 # Integrate over the samples as ngspice's integ does, so that both count the same steps
 test dsff-contention-raw {precharge and S2 overlap through a cycle matches the bench within 1 ps} -body {
     set wave [raw_case contention [dict create @DLEVEL@ 1 @DFALL@ 4n @TRAN@ "1p 5.5n"]]
+
+    # Collect the control columns
     set columns {}
     foreach name {v(clk) v(d) v(xdut.clkd) v(xdut.clkbd)} {
         lappend columns [waveform::column $wave $name]
     }
 
+    # Sum the overlap
     set overlap 0.0
     set previous {}
     foreach row [dict get $wave rows] {
@@ -236,7 +241,7 @@ test dsff-contention-raw {precharge and S2 overlap through a cycle matches the b
     }
     set raw [expr {$overlap * 1e12}]
     set bench [dict get $windows contention_ps]
-    puts "    contention: raw $raw ps, bench $bench ps"
+    puts [format "    contention: raw %.2f ps, bench %s ps" $raw $bench]
 
     # Find how long CLK has been low each time CLKD falls
     set clk_falls [crossings $wave v(clk) 0.9 fall]
@@ -249,7 +254,7 @@ test dsff-contention-raw {precharge and S2 overlap through a cycle matches the b
         if {$clk_fall ne ""} {lappend gaps [expr {($clkd_fall - $clk_fall) * 1e12}]}
     }
     if {[llength $gaps] == 0} {error "CLKD never falls after CLK in the contention run"}
-    puts "    CLK low before CLKD falls: least [tcl::mathfunc::min {*}$gaps] ps"
+    puts [format "    CLK low before CLKD falls: least %.1f ps" [tcl::mathfunc::min {*}$gaps]]
     expr {abs($raw - $bench) <= 1.0}
 } -result 1
 
@@ -259,37 +264,47 @@ test dsff-x-high-raw {X after half the critical charge matches the bench within 
         @CLOCK@ $stopped_clock @DATA@ $keeper_data @TRAN@ "1p 3.8n"]]
     set raw [expr {100 * [waveform::at $wave v(xdut.x) 3.8e-9] / 1.8}]
     set bench [dict get $keeper x_high_restored_pct]
-    puts "    x high: raw $raw %, bench $bench %"
+    puts [format "    x high: raw %.3f %%, bench %s %%" $raw $bench]
     expr {abs($raw - $bench) <= 1.0}
 } -result 1
 
-# Compare the low level at ss, where the off precharge pfets leak most
+test dsff-x-low-restored-raw {a low X after half the added critical charge matches the bench within 0.05% of VDD} -body {
+    set charge [format %.4ff [expr {-[dict get $keeper critical_low_fc] / 2}]]
+    set wave [raw_case x_low_restored [dict create @HIGH@ 0 @CHARGE@ $charge \
+        @CLOCK@ $stopped_clock @DATA@ $keeper_data @TRAN@ "1p 3.8n"]]
+    set raw [expr {100 * [waveform::at $wave v(xdut.x) 3.8e-9] / 1.8}]
+    set bench [dict get $keeper x_low_restored_pct]
+    puts [format "    x low restored: raw %.3f %%, bench %s %%" $raw $bench]
+    expr {abs($raw - $bench) <= 0.05}
+} -result 1
+
+# Compare the low level at ss, where the off precharge pfets leak more than at tt
 test dsff-x-low-raw {the highest X through 10 us at ss matches the bench within 2%} -body {
     set wave [raw_case x_low [dict create @HIGH@ 0 \
         @CLOCK@ $stopped_clock @DATA@ $keeper_data @TRAN@ "100p 10.003u 0 2n"] ss]
     set raw [expr {100 * [waveform::peak $wave v(xdut.x) 2.7e-9 10.003e-6] / 1.6}]
     set bench [dict get $keeper_slow x_low_max_pct]
-    puts "    x low: raw $raw %, bench $bench %"
+    puts [format "    x low: raw %.6f %%, bench %s %%" $raw $bench]
     expr {abs($raw - $bench) <= 0.02 * abs($bench) + 1e-6}
 } -result 1
 
 # Shorten only the clock's high time
 test dsff-r2-short-clock {CLK high for 0.9 of set_clock_high loses a D seen only by S2} -body {
     set high [expr {0.9 * $clock_high}]
-    puts "    CLK high $high ps, D high from $s2_rise ps to $s2_close ps after the edge"
+    puts [format "    CLK high %.2f ps, D high from %.2f ps to %.2f ps after the edge" $high $s2_rise $s2_close]
     stored [raw_case r2_short [dict create @DLEVEL@ 1 @DRISE@ [picoseconds $s2_rise] @DFALL@ [picoseconds $s2_close] \
         @CLOCK@ [clock_line $high]]]
 } -result 0
 
 test dsff-r2-full-clock {CLK high for set_clock_high stores a D seen only by S2} -body {
-    puts "    CLK high $clock_high ps, D high from $s2_rise ps to $s2_close ps after the edge"
+    puts [format "    CLK high %.2f ps, D high from %.2f ps to %.2f ps after the edge" $clock_high $s2_rise $s2_close]
     stored [raw_case r2_full [dict create @DLEVEL@ 1 @DRISE@ [picoseconds $s2_rise] @DFALL@ [picoseconds $s2_close] \
         @CLOCK@ [clock_line $clock_high]]]
 } -result 1
 
 test dsff-late-s2-capture {D rising hold2 + 10 ps before the S2 window closes stores a 1} -body {
     set rise [expr {$s2_close - $hold2 - 10}]
-    puts "    CLK high $clock_high ps, D rises $rise ps after the edge and stays high"
+    puts [format "    CLK high %.2f ps, D rises %.2f ps after the edge and stays high" $clock_high $rise]
     stored [raw_case late_s2 [dict create @DLEVEL@ 1 @DRISE@ [picoseconds $rise] @DFALL@ 4n \
         @CLOCK@ [clock_line $clock_high]]]
 } -result 1

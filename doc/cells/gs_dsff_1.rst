@@ -114,6 +114,11 @@ The bench ``dsff_windows`` takes 23 to 25 ngspice runs a corner. One run with D 
 
 The bench ``dsff_keeper`` takes 19 runs a corner. It repeats the gs_sdff_1 keeper bench 1 ns later, after both windows have closed at ss, and adds a strike that adds charge to a low X (as at a pfet drain). Its critical charge is found by bisection to 0.4 fC, and X is read 1 ns after a strike of half of it.
 
+Tests
+-----
+
+``tests/dsff.test`` repeats one point of each figure in a separate deck, ``tests/cases/dsff_raw.spice``, and measures it from the written waveform. Each timing figure agrees with the bench within 1 ps, and each hold is bracketed 2 ps either side. The same file holds two tests of the clock-high. With CLK high for exactly set_clock_high_ps and D high only for the S2 hold plus 10 ps before the S2 window closes, the 1 is stored (dsff-late-s2-capture). With CLK high for 0.9 times set_clock_high_ps, a D seen only by S2 is still stored, because S2 goes on sampling until CLKD falls, so the test dsff-r2-short-clock, which expects the 1 to be lost, is a listed miss.
+
 Faults
 ------
 
