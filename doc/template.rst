@@ -51,6 +51,23 @@ Transistors are sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 from Magic's
 
 nfet diffusion stays at least 0.34 um below the nwell edge and pfet diffusion at least 0.18 um inside it. Gates end at least 0.105 um from the top and bottom edges, where the mirrored row's poly may lie.
 
+Larger cells place their devices in strips. A strip is a row of gate columns whose neighbours share one contact column, each gate half its length plus 0.145 um from the contacts on either side. A column holds an nfet, a pfet or both on one poly gate, and the gate is contacted between the rows at one of two levels. Neighbouring gates use different levels, since two contacts at the same height would be closer than the poly spacing allows.
+
+=============================  ===================================  ===========================================================
+item                           value                                reason
+=============================  ===================================  ===========================================================
+nfet diffusion                 y = 0.29 um to at most 0.84 um       leaves li1 spacing below the low contact level
+pfet diffusion                 y = 3.05 um down to at most 2.09 um  leaves li1 spacing above the high contact level
+low contact level              li1 y = 1.03 to 1.38 um              holds an mcon on the met1 track at 1.295 um
+high contact level             li1 y = 1.55 to 1.90 um              holds an mcon on the met1 track at 1.665 um
+contact offset                 0.145 um plus half the gate length   as Magic's generator draws a single finger
+break between strips           0.56 um between contact centres      difftap.3 between the two diffusions
+strip offset                   0.12 um                              a vertical li1 strip beside an end contact clears the
+                                                                    next gate's contact
+=============================  ===================================  ===========================================================
+
+Contacts inside a strip stay within their row. Vertical li1 strips in the breaks join the nfet and pfet contacts at the ends of strips and carry the pins, and li1 runs along a contact level join a gate to a strip. Nets that cross several strips run on met1 tracks, reaching a gate contact through an mcon on its level and, where the net uses another track, a short vertical met1 jumper.
+
 Building a cell
 ---------------
 
@@ -63,6 +80,13 @@ procedure              what it draws
 ``gs::rails``          met1 and li1 rails with their mcons, and the VPWR and VGND pins
 ``gs::wells``          the nwell, and the VPB and VNB pins unless the cell is a tap
 ``gs::device``         a transistor of one or more fingers, returning its geometry
+``gs::strip``          a strip of gate columns with their gate contacts
+``gs::column``         a strip column described by the schematic's device names and sizes
+``gs::rail``           ties a strip's contact column to its rail
+``gs::join``           a vertical li1 strip joined to a contact column in both rows
+``gs::run``            an li1 run along a gate contact level
+``gs::track_wire``     a met1 wire along a track with an mcon at each stop
+``gs::jumper``         an mcon on a gate contact and a vertical met1 wire to another track
 ``gs::wire``           a straight li1, met1 or poly wire
 ``gs::mcon``           an mcon with its li1 and met1 pads
 ``gs::paint``          any Magic layer over a rectangle in um

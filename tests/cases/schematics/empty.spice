@@ -1,0 +1,4 @@
+* empty case
+
+.subckt none VPWR VGND
+.ends

@@ -1,0 +1,5 @@
+* garbled case
+
+.subckt one A Y VGND VNB
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=wide l=0.15
+.ends
