@@ -87,6 +87,9 @@ procedure              what it draws
 ``gs::run``            an li1 run along a gate contact level
 ``gs::track_wire``     a met1 wire along a track with an mcon at each stop
 ``gs::jumper``         an mcon on a gate contact and a vertical met1 wire to another track
+``gs::inverter_pair``  two inverters in series on one strip, as in the flip-flops' delay paths
+``gs::keeper``         the XB inverter and the keeper of a flip-flop's node X
+``gs::output_stage``   a flip-flop's second stage, latch, output inverter and Q pin
 ``gs::wire``           a straight li1, met1 or poly wire
 ``gs::mcon``           an mcon with its li1 and met1 pads
 ``gs::paint``          any Magic layer over a rectangle in um

@@ -277,3 +277,10 @@ proc gs::column {sizes net nfet pfet level} {
     gs::level $level
     return [list $net $length $n_width $p_width $level]
 }
+
+# Give the last contact of a strip
+proc gs::strip_end {x0 columns} {
+    set lengths {}
+    foreach column $columns {lappend lengths [lindex $column 1]}
+    return [lindex [dict get [gs::strip_positions $x0 $lengths] contacts] end]
+}

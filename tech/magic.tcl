@@ -1,6 +1,7 @@
 # Magic procedures for row cells
 
 source [file join [file dirname [info script]] geometry.tcl]
+source [file join [file dirname [info script]] stages.tcl]
 
 namespace eval gs {
     variable cell

@@ -36,6 +36,15 @@ test strip-text {a word for a length fails} -body {
     gs::strip_positions 0 {long}
 } -returnCodes error -match glob -result {gate length is not a number*}
 
+# Give the end of a strip
+test strip-end-1 {the last contact of a column list} -body {
+    gs::strip_end 0.7 {{CLK 0.15 0.42 0.64 high} {CLKN 0.4 0.42 0.64 low}}
+} -result 1.8300
+
+test strip-end-empty {a strip end without columns fails} -body {
+    gs::strip_end 0.7 {}
+} -returnCodes error -match glob -result {a strip needs at least one gate}
+
 # Give contact levels
 test level-low {the low level reaches the met1 track at 1.295 um} -body {
     gs::level low

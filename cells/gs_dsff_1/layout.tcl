@@ -22,34 +22,22 @@ set b2_columns [list [gs::column $sizes X XMFN2 XMFP2 low] [gs::column $sizes CL
 set a2_columns [list [gs::column $sizes CLKDN XME2N XME2P low] [gs::column $sizes CLKD XME1N XME1P high]]
 set id2_columns [list [gs::column $sizes DN1 XMD2N XMD2P low] [gs::column $sizes CLK XMD1N XMD1P high]]
 set k_columns [list [gs::column $sizes X XMXBN XMXBP low] [gs::column $sizes XB XMKN XMKP high]]
-set e1_columns [list [gs::column $sizes CLK XMYC - high] [gs::column $sizes X XMYN XMYP low]]
-set e2_columns [list [gs::column $sizes YB XMLFN XMLFP high] [gs::column $sizes Y XMLN XMLP low]]
-set e3_columns [list [gs::column $sizes YB XMQN XMQP low]]
-
-# Give the last contact of a strip that starts at x
-proc strip_end {x columns} {
-    set lengths {}
-    foreach column $columns {lappend lengths [lindex $column 1]}
-    return [lindex [dict get [gs::strip_positions $x $lengths] contacts] end]
-}
 
 # Measure the cell before drawing it
 set clk_pin $::gs::li1_offset
 set a1_start [expr {$clk_pin + $clearance + $offset}]
-set b1_start [expr {[strip_end $a1_start $a1_columns] + $break}]
-set c1_start [expr {[strip_end $b1_start $b1_columns] + $break}]
-set c1_end [strip_end $c1_start $c1_columns]
+set b1_start [expr {[gs::strip_end $a1_start $a1_columns] + $break}]
+set c1_start [expr {[gs::strip_end $b1_start $b1_columns] + $break}]
+set c1_end [gs::strip_end $c1_start $c1_columns]
 set x_strip [expr {$c1_end + $offset}]
 set d_pin [gs::track_at_or_after [expr {$x_strip + $clearance}]]
 set c2_start [expr {max($d_pin + $clearance, $c1_end + $break)}]
-set b2_start [expr {[strip_end $c2_start $c2_columns] + $break}]
-set a2_start [expr {[strip_end $b2_start $b2_columns] + $break}]
-set id2_start [expr {[strip_end $a2_start $a2_columns] + 2 * $offset + $clearance}]
-set k_start [expr {[strip_end $id2_start $id2_columns] + 2 * $offset + $clearance}]
-set e1_start [expr {[strip_end $k_start $k_columns] + $break}]
-set e2_start [expr {[strip_end $e1_start $e1_columns] + $break}]
-set e3_start [expr {[strip_end $e2_start $e2_columns] + $break}]
-set q_pin [gs::track_at_or_after [expr {[strip_end $e3_start $e3_columns] + $offset}]]
+set b2_start [expr {[gs::strip_end $c2_start $c2_columns] + $break}]
+set a2_start [expr {[gs::strip_end $b2_start $b2_columns] + $break}]
+set id2_start [expr {[gs::strip_end $a2_start $a2_columns] + 2 * $offset + $clearance}]
+set k_start [expr {[gs::strip_end $id2_start $id2_columns] + 2 * $offset + $clearance}]
+set e1_start [expr {[gs::strip_end $k_start $k_columns] + $break}]
+set q_pin [gs::output_end $e1_start $sizes]
 set sites [expr {int(round(($q_pin + $::gs::li1_offset) / $::gs::site_width))}]
 
 set width [gs::cell_begin gs_dsff_1 $sites]
@@ -57,14 +45,8 @@ gs::rails
 gs::wells
 
 # Delay the clock for the S1 window
-set a1 [gs::strip $a1_start $a1_columns]
-gs::rail $a1 1 n
-gs::rail $a1 1 p
-set clkn_strip [expr {$a1_start - $offset}]
-gs::join $a1 0 $clkn_strip CLKN
-gs::run low $clkn_strip [lindex [dict get $a1 gates] 1]
-set clkw_strip [expr {[lindex [dict get $a1 contacts] end] + $offset}]
-gs::join $a1 2 $clkw_strip CLKW
+set a1 [gs::inverter_pair $a1_start $a1_columns CLKN CLKW]
+set clkw_strip [dict get $a1 right]
 
 # Close the S1 window
 set b1 [gs::strip $b1_start $b1_columns]
@@ -104,66 +86,27 @@ gs::track_wire $local_track [list $clkbd_strip [lindex [dict get $b2 contacts] 2
 gs::label NBD [gs::contact_rect $b2 1 n] locali
 
 # Delay CLKD for the S2 window
-set a2 [gs::strip $a2_start $a2_columns]
-gs::rail $a2 1 n
-gs::rail $a2 1 p
-set clkdw_strip [expr {$a2_start - $offset}]
-gs::join $a2 0 $clkdw_strip CLKDW
-gs::run high $clkdw_strip [lindex [dict get $b2 gates] 1]
-set clkdn_strip [expr {[lindex [dict get $a2 contacts] end] + $offset}]
-gs::join $a2 2 $clkdn_strip CLKDN
-gs::run low $clkdn_strip [lindex [dict get $a2 gates] 0]
+set a2 [gs::inverter_pair $a2_start $a2_columns CLKDN CLKDW 1]
+gs::run high [dict get $a2 left] [lindex [dict get $b2 gates] 1]
 
 # Delay CLK by the separation
-set id2 [gs::strip $id2_start $id2_columns]
-gs::rail $id2 1 n
-gs::rail $id2 1 p
-set clkd_strip [expr {$id2_start - $offset}]
-gs::join $id2 0 $clkd_strip CLKD
-set dn1_strip [expr {[lindex [dict get $id2 contacts] end] + $offset}]
-gs::join $id2 2 $dn1_strip DN1
-gs::run low $dn1_strip [lindex [dict get $id2 gates] 0]
+set id2 [gs::inverter_pair $id2_start $id2_columns DN1 CLKD 1]
+set clkd_strip [dict get $id2 left]
 
 # Keep X
-set k [gs::strip $k_start $k_columns]
-gs::rail $k 1 n
-gs::rail $k 1 p
-set xb_strip [expr {$k_start - $offset}]
-gs::join $k 0 $xb_strip XB
-gs::run high $xb_strip [lindex [dict get $k gates] 1]
+set k [gs::keeper $k_start $k_columns]
 set x_keeper_strip [expr {[lindex [dict get $k contacts] end] + $offset}]
 gs::join $k 2 $x_keeper_strip
 gs::run low [lindex [dict get $k gates] 0] $x_keeper_strip
 
-# Drive Y from X
-set e1 [gs::strip $e1_start $e1_columns]
-gs::rail $e1 0 n
-gs::rail $e1 1 p
-set y_strip [expr {[lindex [dict get $e1 contacts] end] + $break / 2.0}]
-gs::join $e1 2 $y_strip Y
-gs::label NY [gs::contact_rect $e1 1 n] locali
-
-# Hold Y with the latch pair
-set e2 [gs::strip $e2_start $e2_columns]
-gs::rail $e2 1 n
-gs::rail $e2 1 p
-gs::bridges $e2 0 $y_strip
-gs::run low $y_strip [lindex [dict get $e2 gates] 1]
-set yb_strip [expr {[lindex [dict get $e2 contacts] end] + $offset}]
-gs::join $e2 2 $yb_strip YB
-gs::run high [lindex [dict get $e2 gates] 0] $yb_strip
-
-# Drive Q
-set e3 [gs::strip $e3_start $e3_columns]
-gs::rail $e3 0 n
-gs::rail $e3 0 p
-gs::run low $yb_strip [lindex [dict get $e3 gates] 0]
-set q_rect [gs::join $e3 1 $q_pin]
+# Drive Y, hold it and drive Q
+set output [gs::output_stage $e1_start $sizes]
+set e1 [dict get $output second]
 
 # Route CLK along the upper pfet track
 set clk_rect [gs::vstrip $clk_pin]
-set clock_gates [list [lindex [dict get $a1 gates] 0] [lindex [dict get $c1 gates] 2] \
-                     [lindex [dict get $id2 gates] 1] [lindex [dict get $e1 gates] 0]]
+set clock_gates [list [lindex [dict get $a1 strip gates] 0] [lindex [dict get $c1 gates] 2] \
+                     [lindex [dict get $id2 strip gates] 1] [lindex [dict get $e1 gates] 0]]
 foreach gate $clock_gates {gs::jumper $gate $high $clock_track}
 gs::mcon $clk_pin $clock_track
 gs::track_line $clock_track [concat $clk_pin $clock_gates]
@@ -178,9 +121,9 @@ gs::track_line $n_track [concat $x_gates $x_contacts]
 # Route D and CLKD between the rows
 set d_rect [gs::vstrip $d_pin]
 gs::track_wire $low [list [lindex [dict get $c1 gates] 1] $d_pin [lindex [dict get $c2 gates] 1]]
-gs::track_wire $high [list [lindex [dict get $c2 gates] 0] [lindex [dict get $a2 gates] 1] $clkd_strip]
+gs::track_wire $high [list [lindex [dict get $c2 gates] 0] [lindex [dict get $a2 strip gates] 1] $clkd_strip]
 
 # Declare the pins
 gs::pin CLK $clk_rect locali input signal
 gs::pin D $d_rect locali input signal
-gs::pin Q $q_rect locali output signal
+gs::pin Q [dict get $output q_rect] locali output signal

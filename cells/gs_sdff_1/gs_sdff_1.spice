@@ -32,8 +32,8 @@ XMYN NY X Y VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMYP VPWR X Y VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
 
 * Hold Y while CLK is low
-XMFN Y YB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.6
-XMFP Y YB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.6
+XMLFN Y YB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.6
+XMLFP Y YB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.6
 XMLN VGND Y YB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMLP VPWR Y YB VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 

@@ -73,7 +73,7 @@ XMKP         keeper pfet for the high      0.42       0.50       weak, so that S
 XMKN         keeper nfet for the low level 0.42       0.50       weak, so that the precharge overrides it
 XMYC, XMYN   second stage nfet stack       0.42       0.15
 XMYP         second stage pfet             0.64       0.15
-XMFN/P       latch feedback inverter       0.42       0.60       weak, so that the second stage overrides it
+XMLFN/P      latch feedback inverter      0.42       0.60       weak, so that the second stage overrides it
                                                                  at ss
 XMLN/P       latch inverter                0.42       0.15
 XMQN/P       output inverter               0.55/0.96  0.15
