@@ -77,7 +77,7 @@ These cases were found by reading the plan. Where a case concerns a part that is
    * - C1
      - A falling D that meets the falling-D hold of Liberty, which covers S1 alone, can still arrive within the separation. A short SET at the edge then hides D from S1, S2 samples the new 0, and a pulse well under tau_max_ps is stored while timing analysis is clean.
      - Liberty and the user guide give a SET hold for falling D of at least the separation plus the S2 window, and the block's D paths are checked against it. The functional hold arc is left as it is.
-     - not built yet (``todo:case_set_hold_falling_d``)
+     - Held, and still open. The project test dsff-falling-d-within-separation stores a 0 in gs_dsff_1 at tt when D falls 180 ps after the edge and a 110 ps transient at the edge hides it from S1. The SET hold for falling D waits for Liberty and the routed block (``todo:case_set_hold_falling_d``).
    * - C2
      - At a clock-high of exactly separation plus window2, CLK falls while S2 is still pulling X low late in its window, and the precharge lifts X before the latch has switched, so a 1 is lost at the clock-high that Liberty states.
      - set_clock_high in Liberty is found by bisecting the clock-high with the aimed pulses at each corner, until the stored 1 is lost. The sum stays as the reported figure of the locked row.

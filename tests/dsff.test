@@ -309,5 +309,13 @@ test dsff-late-s2-capture {D rising hold2 + 10 ps before the S2 window closes st
         @CLOCK@ [clock_line $clock_high]]]
 } -result 1
 
+# Show why a falling D needs a hold that covers S2
+# D is high at the edge and falls 180 ps later, past the S1 hold. A 110 ps transient at the edge
+# hides D from S1, and S2 then samples the new 0.
+test dsff-falling-d-within-separation {a transient at the edge and D falling before CLKD stores a 0} -body {
+    set data "Vd d 0 pwl(0 {vdd} 0.98n {vdd} 1.0n 0 1.09n 0 1.11n {vdd} 1.19n {vdd} 1.21n 0)"
+    stored [raw_case falling_d [dict create @DATA@ $data]]
+} -result 0
+
 file delete -force $scratch
 cleanupTests
