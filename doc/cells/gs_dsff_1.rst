@@ -19,6 +19,11 @@ Q           D
 
 S2 never conducts while X precharges. The precharge path needs CLKD low and S2 needs CLKD high, so the two cannot overlap at any clock-high, and S2 keeps sampling after CLK falls until CLKD follows it. The clock therefore has to stay low for at least the separation plus the precharge time before the next edge.
 
+Timing for SET filtering
+------------------------
+
+Ordinary capture needs only the S1 hold, since S1 stores the value in the first window. Filtering needs more. A falling D must stay high until S2 has sampled it, because a transient that hides D from S1 is only caught if D is still high in the S2 window. The test dsff-falling-d-within-separation shows the loss: with D falling 180 ps after the edge at tt and a 110 ps transient at the edge, a 0 is stored. Keep the data path's falling-D hold at least the separation plus the S2 hold, and keep CLK high for at least set_clock_high_ps. The precharge starts only when CLKD has fallen, so CLK must stay low for the separation plus the precharge time before the next edge.
+
 Ports
 -----
 
