@@ -119,28 +119,6 @@ proc gs::gate_centres {centre fingers pitch} {
     return $gates
 }
 
-# Place devices side by side in a row
-# Returns the left diffusion edge of each device, with the side clearance kept at both ends.
-proc gs::row_positions {widths gap width} {
-    gs::number $gap "device gap"
-    if {$gap < 0} {error "device gap must not be negative: $gap"}
-    gs::width $width
-    if {[llength $widths] == 0} {error "no device widths given"}
-    set x $::gs::side_diff
-    set lefts {}
-    foreach w $widths {
-        gs::number $w "device width"
-        if {$w <= 0} {error "device width must be positive: $w"}
-        lappend lefts [gs::snap $x]
-        set x [expr {$x + $w + $gap}]
-    }
-    set right [expr {$x - $gap}]
-    if {$right > $width - $::gs::side_diff + 1e-9} {
-        error [format "devices end at %.3f um, past the side clearance of a %.3f um cell" $right $width]
-    }
-    return $lefts
-}
-
 # Check side clearance of a shape
 proc gs::check_sides {layer rect width} {
     gs::width $width

@@ -215,12 +215,18 @@ proc gs::device {kind w l fingers centre diff_edge anchor {gate_contact top}} {
 # Each column is {net length nfet_width pfet_width level}, with a width of 0 where that row has no
 # device. The gate is joined through both rows and contacted at the given level between them.
 proc gs::strip {x0 columns} {
+    variable cell
     set lengths {}
     foreach column $columns {lappend lengths [lindex $column 1]}
     set positions [gs::strip_positions $x0 $lengths]
     set gates [dict get $positions gates]
     set contacts [dict get $positions contacts]
     set count [llength $contacts]
+
+    # Keep the diffusion clear of the sides
+    set edge [expr {$::gs::contact_offset}]
+    gs::check_sides diff [list [expr {[lindex $contacts 0] - $edge}] $::gs::ndiff_bottom \
+                              [expr {[lindex $contacts end] + $edge}] $::gs::pdiff_top] $cell(width)
     for {set i 0} {$i < $count} {incr i} {
         set n_span($i) {}
         set p_span($i) {}
@@ -301,8 +307,10 @@ proc gs::rail {strip index row} {
 
 # Draw a vertical li1 strip through both rows
 proc gs::vstrip {x {net ""}} {
+    variable cell
     set half [expr {$::gs::li1_width / 2.0}]
     set rect [list [expr {$x - $half}] $::gs::strip_bottom [expr {$x + $half}] $::gs::strip_top]
+    gs::check_sides li1 $rect $cell(width)
     gs::paint locali $rect
     if {$net ne ""} {gs::label $net $rect locali}
     return $rect
@@ -340,8 +348,7 @@ proc gs::run {level x1 x2} {
 proc gs::track_wire {y stops} {
     if {[llength $stops] < 2} {error "a track wire needs two stops or more"}
     foreach x $stops {gs::mcon $x $y}
-    set xs [lsort -real $stops]
-    gs::wire metal1 [lindex $xs 0] $y [lindex $xs end] $y
+    gs::track_line $y $stops
 }
 
 # Drop a gate pad to a met1 track

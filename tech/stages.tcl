@@ -42,31 +42,38 @@ proc gs::output_columns {sizes} {
         [list [gs::column $sizes YB XMQN XMQP low]]]
 }
 
-# Place the Q pin after the output stage
-proc gs::output_end {start sizes} {
+# Place the strips of the output stage
+# Returns the starts of the latch and output strips and the Q pin, on an li1 track.
+proc gs::output_positions {start sizes} {
     lassign [gs::output_columns $sizes] second latch output
     set latch_start [expr {[gs::strip_end $start $second] + $::gs::break_pitch}]
     set output_start [expr {[gs::strip_end $latch_start $latch] + $::gs::break_pitch}]
-    return [gs::track_at_or_after [expr {[gs::strip_end $output_start $output] + $::gs::strip_offset}]]
+    set q_pin [gs::track_at_or_after [expr {[gs::strip_end $output_start $output] + $::gs::strip_offset}]]
+    return [list $latch_start $output_start $q_pin]
+}
+
+# Place the Q pin after the output stage
+proc gs::output_end {start sizes} {
+    return [lindex [gs::output_positions $start $sizes] 2]
 }
 
 # Draw the second stage, the latch and the output inverter
 # Returns the second-stage strip, whose CLK and X gates the caller connects, and the Q pin.
 proc gs::output_stage {start sizes} {
     lassign [gs::output_columns $sizes] second_columns latch_columns output_columns
-    set break $::gs::break_pitch
+    lassign [gs::output_positions $start $sizes] latch_start output_start q_pin
     set offset $::gs::strip_offset
 
     # Drive Y from X
     set second [gs::strip $start $second_columns]
     gs::rail $second 0 n
     gs::rail $second 1 p
-    set y_strip [expr {[lindex [dict get $second contacts] end] + $break / 2.0}]
+    set y_strip [expr {([lindex [dict get $second contacts] end] + $latch_start) / 2.0}]
     gs::join $second 2 $y_strip Y
     gs::label NY [gs::contact_rect $second 1 n] locali
 
     # Hold Y with the latch pair
-    set latch [gs::strip [expr {[lindex [dict get $second contacts] end] + $break}] $latch_columns]
+    set latch [gs::strip $latch_start $latch_columns]
     gs::rail $latch 1 n
     gs::rail $latch 1 p
     gs::bridges $latch 0 $y_strip
@@ -76,11 +83,10 @@ proc gs::output_stage {start sizes} {
     gs::run high [lindex [dict get $latch gates] 0] $yb_strip
 
     # Drive Q
-    set output [gs::strip [expr {[lindex [dict get $latch contacts] end] + $break}] $output_columns]
+    set output [gs::strip $output_start $output_columns]
     gs::rail $output 0 n
     gs::rail $output 0 p
     gs::run low $yb_strip [lindex [dict get $output gates] 0]
-    set q_pin [gs::track_at_or_after [expr {[lindex [dict get $output contacts] end] + $offset}]]
     set q_rect [gs::join $output 1 $q_pin]
     return [dict create second $second q_pin $q_pin q_rect $q_rect]
 }

@@ -442,67 +442,6 @@ test gates-centre-text-1 {word instead of a centre} -body {
     gs::gate_centres middle 2 0.5
 } -returnCodes error -match glob -result {device centre is not a number: 'middle'}
 
-# Place device rows
-test row-one-1 {single device starts at the diff clearance} -body {
-    gs::row_positions {0.42} 0.27 0.96
-} -result 0.1350
-
-test row-two-1 {two devices} -body {
-    gs::row_positions {0.42 0.42} 0.27 1.44
-} -result {0.1350 0.8250}
-
-test row-three-1 {three devices} -body {
-    gs::row_positions {0.42 0.42 0.42} 0.27 2.4
-} -result {0.1350 0.8250 1.5150}
-
-test row-end-1 {single device ends exactly at the clearance} -body {
-    gs::row_positions {0.69} 0.27 0.96
-} -result 0.1350
-
-test row-end-2 {single device ends 0.005 past the clearance} -body {
-    gs::row_positions {0.695} 0.27 0.96
-} -returnCodes error -match glob -result {devices end at 0.830 um, past the side clearance of a 0.960 um cell}
-
-test row-end-3 {two devices end exactly at the clearance} -body {
-    gs::row_positions {0.42 0.48} 0.27 1.44
-} -result {0.1350 0.8250}
-
-test row-end-4 {two devices end 0.005 past the clearance} -body {
-    gs::row_positions {0.42 0.485} 0.27 1.44
-} -returnCodes error -match glob -result {devices end at 1.310 um, past the side clearance of a 1.440 um cell}
-
-test row-none-1 {no devices} -body {
-    gs::row_positions {} 0.27 0.96
-} -returnCodes error -match glob -result {no device widths given}
-
-test row-device-text-1 {word among the widths} -body {
-    gs::row_positions {0.42 wide} 0.27 1.44
-} -returnCodes error -match glob -result {device width is not a number: 'wide'}
-
-test row-device-zero-1 {zero device width} -body {
-    gs::row_positions {0.42 0} 0.27 1.44
-} -returnCodes error -match glob -result {device width must be positive: 0}
-
-test row-device-negative-1 {negative device width} -body {
-    gs::row_positions {-0.42} 0.27 0.96
-} -returnCodes error -match glob -result {device width must be positive: -0.42}
-
-test row-gap-empty-1 {empty gap} -body {
-    gs::row_positions {0.42} "" 0.96
-} -returnCodes error -match glob -result {device gap is not a number: ''}
-
-test row-gap-negative-1 {negative gap overlaps the devices} -body {
-    gs::row_positions {0.42 0.42} -0.1 1.44
-} -returnCodes error -match glob -result {device gap must not be negative*}
-
-test row-cell-text-1 {word instead of a cell width} -body {
-    gs::row_positions {0.42} 0.27 wide
-} -returnCodes error -match glob -result {cell width is not a number: 'wide'}
-
-test row-cell-zero-1 {zero cell width} -body {
-    gs::row_positions {0.42} 0.27 0
-} -returnCodes error -match glob -result {cell width must be positive*}
-
 # Check side clearances
 test sides-li1-1 {li1 exactly at both clearances} -body {
     gs::check_sides li1 {0.085 0.5 0.875 1.0} 0.96
