@@ -9,8 +9,9 @@ set totals(missed) 0
 set totals(skipped) 0
 set problems {}
 
-# Read the known misses
+# Read the known misses and their results
 set misses [dict create]
+set seen [dict create]
 if {[file exists $misses_path]} {
     if {[catch {open $misses_path} channel]} {
         puts "cannot read tests/misses: $channel"
@@ -21,39 +22,64 @@ if {[file exists $misses_path]} {
             incr number
             set line [string trim $line]
             if {$line eq "" || [string index $line 0] eq "#"} continue
-            if {![regexp {^[A-Za-z0-9_.:+-]+$} $line]} {
-                puts "tests/misses line $number is not a test name: $line"
+            if {![regexp {^([A-Za-z0-9_.:+-]+)\s+(.+)$} $line -> name result]} {
+                puts "tests/misses line $number is not a test name and its result: $line"
                 lappend problems "tests/misses line $number is garbled"
                 continue
             }
-            dict set misses $line 0
+            dict set misses $name $result
         }
         close $channel
     }
 }
 
+# Take the result of a failed test from its report
+# A wrong result alone leaves a result block with nothing reported after it. An error,
+# a wrong return code or a failed cleanup gives an empty string.
+proc failed_result {detail} {
+    set start "---- Result was:\n"
+    set end "\n---- Result should have been"
+    set first [string first $start $detail]
+    set last [string first $end $detail]
+    if {$first < 0 || $last < $first} {return ""}
+
+    set rest [string range $detail [expr {$last + [string length $end]}] end]
+    if {[regexp -line {^---- } $rest]} {return ""}
+    return [string range $detail [expr {$first + [string length $start]}] [expr {$last - 1}]]
+}
+
 # Record one test result
 proc record {name outcome detail} {
-    global counts misses
+    global counts misses seen
 
-    if {[dict exists $misses $name]} {
-        dict set misses $name 1
+    set listed [dict exists $misses $name]
+    if {$listed} {
+        dict set seen $name 1
     }
 
     switch -- $outcome {
         passed {
             incr counts(passed)
-            if {[dict exists $misses $name]} {
+            if {$listed} {
                 puts "  passes now, drop from tests/misses: $name"
             }
         }
         failed {
-            if {[dict exists $misses $name]} {
+            set result [failed_result $detail]
+            if {$listed && $result eq [dict get $misses $name]} {
                 incr counts(missed)
                 puts "  known miss: $name"
             } else {
                 incr counts(failed)
                 puts "  FAILED $name"
+                if {$listed} {
+                    puts "    expected by tests/misses: [dict get $misses $name]"
+                    if {$result eq ""} {
+                        puts "    came: no result, see below"
+                    } else {
+                        puts "    came: $result"
+                    }
+                }
                 foreach line [split [string trim $detail] "\n"] {
                     puts [string trimright "    $line"]
                 }
@@ -164,8 +190,8 @@ foreach path $test_files {
 }
 
 # Report entries that never ran
-dict for {name seen} $misses {
-    if {!$seen} {
+dict for {name result} $misses {
+    if {![dict exists $seen $name]} {
         puts "tests/misses lists a test that did not run: $name"
     }
 }

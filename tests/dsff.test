@@ -4,7 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tests cases waveform.tcl]
+source [file join $root benches waveform.tcl]
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set library [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
 set config [file join $root signoff gatedsampling.toml]

@@ -33,10 +33,24 @@ proc waveform::column {wave name} {
     return $index
 }
 
+# Give the first and last sample times and the slack at either end
+# A time may pass an end by one part in 10^8, since wrdata prints nine digits and a test
+# reads up to the stop time as the deck writes it (10.003e-6 against 1.00030000e-05).
+proc waveform::span {wave} {
+    set rows [dict get $wave rows]
+    set first [lindex $rows 0 0]
+    set last [lindex $rows end 0]
+    set slack [expr {1e-8 * max(abs($first), abs($last))}]
+    return [list $first $last $slack]
+}
+
 # Find the first crossing of a level in one direction after a time
 proc waveform::crossing {wave name level edge {after 0}} {
     if {$edge ni {rise fall}} {error "edge must be rise or fall: '$edge'"}
     set column [waveform::column $wave $name]
+    lassign [waveform::span $wave] first last slack
+    if {$after > $last + $slack} {error "$name ends before $after"}
+
     set previous {}
     foreach row [dict get $wave rows] {
         set time [lindex $row 0]
@@ -56,6 +70,10 @@ proc waveform::crossing {wave name level edge {after 0}} {
 # Interpolate a vector at a time
 proc waveform::at {wave name time} {
     set column [waveform::column $wave $name]
+    lassign [waveform::span $wave] first last slack
+    if {$time < $first - $slack} {error "$name starts after $time"}
+    if {$time > $last + $slack} {error "$name ends before $time"}
+
     set previous {}
     foreach row [dict get $wave rows] {
         set now [lindex $row 0]
@@ -68,12 +86,19 @@ proc waveform::at {wave name time} {
         }
         set previous [list $now $value]
     }
-    error "$name ends before $time"
+
+    # Take the last sample for a time within the slack past it
+    return $value
 }
 
 # Find the greatest value of a vector between two times
 proc waveform::peak {wave name from to} {
     set column [waveform::column $wave $name]
+    lassign [waveform::span $wave] first last slack
+    if {$from < $first - $slack || $to > $last + $slack} {
+        error "$name covers $first to $last, not $from to $to"
+    }
+
     set peak ""
     foreach row [dict get $wave rows] {
         set time [lindex $row 0]
