@@ -14,18 +14,25 @@ Xload q qb vdd 0 vdd 0 gs_inv_1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 setplot const
 let runs = 0
 let separation = 0
 let window1 = 0
 let window2 = 0
-let captured = 0
 let low = 0
 let high = 0
+let low_ok = 0
+let low_end = 0
+let high_end = 0
+let hold1_found = 0
 
 * Measure separation and windows with D held low
+* The same run is the lower end of every capture and bisection below, so it must store a 0.
 tran 1p 3n
 let half = v(vdd)[0] / 2
+meas tran q_low find v(q) at=2.9n
 meas tran separation_s trig v(clk) val=$&half rise=1 targ v(xdut.clkd) val=$&half rise=1
 meas tran window1_s trig v(clk) val=$&half rise=1 targ v(xdut.clkb) val=$&half fall=1
 meas tran window2_s trig v(xdut.clkd) val=$&half rise=1 targ v(xdut.clkbd) val=$&half fall=1
@@ -41,22 +48,21 @@ let const.half = half
 let const.separation = separation_s
 let const.window1 = window1_s
 let const.window2 = window2_s
+let const.low_ok = q_low lt half
 let const.runs = 1
 setplot const
+if low_ok eq 0
+  echo "D held low stored a 1, so no capture or hold below can be trusted"
+end
 
-* Find the time that precharge and S2 both conduct through a cycle with D held at 1
-* The precharge path needs CLK and CLKD low, and the S2 stack needs CLKD, D and CLKBD high.
+* Write a cycle with D held at 1 for the contention script
+* The script reads the simulated netlist for every path that pulls X up or down, and integrates the
+* time that one of each conducts, judged by their own gates at half swing.
 alterparam dlevel = 1
 alterparam dfall = 4n
 reset
 tran 1p 5.5n
-let half = v(vdd)[0] / 2
-let precharge_on = (v(clk) lt half) * (v(xdut.clkd) lt half)
-let s2_on = (v(xdut.clkd) gt half) * (v(d) gt half) * (v(xdut.clkbd) gt half)
-let both_on = precharge_on * s2_on
-let overlap = integ(both_on)
-let contention_ps = overlap[length(overlap) - 1] * 1e12
-echo "contention_ps = $&contention_ps"
+wrdata contention.txt all
 let const.runs = const.runs + 1
 setplot const
 
@@ -71,7 +77,8 @@ reset
 tran 1p 3n
 meas tran q_s1 find v(q) at=2.9n
 let half = v(vdd)[0] / 2
-let s1_capture = q_s1 gt half
+let s1_stored = q_s1 gt half
+let s1_capture = s1_stored * const.low_ok
 echo "s1_capture = $&s1_capture"
 let const.runs = const.runs + 1
 setplot const
@@ -85,24 +92,33 @@ reset
 tran 1p 3n
 meas tran q_s2 find v(q) at=2.9n
 let half = v(vdd)[0] / 2
-let s2_capture = q_s2 gt half
+let s2_stored = q_s2 gt half
+let s2_capture = s2_stored * const.low_ok
 echo "s2_capture = $&s2_capture"
 let const.runs = const.runs + 1
 setplot const
 
 * Bisect on the D-high time that S1 alone turns into a 1
-* D falls at least 20 ps before CLKD rises, so S2 never sees it high.
+* D falls at least 20 ps before CLKD rises, so S2 never sees it high. Both ends are simulated, D
+* falling at the edge must store a 0 and D falling at the upper end a 1.
 alterparam drise = -600p
+alterparam dfall = 0
+reset
+tran 1p 3n
+meas tran q_end find v(q) at=2.9n
+let const.low_end = q_end lt v(vdd)[0] / 2
+let const.runs = const.runs + 1
+setplot const
 let high = separation - 20e-12
 alterparam dfall = $&high
 reset
 tran 1p 3n
 meas tran q_end find v(q) at=2.9n
-let half = v(vdd)[0] / 2
-let const.captured = q_end gt half
+let const.high_end = q_end gt v(vdd)[0] / 2
 let const.runs = const.runs + 1
 setplot const
-if captured
+let bracketed = low_end * high_end
+if bracketed
   while high - low > 1e-12
     let middle = (low + high) / 2
     alterparam dfall = $&middle
@@ -117,17 +133,18 @@ if captured
     end
     setplot const
   end
+  let hold1_found = 1
   let hold_ps = high * 1e12
   let window_minus_hold_ps = window1 * 1e12 - hold_ps
   echo "hold_ps = $&hold_ps"
   echo "window_minus_hold_ps = $&window_minus_hold_ps"
 else
-  echo "no hold: S1 alone stored no 1 before CLKD rose"
+  echo "no hold: D falling at the edge stored a 1, or D falling 20 ps before CLKD rose stored a 0"
 end
 
 * Bisect on the D-high time that S2 alone turns into a 1
 * D rises 20 ps after the S1 window has closed, inside the S2 window, as it does when a pulse
-* that hid D from S1 ends.
+* that hid D from S1 ends. The lower end, D never high, is the first run with D held low.
 let hold1 = high
 let s2_rise = window1 + 20e-12
 let low = 0
@@ -138,11 +155,11 @@ alterparam dfall = $&s2_fall
 reset
 tran 1p 3n
 meas tran q_end find v(q) at=2.9n
-let half = v(vdd)[0] / 2
-let const.captured = q_end gt half
+let const.high_end = q_end gt v(vdd)[0] / 2
 let const.runs = const.runs + 1
 setplot const
-if captured
+let bracketed = low_ok * high_end
+if bracketed
   while high - low > 1e-12
     let middle = (low + high) / 2
     let s2_fall = s2_rise + middle
@@ -159,11 +176,17 @@ if captured
     setplot const
   end
   let hold2_ps = high * 1e12
-  let window2_over_holds = window2 / (hold1 + high)
   echo "hold2_ps = $&hold2_ps"
-  echo "window2_over_holds = $&window2_over_holds"
+
+  * Print the ratio only where both holds were measured
+  if hold1_found
+    let window2_over_holds = window2 / (hold1 + high)
+    echo "window2_over_holds = $&window2_over_holds"
+  else
+    echo "no window2_over_holds: the S1 hold was not measured"
+  end
 else
-  echo "no S2 hold: D high to the close of the S2 window stored no 1"
+  echo "no S2 hold: D held low stored a 1, or D high to the close of the S2 window stored no 1"
 end
 echo "ngspice runs: $&runs"
 .endc

@@ -21,22 +21,32 @@ meas tran window_s trig v(clk) val=$&half rise=1 targ v(xdut.clkb) val=$&half fa
 setplot const
 let half = tran1.half
 let window_ps = tran1.window_s * 1e12
+echo "window_ps = $&window_ps"
 
-* Check that the widest D pulse stores a 1
+* Simulate both ends of the bracket
+* D falling at the edge must store a 0, and D falling 400 ps after it a 1.
 let low = 0
 let high = 400e-12
-let runs = 2
-let wide_ok = 0
+let runs = 3
+let low_end = 0
+let high_end = 0
 alterparam dlevel = 1
+alterparam dfall = 0
+reset
+tran 1p 3n
+meas tran q_end find v(q) at=2.9n
+let const.low_end = q_end lt const.half
+setplot const
 alterparam dfall = $&high
 reset
 tran 1p 3n
 meas tran q_end find v(q) at=2.9n
-let const.wide_ok = q_end gt const.half
+let const.high_end = q_end gt const.half
 setplot const
+let bracketed = low_end * high_end
 
 * Bisect on the time D stays high after the edge
-if wide_ok
+if bracketed
   while high - low > 1e-12
     let middle = (low + high) / 2
     alterparam dfall = $&middle
@@ -53,11 +63,10 @@ if wide_ok
   end
   let hold_ps = high * 1e12
   let window_minus_hold_ps = window_ps - hold_ps
-  echo "window_ps = $&window_ps"
   echo "hold_ps = $&hold_ps"
   echo "window_minus_hold_ps = $&window_minus_hold_ps"
 else
-  echo "no hold: a 400 ps D pulse after the edge stored no 1"
+  echo "no hold: D falling at the edge stored a 1, or D falling 400 ps after it stored a 0"
 end
 echo "ngspice runs: $&runs"
 .endc

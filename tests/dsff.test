@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches waveform.tcl]
+source [file join $root tests cases bench.tcl]
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set library [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
 set config [file join $root signoff gatedsampling.toml]
@@ -17,29 +18,17 @@ file mkdir $scratch
 file copy -force [file join $pdk_root sky130A libs.tech combined spinit] [file join $scratch .spiceinit]
 set env(SPICE_USERINIT_DIR) $scratch
 
-# Run signoff from the project root
-# Each run gets its own folder under the scratch folder, because signoff refuses a folder
-# that another run of the same bench or cells is using.
-proc run_signoff {args} {
-    global root
-    set here [pwd]
-    cd $root
-    catch {exec signoff {*}$args 2>@1} output
-    cd $here
-    return $output
+# Read a bench's figures at one corner
+proc bench_figures {bench corner} {
+    global root scratch
+    return [bench::figures $root $bench $corner [file join $scratch sim_${bench}_$corner]]
 }
 
-# Read a bench's figures at one corner from signoff
-proc bench_figures {bench corner} {
-    global config scratch
-    puts "  signoff sim $bench at $corner"
-    set output [run_signoff sim $config $bench --corner $corner --out [file join $scratch sim_${bench}_$corner]]
-    if {![regexp -line "^$bench $corner: (.*)\$" $output -> line]} {error "signoff sim $bench printed no figures:\n$output"}
-    set figures [dict create]
-    foreach {-> name value} [regexp -all -inline {(\w+)=([-+0-9.e]+)(?:,|$)} $line] {
-        dict set figures $name $value
-    }
-    return $figures
+# Read a bench's figures on the schematic of a planted copy
+proc planted_figures {patch bench} {
+    global root scratch
+    set copy [bench::planted $root [file join $scratch [file rootname $patch]] [file join $root tests faults $patch]]
+    return [bench::figures $copy $bench tt [file join $copy build sim] --schematic]
 }
 
 # Write a time in picoseconds as a SPICE value
@@ -59,11 +48,11 @@ set edge_data "Vd d 0 pwl(0 0 {1.0n+drise} 0 {1.04n+drise} {dlevel*vdd} {1.0n+df
 set stopped_clock "Vclk clk 0 pwl(0 0 1n 0 1.04n {vdd})"
 set keeper_data "Vd d 0 pwl(0 {(1-high)*vdd} 2.6n {(1-high)*vdd} 2.64n {high*vdd})"
 set defaults [dict create @DLEVEL@ 0 @DRISE@ -600p @DFALL@ 400p @HIGH@ 1 @CHARGE@ 0 \
-    @CLOCK@ $edge_clock @DATA@ $edge_data @TRAN@ "1p 3n"]
+    @CLOCK@ $edge_clock @DATA@ $edge_data @TRAN@ "1p 3n" @EXTRACTED@ $extracted]
 
 # Run one case of the raw deck and read its waveform
 proc raw_case {name values {corner tt}} {
-    global root library scratch extracted defaults
+    global root library scratch defaults
     set conditions [dict create tt {1.8 25} ss {1.6 100}]
     lassign [dict get $conditions $corner] vdd temp
     set values [dict merge $defaults $values]
@@ -72,7 +61,6 @@ proc raw_case {name values {corner tt}} {
     dict set values @VDD@ $vdd
     dict set values @TEMP@ $temp
     dict set values @LIB@ $library
-    dict set values @EXTRACTED@ $extracted
     dict set values @OUTPUT@ $output
 
     set handle [open [file join $root tests cases dsff_raw.spice]]
@@ -86,27 +74,6 @@ proc raw_case {name values {corner tt}} {
     puts "  ngspice $name"
     exec ngspice -b $path > [file join $scratch $name.out] 2>@1
     return [waveform::read $output]
-}
-
-# List every crossing of a level in one direction
-# The search restarts at the sample after each crossing, since waveform::crossing would
-# otherwise find the same one again.
-proc crossings {wave name level edge} {
-    set times {}
-    set after 0
-    while {![catch {waveform::crossing $wave $name $level $edge $after} time]} {
-        lappend times $time
-        set next ""
-        foreach row [dict get $wave rows] {
-            if {[lindex $row 0] > $time} {
-                set next [lindex $row 0]
-                break
-            }
-        }
-        if {$next eq ""} break
-        set after $next
-    }
-    return $times
 }
 
 # Read Q at the end of a capture case
@@ -127,7 +94,7 @@ proc held_low {} {
 
 # Extract the cells once
 puts "  signoff extract gs_dsff_1 gs_inv_1"
-run_signoff extract $config gs_dsff_1 gs_inv_1 --out [file join $scratch extract] --to $extracted
+bench::signoff $root extract $config gs_dsff_1 gs_inv_1 --out [file join $scratch extract] --to $extracted
 foreach cell {gs_dsff_1 gs_inv_1} {
     if {![file exists [file join $extracted $cell.spice]]} {error "signoff extract wrote no $cell.spice"}
 }
@@ -214,49 +181,39 @@ test dsff-s2-capture-raw {D high only around the S2 window gives the bench's s2_
     expr {$raw == $bench}
 } -result 1
 
-# Integrate over the samples as ngspice's integ does, so that both count the same steps
-test dsff-contention-raw {precharge and S2 overlap through a cycle matches the bench within 1 ps} -body {
-    set wave [raw_case contention [dict create @DLEVEL@ 1 @DFALL@ 4n @TRAN@ "1p 5.5n"]]
+# Compare the contention with the time CLK is low before CLKD falls
+# With the precharge pfet XMPRD gated by CLK, both precharge pfets turn on when CLK falls, and S2
+# conducts until CLKD falls, since D is high and X stays low enough to hold CLKBD high.
+test dsff-contention-rewired {a precharge gated by CLK gives contention past the row, as long as CLK is low before CLKD falls} -body {
+    set figures [planted_figures dsff_precharge_on_clk.patch dsff_windows]
+    set bench [dict get $figures contention_ps]
+    set limit [bench::limit $root dsff_no_contention max]
 
-    # Collect the control columns
-    set columns {}
-    foreach name {v(clk) v(d) v(xdut.clkd) v(xdut.clkbd)} {
-        lappend columns [waveform::column $wave $name]
-    }
+    # Simulate the same schematics in the raw deck
+    set schematics [file join $scratch rewired]
+    file mkdir $schematics
+    file copy -force [file join $scratch dsff_precharge_on_clk cells gs_dsff_1 gs_dsff_1.spice] $schematics
+    file copy -force [file join $root cells gs_inv_1 gs_inv_1.spice] $schematics
+    set wave [raw_case rewired [dict create @DLEVEL@ 1 @DFALL@ 4n @TRAN@ "1p 5.5n" @EXTRACTED@ $schematics]]
 
-    # Sum the overlap
-    set overlap 0.0
-    set previous {}
-    foreach row [dict get $wave rows] {
-        lassign [lmap column $columns {lindex $row $column}] clk d clkd clkbd
-        set precharge [expr {$clk < 0.9 && $clkd < 0.9}]
-        set s2 [expr {$clkd > 0.9 && $d > 0.9 && $clkbd > 0.9}]
-        set time [lindex $row 0]
-        set both [expr {$precharge && $s2}]
-        if {$previous ne ""} {
-            lassign $previous time0 both0
-            set overlap [expr {$overlap + ($time - $time0) * ($both + $both0) / 2.0}]
-        }
-        set previous [list $time $both]
-    }
-    set raw [expr {$overlap * 1e12}]
-    set bench [dict get $windows contention_ps]
-    puts [format "    contention: raw %.2f ps, bench %s ps" $raw $bench]
-
-    # Find how long CLK has been low each time CLKD falls
-    set clk_falls [crossings $wave v(clk) 0.9 fall]
-    set gaps {}
-    foreach clkd_fall [crossings $wave v(xdut.clkd) 0.9 fall] {
-        set clk_fall ""
-        foreach time $clk_falls {
-            if {$time < $clkd_fall} {set clk_fall $time}
-        }
-        if {$clk_fall ne ""} {lappend gaps [expr {($clkd_fall - $clk_fall) * 1e12}]}
-    }
-    if {[llength $gaps] == 0} {error "CLKD never falls after CLK in the contention run"}
-    puts [format "    CLK low before CLKD falls: least %.1f ps" [tcl::mathfunc::min {*}$gaps]]
-    expr {abs($raw - $bench) <= 1.0}
+    set clk_fall [waveform::crossing $wave v(clk) 0.9 fall]
+    set clkd_fall [waveform::crossing $wave v(xdut.clkd) 0.9 fall $clk_fall]
+    set raw [expr {($clkd_fall - $clk_fall) * 1e12}]
+    puts [format "    contention: bench %s ps, CLK low before CLKD falls %.2f ps, row at most %s ps" $bench $raw $limit]
+    expr {$bench > $limit && abs($bench - $raw) <= 2.0}
 } -result 1
+
+test dsff-windows-q-high {with Q held high the bench reports no capture and prints no hold} -body {
+    set figures [planted_figures dsff_q_tied_high.patch dsff_windows]
+    set printed [lmap name {hold_ps window_minus_hold_ps hold2_ps window2_over_holds} {dict exists $figures $name}]
+    list [dict get $figures s1_capture] [dict get $figures s2_capture] $printed
+} -result {0 0 {0 0 0 0}}
+
+test dsff-windows-s1-cut {with S1 held off the bench prints the S2 hold but no S1 hold and no ratio} -body {
+    set figures [planted_figures dsff_s1_cut.patch dsff_windows]
+    set printed [lmap name {hold_ps window_minus_hold_ps hold2_ps window2_over_holds} {dict exists $figures $name}]
+    list [dict get $figures s1_capture] [dict get $figures s2_capture] $printed
+} -result {0 1 {0 0 1 0}}
 
 test dsff-x-high-raw {X after half the critical charge matches the bench within 1% of VDD} -body {
     set charge [format %.4ff [expr {[dict get $keeper critical_fc] / 2}]]

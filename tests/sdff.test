@@ -5,10 +5,12 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches waveform.tcl]
+source [file join $root tests cases bench.tcl]
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set library [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
 set config [file join $root signoff gatedsampling.toml]
 set scratch [file join $root build tests sdff_[pid]]
+set extracted [file join $scratch extracted]
 file mkdir $scratch
 
 # Start ngspice as the kit intends
@@ -16,25 +18,15 @@ file mkdir $scratch
 file copy -force [file join $pdk_root sky130A libs.tech combined spinit] [file join $scratch .spiceinit]
 set env(SPICE_USERINIT_DIR) $scratch
 
-# Read a bench's figures at one corner from signoff
+# Read a bench's figures at one corner
 proc bench_figures {bench corner} {
-    global root config
-    puts "  signoff sim $bench at $corner"
-    set here [pwd]
-    cd $root
-    set status [catch {exec signoff sim $config $bench --corner $corner 2>@1} output]
-    cd $here
-    if {![regexp -line "^$bench $corner: (.*)\$" $output -> line]} {error "signoff sim $bench printed no figures:\n$output"}
-    set figures [dict create]
-    foreach {-> name value} [regexp -all -inline {(\w+)=([-0-9.e]+)(?:,|$)} $line] {
-        dict set figures $name $value
-    }
-    return $figures
+    global root scratch
+    return [bench::figures $root $bench $corner [file join $scratch sim_${bench}_$corner]]
 }
 
 # Run one case of the raw deck and read its waveform
 proc raw_case {name values {corner tt}} {
-    global root library scratch
+    global root library scratch extracted
     set conditions [dict create tt {1.8 25} ss {1.6 100}]
     lassign [dict get $conditions $corner] vdd temp
     dict set values @CORNER@ $corner
@@ -45,7 +37,7 @@ proc raw_case {name values {corner tt}} {
     close $handle
     set output [file join $scratch $name.txt]
     dict set values @LIB@ $library
-    dict set values @EXTRACTED@ [file join $root build extracted]
+    dict set values @EXTRACTED@ $extracted
     dict set values @OUTPUT@ $output
     set deck [string map $values $deck]
     set path [file join $scratch $name.spice]
@@ -65,7 +57,10 @@ set keeper_data "Vd d 0 pwl(0 {(1-high)*vdd} 1.6n {(1-high)*vdd} 1.64n {high*vdd
 
 # Extract the cells once
 puts "  signoff extract gs_sdff_1 gs_inv_1"
-exec signoff extract $config gs_sdff_1 gs_inv_1 2>@1
+bench::signoff $root extract $config gs_sdff_1 gs_inv_1 --out [file join $scratch extract] --to $extracted
+foreach cell {gs_sdff_1 gs_inv_1} {
+    if {![file exists [file join $extracted $cell.spice]]} {error "signoff extract wrote no $cell.spice"}
+}
 
 set windows [bench_figures sdff_windows tt]
 set keeper [bench_figures sdff_keeper tt]
@@ -115,6 +110,13 @@ test sdff-x-low-raw {the highest X through 10 us at ss matches the bench within 
     puts "    x low: raw $raw %, bench $bench %"
     expr {abs($raw - $bench) <= 0.02 * abs($bench) + 1e-6}
 } -result 1
+
+test sdff-windows-q-high {with Q held high the bench prints no hold} -body {
+    set patch [file join $root tests faults sdff_q_tied_high.patch]
+    set copy [bench::planted $root [file join $scratch sdff_q_tied_high] $patch]
+    set figures [bench::figures $copy sdff_windows tt [file join $copy build sim] --schematic]
+    lmap name {window_ps hold_ps window_minus_hold_ps} {dict exists $figures $name}
+} -result {1 0 0}
 
 file delete -force $scratch
 cleanupTests

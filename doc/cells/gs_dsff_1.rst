@@ -115,7 +115,9 @@ x_low_max_pct                         0.03      0.05      at most 20
 x_low_restored_pct                    0.31      2.72      at most 20 (project row)
 ====================================  ========  ========  ===============================
 
-The bench ``dsff_windows`` takes 23 to 25 ngspice runs a corner. One run with D low gives the separation and both windows. One cycle with D held at 1 gives the contention, integrated from the gate waveforms at half swing. The captures are single runs, with D high only up to the close of the S1 window (and 20 ps before CLKD rises, if that is sooner) for S1, and only from 20 ps after the S1 window to the close of the S2 window for S2. The S1 hold is bisected with D falling before CLKD rises, so that S2 never sees it, and the S2 hold is bisected with D rising after the S1 window.
+The bench ``dsff_windows`` takes 24 to 26 ngspice runs a corner. One run with D low gives the separation and both windows, and it must store a 0, since it is the lower end of both captures and of the S2 hold. The captures are single runs, with D high only up to the close of the S1 window (and 20 ps before CLKD rises, if that is sooner) for S1, and only from 20 ps after the S1 window to the close of the S2 window for S2. A capture counts only when the D-low run stored a 0. The S1 hold is bisected with D falling before CLKD rises, so that S2 never sees it, and the S2 hold is bisected with D rising after the S1 window. Both ends of each bracket are simulated before the bisection starts, and a hold whose bracket does not hold a 0 at its lower end and a 1 at its upper end is not printed. window2_over_holds is printed only when both holds were measured.
+
+The contention comes from one cycle with D held at 1. The bench writes every waveform of that cycle, and the script ``benches/contention.tcl`` reads the netlist that was simulated. It traces every transistor path from X to VPWR and from X to VGND, and integrates the time during which at least one path of each kind has all its gates past half swing in the conducting sense. The keeper transistors, gated by XB, are left out because they are sized to lose every fight. Since the paths come from the simulated netlist and not from the net names of the design, a precharge transistor wired to the wrong clock is seen.
 
 The bench ``dsff_keeper`` takes 19 runs a corner. It repeats the gs_sdff_1 keeper bench 1 ns later, after both windows have closed at ss, and adds a strike that adds charge to a low X (as at a pfet drain). Its critical charge is found by bisection to 0.4 fC, and X is read 1 ns after a strike of half of it.
 
@@ -123,6 +125,16 @@ Tests
 -----
 
 ``tests/dsff.test`` repeats one point of each figure in a separate deck, ``tests/cases/dsff_raw.spice``, and measures it from the written waveform. Each timing figure agrees with the bench within 1 ps, and each hold is bracketed 2 ps either side. The same file holds two tests of the clock-high. With CLK high for exactly set_clock_high_ps and D high only for the S2 hold plus 10 ps before the S2 window closes, the 1 is stored (dsff-late-s2-capture). With CLK high for 0.9 times set_clock_high_ps, a D seen only by S2 is still stored, because S2 goes on sampling until CLKD falls, so the test dsff-r2-short-clock, which expects the 1 to be lost, is a listed miss.
+
+Three tests plant a bug in the schematic of a copy of the project and run ``dsff_windows`` on that schematic with ``signoff sim --schematic``.
+
+=========================  ======================================  ==================================================
+test                       planted bug                             expected result
+=========================  ======================================  ==================================================
+dsff-contention-rewired    precharge pfet XMPRD gated by CLK       contention_ps past the row's limit, and within 2 ps of the time CLK is low before CLKD falls in a raw run of the same schematic
+dsff-windows-q-high        Q held at VPWR                          s1_capture and s2_capture 0, no hold and no ratio printed
+dsff-windows-s1-cut        S1's D transistor gated by VGND         s1_capture 0, the S2 hold printed, no S1 hold and no ratio
+=========================  ======================================  ==================================================
 
 Faults
 ------

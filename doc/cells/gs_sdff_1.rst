@@ -99,9 +99,9 @@ x_high_restored_pct                   99.5      97.9      at least 80
 x_low_max_pct                         0.004     0.71      at most 20
 ====================================  ========  ========  ===============
 
-The bench ``sdff_windows`` measures the window with D held low, then finds the hold by bisection to under 1 ps on the time that D stays high after the edge. It takes 11 ngspice runs a corner. The bench ``sdff_keeper`` stores a 0 with CLK stopped high, lets D rise after the window has closed so that X shares its charge with the stack nodes, and strikes X 200 ps later with a collected-charge pulse (tau = 50 ps). The critical charge is found by bisection, and X is read 1 ns after a strike of half of it. The bench then stores a 1 and watches X for 10 us with CLK stopped high and D fallen. It takes 12 ngspice runs a corner.
+The bench ``sdff_windows`` measures the window with D held low, then finds the hold by bisection to under 1 ps on the time that D stays high after the edge. Both ends of the bracket are simulated first, D falling at the edge must store a 0 and D falling 400 ps after it a 1, and otherwise no hold is printed. It takes 12 ngspice runs a corner. The bench ``sdff_keeper`` stores a 0 with CLK stopped high, lets D rise after the window has closed so that X shares its charge with the stack nodes, and strikes X 200 ps later with a collected-charge pulse (tau = 50 ps). The critical charge is found by bisection, and X is read 1 ns after a strike of half of it. The bench then stores a 1 and watches X for 10 us with CLK stopped high and D fallen. It takes 12 ngspice runs a corner.
 
-The test ``tests/sdff.test`` repeats one point of each figure at tt in a separate deck, ``tests/cases/sdff_raw.spice``, and measures it from the written waveform. The low level of X is compared at ss, where it moves enough to be told apart. The decks of both use the kit's ngspice start-up file, which selects HSPICE-compatible behaviour.
+The test ``tests/sdff.test`` repeats one point of each figure at tt in a separate deck, ``tests/cases/sdff_raw.spice``, and measures it from the written waveform. The low level of X is compared at ss, where it moves enough to be told apart. The decks of both use the kit's ngspice start-up file, which selects HSPICE-compatible behaviour. The test sdff-windows-q-high runs ``sdff_windows`` on the schematic of a copy whose Q is held at VPWR, and expects the window but no hold to be printed.
 
 Faults
 ------
