@@ -97,6 +97,6 @@ procedure              what it draws
 ``gs::cell_end``       flattens the cell, checks pin access and writes GDS and LEF
 =====================  ==============================================================
 
-Magic derives nsdm and psdm around each diffusion and writes areaid.standardc only around its standard-cell device types. ``tech/finish_gds.py`` therefore replaces the implants with the full-width bands above and marks the whole outline with areaid.standardc. Where a tap diffusion lies in the other half of the row, its implant is widened to the cell width and cut out of that half's band, which leaves the rail strips in place. ``tech/finish_lef.tcl`` removes the well shapes from the VPB and VNB pins, since the technology LEF has no well layers, and adds VNB where Magic left it out.
+Magic derives nsdm and psdm around each diffusion and writes areaid.standardc only around its standard-cell device types. ``tech/finish_gds.py`` therefore replaces the implants with the full-width bands above and marks the whole outline with areaid.standardc. Where a tap diffusion lies in the other half of the row, its implant is widened to the cell width and cut out of that half's band, which leaves the rail strips in place. ``tech/finish_lef.tcl`` removes the well shapes from the VPB and VNB pins, since the technology LEF has no well layers, and adds VNB where Magic left it out. Before it writes the abstract, it checks that every block of Magic's LEF is closed and that the file ends with END LIBRARY, and it compares the pins with the ports of the cell's schematic. A truncated LEF or a missing pin stops the build.
 
 The judged layout is the finished file ``build/gds/CELL.gds``.
