@@ -86,3 +86,93 @@ These cases were found by reading the plan. Where a case concerns a part that is
      - A pulse that starts just before S1's hold ends one hold after CLKD rises, so S2 needs a window of about twice the hold, more than the 1.15 times the hold that the sizing rule gives. A wider window then lets the latency search find captures later than hold plus separation.
      - The S2 window is sized for S1's hold plus S2's own discharge time, with 15% margin at both corners. dsff_latency searches only pulses up to the separation in width.
      - Fixed for the window. The bench dsff_windows measures the S2 hold, and the project's row dsff_window2_covers_holds holds window 2 to at least 1.15 times the sum of both holds (1.38 at tt, 1.18 at ss). The bounded latency search waits for dsff_latency (``todo:case_s2_window_and_latency``).
+
+Findings of the second review
+-----------------------------
+
+A second review read the plan, the specification and the first drawn gs_dsff_1 before the SET study, Liberty and the routed block were written. Its findings concern parts that are not built yet, so each names the test or run that will cover it and keeps a pending row until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - S2 still stores a 1 when D rises late in its window, so the widest filtered 1-to-0 pulse is about the separation plus the margin W2 − h1 − h2, not the separation. A short-chain patch that trims ID2 by less than that margin leaves every aimed pulse under tau_max_ps filtered, and the fault is never caught.
+     - high
+     - The short-chain patch for the SET row shortens ID2 by more than the window margin at both corners. dsff_set prints filter_edge_ps and exposure_0to1_ps, and the study report states the filter edge beside the separation.
+     - The fault dsff_short_chain_set against dsff_no_1to0_within_tau_max, and the filter edge in the study report. Both wait for dsff_set (pending ``todo:review_D1``).
+   * - D2
+     - The aimed pulse at 0.95 times the separation is wider than tau_max_ps at both corners, so it never counts as a hidden case under tau_max_ps, and dsff_set_hidden would rest on where grid points fall.
+     - medium
+     - Two aimed pulses under tau_max_ps hide D from S1 at each corner, one just under tau_max_ps at the latest hiding start and one at about 0.6 times tau_max_ps at the earliest.
+     - The row dsff_set_hidden at tt and ss, once dsff_set exists (pending ``todo:review_D2``).
+   * - D3
+     - A pulse up to the filter edge is still stored, and one that ends late in the S2 window gives a later Q than any pulse narrower than the separation.
+     - medium, accepted in part
+     - worst_case_latency stays defined over pulses narrower than the separation. The latency at the filter edge is printed beside it as edge_latency_ps and stated in the datasheet, bound by no row.
+     - dsff_latency and the datasheet of gs_dsff_1, once written (pending ``todo:review_D3``).
+   * - D4
+     - OpenROAD counts every master that is not CLASS CORE SPACER as design area, so with gs_fill_1 and gs_tap as CLASS CORE a filled block reads about 100% whatever its floorplan, and block_utilisation can never fail.
+     - high
+     - The fillers become CLASS CORE SPACER and gs_tap CLASS CORE WELLTAP. Utilisation is read from the detailed placement before fillers, and a block floorplanned at 40% must read below 60% in a test.
+     - The block bench and its 40% test, with the routed block. The committed LEFs still give both cells CLASS CORE (pending ``todo:review_D4``).
+   * - D5
+     - The parts list of gs_capture16 had no gs_inv_1, and signoff's routed check needs every row cell in the block.
+     - low
+     - gs_inv_1 is instantiated by name in the clock and input buffering and kept from optimisation.
+     - signoff's routed check on gs_capture16, once the block is built (pending ``todo:review_D5``).
+
+Repairs after a probe of the first benches
+------------------------------------------
+
+A probe ran the landed benches, build and tests on copies with faults written into them, and found measurements and steps that passed when they should have failed. Each was mended at its cause, and each case is kept as a test that plants the fault in a copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - case
+     - what passed
+     - repair
+     - test
+   * - P1
+     - contention_ps was formed from CLKD alone, low for the precharge and high for S2, so it was 0 whatever drove the precharge. With the precharge pfet gated by CLK, it still read 0 while S2 conducted for about 490 ps.
+     - ``benches/contention.tcl`` traces the paths from X to both rails in the simulated netlist and integrates the time that both conduct, judged by their own gates.
+     - dsff-contention-rewired in ``tests/dsff.test``
+   * - P2
+     - Both window benches simulated only the upper end of their bisections, so with Q tied to VPWR every capture read 1 and every hold was a few ps.
+     - Both ends of every bracket are simulated, a D held low must store a 0, and a capture or hold whose lower end stored a 1 is not printed.
+     - dsff-windows-q-high and sdff-windows-q-high
+   * - P3
+     - With S1 cut, dsff_windows printed window2_over_holds from the untested bracket end in place of the S1 hold.
+     - The ratio is printed only when both holds were measured.
+     - dsff-windows-s1-cut
+   * - P4
+     - Make kept the old GDS and LEF when a cell's layout or schematic was removed.
+     - Static pattern rules over the cell list, with every tech file named.
+     - build-layout-removed, build-schematic-removed, build-draw-tech-removed and build-lef-tech-removed in ``tests/build.test``
+   * - P5
+     - Under ``make -j test`` the tests could extract from a GDS that was still being drawn.
+     - The tests target depends on the cells.
+     - build-tests-wait
+   * - P6
+     - ``tech/finish_lef.tcl`` wrote a LEF with no END from a truncated one and exited 0.
+     - The LEF's blocks, statements and END LIBRARY are checked before anything is written.
+     - finish-lef tests in ``tests/finish.test``
+   * - P7
+     - A test listed in ``tests/misses`` counted as the expected miss whatever made it fail, an ngspice error included.
+     - Each miss records the result it is expected to give, and any other outcome counts as a failure.
+     - ``tests/runner.test``
+   * - P8
+     - waveform::peak and waveform::at answered for times outside the waveform, so a transient that stopped early could pass a keeper test.
+     - A time or range that the waveform does not cover is an error.
+     - waveform tests in ``tests/waveform.test``
+   * - P9
+     - A layout cut in half built a LEF without its signal pins.
+     - The finished LEF's pins are compared with the schematic's ports.
+     - build-half-layout in ``tests/build.test`` and the pin tests in ``tests/finish.test``
