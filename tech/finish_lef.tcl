@@ -1,4 +1,4 @@
-# Well pins of a row cell abstract
+# Row cell abstract finishing
 
 # Read the arguments
 if {[llength $argv] != 3} {

@@ -7,7 +7,7 @@ test case-plain {a plain test passes} -body {
     expr {1 + 1}
 } -result 2
 
-test case-short {the listed test dies on an ngspice error} -body {
+test case-short {the listed test raises an error, as a failed ngspice run does} -body {
     error "ngspice exited with status 1"
 } -result 0
 
