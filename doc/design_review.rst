@@ -143,7 +143,7 @@ A probe ran the landed benches, build and tests on copies with faults written in
    * - P1
      - contention_ps was formed from CLKD alone, low for the precharge and high for S2, so it was 0 whatever drove the precharge. With the precharge pfet gated by CLK, it still read 0 while S2 conducted for about 490 ps.
      - ``benches/contention.tcl`` traces the paths from X to both rails in the simulated netlist and integrates the time that both conduct, judged by their own gates.
-     - dsff-contention-rewired in ``tests/dsff.test``
+     - dsff-contention-rewired in ``tests/dsff.test``, and the cases of ``tests/contention.test`` on a small cell
    * - P2
      - Both window benches simulated only the upper end of their bisections, so with Q tied to VPWR every capture read 1 and every hold was a few ps.
      - Both ends of every bracket are simulated, a D held low must store a 0, and a capture or hold whose lower end stored a 1 is not printed.
