@@ -141,7 +141,7 @@ A probe ran the landed benches, build and tests on copies with faults written in
      - repair
      - test
    * - P1
-     - contention_ps was formed from CLKD alone, low for the precharge and high for S2, so it was 0 whatever drove the precharge. With the precharge pfet gated by CLK, it still read 0 while S2 conducted for about 490 ps.
+     - contention_ps was formed from CLKD alone, low for the precharge and high for S2, so it was 0 whatever drove the precharge. On the schematic with the precharge pfet gated by CLK, the old bench still read 0 ps at tt, where the new one reads 265 ps (the test dsff-contention-rewired, run against both benches).
      - ``benches/contention.tcl`` traces the paths from X to both rails in the simulated netlist and integrates the time that both conduct, judged by their own gates.
      - dsff-contention-rewired in ``tests/dsff.test``, and the cases of ``tests/contention.test`` on a small cell
    * - P2
