@@ -29,7 +29,7 @@ let high_end = 0
 let hold1_found = 0
 
 * Measure separation and windows with D held low
-* The same run is the lower end of every capture and bisection below, so it must store a 0.
+* The same run is the lower end of both captures and of the S2 hold below, so it must store a 0.
 tran 1p 3n
 let half = v(vdd)[0] / 2
 meas tran q_low find v(q) at=2.9n
