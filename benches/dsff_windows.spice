@@ -36,7 +36,9 @@ meas tran q_low find v(q) at=2.9n
 meas tran separation_s trig v(clk) val=$&half rise=1 targ v(xdut.clkd) val=$&half rise=1
 meas tran window1_s trig v(clk) val=$&half rise=1 targ v(xdut.clkb) val=$&half fall=1
 meas tran window2_s trig v(xdut.clkd) val=$&half rise=1 targ v(xdut.clkbd) val=$&half fall=1
+meas tran clkd_fall_s trig v(clk) val=$&half fall=1 targ v(xdut.clkd) val=$&half fall=1
 let separation_ps = separation_s * 1e12
+let clkd_fall_ps = clkd_fall_s * 1e12
 let window1_ps = window1_s * 1e12
 let window2_ps = window2_s * 1e12
 let set_clock_high_ps = separation_ps + window2_ps
@@ -44,6 +46,7 @@ echo "separation_ps = $&separation_ps"
 echo "window1_ps = $&window1_ps"
 echo "window2_ps = $&window2_ps"
 echo "set_clock_high_ps = $&set_clock_high_ps"
+echo "clkd_fall_ps = $&clkd_fall_ps"
 let const.half = half
 let const.separation = separation_s
 let const.window1 = window1_s

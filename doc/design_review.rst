@@ -176,3 +176,53 @@ A probe ran the landed benches, build and tests on copies with faults written in
      - A layout cut in half built a LEF without its signal pins.
      - The finished LEF's pins are compared with the schematic's ports.
      - build-half-layout in ``tests/build.test`` and the pin tests in ``tests/finish.test``
+
+Review of the re-sized flip-flops
+---------------------------------
+
+Both flip-flops were re-sized for speed, clock cost and a short CLK-low, and gs_dsff_1 changed in its circuit. Its nfet keeper now reaches VGND through an nfet gated by CLKD, its delay chains use long nfets with their gates tied to VPWR in place of long gates on the clock, and in both cells the latch's feedback nfet reaches VGND through an nfet gated by X. Before the cells were drawn, the changed schematics went to a reviewer who had no part in the change, with the task of breaking them by worked cases. The reviewer simulated the schematics in ngspice, with and without an estimate of the wiring, and did not run signoff. The schematics reviewed had a single S2 stack, an S1 closing chain of two plain inverters and a second tied pfet in ID2, all of which changed after the review. Each failing case is kept here with its fix and the run or test that covers it on the drawn cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - S2, a single stack, discharged X too slowly for its window. On the schematic at tt, D high only around the S2 window stored a 0, and window 2 over both holds was 0.64 to 0.75.
+     - high
+     - S2 is drawn as two parallel stacks, as S1 is. A tied nfet in the S1 closing chain lengthens the S1 window to about the separation, so a pulse that hides D from S1 ends closer to CLKD and the S2 hold, which the bench counts from the close of the S1 window, is shorter.
+     - The rows dsff_s2_capture and dsff_window2_covers_holds on the extracted cell at tt and ss.
+   * - E2
+     - With D falling within about 1 ps of the hold boundary, Q rises to a full 1 and falls back while CLK is still high. X is left near 0.85 V, where the XB inverter reads it as high and the second stage reads it as low. The test sdff-hold-one-transition shows it on the drawn gs_sdff_1 at tt for D falling 82.8 and 83.3 ps after the edge, while gs_dsff_1 passes the same test.
+     - medium, accepted
+     - Skewing the XB inverter moves its threshold above the second stage's and removed the double transition on the schematic. On the drawn cells, a 0.84 um keeper pfet and XB pfet brought window 2 over both holds of gs_dsff_1 down to 1.13 at tt, under its row, so the skew was not taken. The band lies at the hold boundary, so the hold that Liberty states must cover it.
+     - sdff-hold-one-transition and dsff-hold-one-transition, which sweep D's fall in 0.5 ps steps across the hold and fail on a second transition. The first is a listed miss (pending ``todo:review_E2``).
+   * - E3
+     - On the schematic, the separation and window 2 hardly moved with the length of the tied nfets, since the always-on channel is a large capacitance that the chain node first shares its charge with. The separation then depended on the wiring.
+     - medium, accepted
+     - The separation and the windows are measured on the extracted cell at both corners on every run. On the drawn cell the tied nfets of ID2 and of the S1 closing chain do set their delays (the short-chain fault moves the separation from 233 ps to 184 ps by shortening XMD1T). Window 2 still moves little with XME1T, so it is held by the S1 window instead (E1).
+     - The rows dsff_separation and dsff_window2_covers_holds, and the fault dsff_short_chain_separation.
+   * - E4
+     - x_high_restored_pct had only 5% margin at ss on the estimated schematic of gs_dsff_1, after S1 was doubled and the keeper pfet lengthened.
+     - medium
+     - The keeper of gs_dsff_1 is drawn at L = 0.8 um instead of 1.0 um. A 0.84 um keeper pfet gave 93% at ss but broke the window rule (E2), so it was not taken.
+     - The rows dsff_x_high and sdff_x_high on the extracted cells at tt and ss.
+   * - E5
+     - A minimum-length latch feedback pfet fought the second stage, and a 1.9 times stronger one made the write of a 0 fail at ss.
+     - low
+     - The latch feedback devices are drawn at L = 0.3 um.
+     - signoff's logic check on both cells at tt and ss, and the fall delays of flop_compare.
+   * - E6
+     - The nfet in series with the keeper nfet lowers the charge that a strike must add to a low X: 13.4 fC against 19.2 fC with the keeper nfet straight to VGND, on the estimated schematic at tt.
+     - low, accepted
+     - The series nfet keeps the width of the keeper nfet, since the nfets of one strip share a width. The row dsff_x_low_restored holds at both corners, and the SET study states the critical charge of a low X.
+     - dsff_x_low_restored, and the SET study once written (pending ``todo:review_E6``).
+   * - E7
+     - Two gs_dsff_1 in series with no logic between them race. On the estimated schematic at tt, a rising D was still stored about 320 ps after the edge, later than the CLK-to-Q.
+     - low, known
+     - Liberty states the hold of a rising D, which covers the S2 window, and the cell's document gives the figure.
+     - The Liberty of gs_dsff_1, once characterised (pending ``todo:review_E7``).

@@ -233,8 +233,10 @@ proc gs::strip {x0 columns} {
     }
 
     set index 0
+    set levels {}
     foreach column $columns gate $gates {
         lassign $column net length n_width p_width level
+        lappend levels $level
         lassign [gs::level $level] li_bottom li_top licon_centre
         set half_poly [expr {$length / 2.0}]
         set low_poly {}
@@ -277,7 +279,37 @@ proc gs::strip {x0 columns} {
         lappend n_spans $n_span($i)
         lappend p_spans $p_span($i)
     }
-    return [dict create gates $gates contacts $contacts n $n_spans p $p_spans]
+    return [dict create gates $gates contacts $contacts n $n_spans p $p_spans levels $levels]
+}
+
+# Tie a gate to a rail
+# The li1 runs straight from the gate pad through the other row, so that row must have no device in
+# this column and the gate must be long enough to keep the neighbouring contacts at li1 spacing.
+proc gs::tie {strip index rail} {
+    set gate [lindex [dict get $strip gates] $index]
+    set level [lindex [dict get $strip levels] $index]
+    lassign [gs::level $level] li_bottom li_top
+    set contacts [dict get $strip contacts]
+    set gap [expr {$gate - [lindex $contacts $index] - $::gs::li1_width}]
+    if {$gap < $::gs::li1_space - 1e-9} {error "gate $index is too short to tie through the row"}
+    set half [expr {$::gs::li1_width / 2.0}]
+    switch -- $rail {
+        VPWR {gs::paint locali [list [expr {$gate - $half}] $li_bottom [expr {$gate + $half}] $::gs::row_height]}
+        VGND {gs::paint locali [list [expr {$gate - $half}] 0 [expr {$gate + $half}] $li_top]}
+        default {error "a gate is tied to VPWR or VGND: '$rail'"}
+    }
+}
+
+# Join the pads of two neighbouring gates on one net
+# Two pads at one level are closer than the poly spacing, so the gap between them is filled.
+proc gs::merge_pads {strip first second} {
+    set levels [dict get $strip levels]
+    if {[lindex $levels $first] ne [lindex $levels $second]} {error "gates $first and $second are at different levels"}
+    lassign [gs::level [lindex $levels $first]] - - licon_centre
+    set gates [dict get $strip gates]
+    set half [expr {$::gs::licon_size / 2.0 + $::gs::poly_pad_extension}]
+    gs::paint poly [list [lindex $gates $first] [expr {$licon_centre - $half}] \
+                        [lindex $gates $second] [expr {$licon_centre + $half}]]
 }
 
 # Widen a span to cover another
@@ -313,6 +345,16 @@ proc gs::vstrip {x {net ""}} {
     gs::check_sides li1 $rect $cell(width)
     gs::paint locali $rect
     if {$net ne ""} {gs::label $net $rect locali}
+    return $rect
+}
+
+# Draw a vertical li1 strip through the nfet row and the gate levels
+proc gs::lower_strip {x} {
+    variable cell
+    set half [expr {$::gs::li1_width / 2.0}]
+    set rect [list [expr {$x - $half}] $::gs::strip_bottom [expr {$x + $half}] $::gs::high_li_top]
+    gs::check_sides li1 $rect $cell(width)
+    gs::paint locali $rect
     return $rect
 }
 

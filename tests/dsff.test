@@ -182,8 +182,9 @@ test dsff-s2-capture-raw {D high only around the S2 window gives the bench's s2_
 } -result 1
 
 # Compare the contention with the time CLK is low before CLKD falls
-# With the precharge pfet XMPRD gated by CLK, both precharge pfets turn on when CLK falls, and S2
-# conducts until CLKD falls, since D is high and X stays low enough to hold CLKBD high.
+# With the CLKD precharge pfets XMPRD and XMPRD2 gated by CLK, the whole precharge path turns on when
+# CLK falls, and S2 conducts until CLKD falls, since D is high and X stays low enough to hold CLKBD
+# high.
 test dsff-contention-rewired {a precharge gated by CLK gives contention past the row, as long as CLK is low before CLKD falls} -body {
     set figures [planted_figures dsff_precharge_on_clk.patch dsff_windows]
     set bench [dict get $figures contention_ps]
@@ -267,12 +268,123 @@ test dsff-late-s2-capture {D rising hold2 + 10 ps before the S2 window closes st
 } -result 1
 
 # Show why a falling D needs a hold that covers S2
-# D is high at the edge and falls 180 ps later, past the S1 hold. A 110 ps transient at the edge
-# hides D from S1, and S2 then samples the new 0.
+# D is high at the edge and falls 230 ps later, just before CLKD rises. A 190 ps transient around
+# the edge leaves D high for only 70 ps of the S1 window, less than the S1 hold, so S1 misses it and
+# S2 then samples the new 0.
 test dsff-falling-d-within-separation {a transient at the edge and D falling before CLKD stores a 0} -body {
-    set data "Vd d 0 pwl(0 {vdd} 0.98n {vdd} 1.0n 0 1.09n 0 1.11n {vdd} 1.19n {vdd} 1.21n 0)"
+    set data "Vd d 0 pwl(0 {vdd} 0.98n {vdd} 1.0n 0 1.17n 0 1.19n {vdd} 1.24n {vdd} 1.26n 0)"
     stored [raw_case falling_d [dict create @DATA@ $data]]
 } -result 0
+
+# Simulate one flip-flop for each D fall time in a single deck
+# A first edge with D low stores a 0, so Q is low at the edge under test whatever the operating
+# point. CLK then stays high for 2 ns, which leaves Q time to rise and fall back before CLK falls.
+proc fall_sweep {name falls} {
+    global library scratch extracted
+    set output [file join $scratch $name.txt]
+    set deck "gs_dsff_1 D falling around the hold, one flip-flop per fall time\n\n"
+    append deck "* Models and extracted cells\n.lib $library tt\n.temp 25\n"
+    append deck ".include [file join $extracted gs_dsff_1.spice]\n.include [file join $extracted gs_inv_1.spice]\n\n"
+    append deck "* Clock with a first edge at 1.02 ns and the edge under test at 3.02 ns\n"
+    append deck "Vdd vdd 0 1.8\nVclk clk 0 pwl(0 0 1n 0 1.04n 1.8 2n 1.8 2.04n 0 3n 0 3.04n 1.8 5n 1.8 5.04n 0)\n"
+    set vectors {v(clk)}
+    set index 0
+    foreach fall $falls {
+        set start [picoseconds [expr {3000 + $fall}]]
+        set end [picoseconds [expr {3040 + $fall}]]
+        append deck "\n* D falling $fall ps after the edge\n"
+        append deck "Vd$index d$index 0 pwl(0 0 2.4n 0 2.44n 1.8 $start 1.8 $end 0)\n"
+        append deck "Xdut$index clk d$index q$index vdd 0 vdd 0 gs_dsff_1\n"
+        append deck "Xload$index q$index qb$index vdd 0 vdd 0 gs_inv_1\n"
+        lappend vectors v(q$index)
+        incr index
+    }
+    append deck "\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\ntran 1p 5.1n\n"
+    append deck "wrdata $output $vectors\n.endc\n.end"
+    set path [file join $scratch $name.spice]
+    set handle [open $path w]
+    puts $handle $deck
+    close $handle
+
+    puts "  ngspice $name, [llength $falls] flip-flops"
+    exec ngspice -b $path > [file join $scratch $name.out] 2>@1
+    set wave [waveform::read $output]
+
+    # Find the edge under test and CLK falling after it
+    set edge [waveform::crossing $wave v(clk) 0.9 rise [waveform::crossing $wave v(clk) 0.9 fall]]
+    set close [waveform::crossing $wave v(clk) 0.9 fall $edge]
+
+    # Count each Q's crossings of half swing while CLK is high
+    set results {}
+    set index 0
+    foreach fall $falls {
+        set name v(q$index)
+        set start [waveform::at $wave $name $edge]
+        if {$start >= 0.9} {error [format "the first edge left Q at %.3f V with D falling %s ps after the edge" $start $fall]}
+        set column [waveform::column $wave $name]
+        set crossings 0
+        set above 0
+        foreach row [dict get $wave rows] {
+            set time [lindex $row 0]
+            if {$time <= $edge || $time > $close} continue
+            if {([lindex $row $column] >= 0.9) != $above} {
+                set above [expr {!$above}]
+                incr crossings
+            }
+        }
+        lappend results [list $fall $crossings [waveform::at $wave $name $close]]
+        incr index
+    }
+    return $results
+}
+
+# Narrow a range of D fall times to the two around the first that leaves Q high as CLK falls
+proc fall_bracket {name low high} {
+    set falls {}
+    for {set step 0} {$step <= 8} {incr step} {
+        lappend falls [format %.1f [expr {$low + ($high - $low) * $step / 8.0}]]
+    }
+    set previous ""
+    foreach result [fall_sweep $name $falls] {
+        lassign $result fall crossings q
+        puts [format "    D falls %s ps: Q %.3f V as CLK falls" $fall $q]
+        if {$q >= 0.9} {
+            if {$previous eq ""} {error "D falling $fall ps after the edge already stores a 1"}
+            return [list $previous $fall]
+        }
+        set previous $fall
+    }
+    error "D falling [lindex $falls end] ps after the edge still stores a 0"
+}
+
+# Find the hold again from a stored 0
+# The bench's hold_ps starts from the operating point, where Q is 1, and falls several picoseconds
+# short of the hold from a stored 0. The wide sweep starts as the bench's own bracket does, from D
+# falling at the edge to D falling 20 ps before CLKD rises.
+test dsff-hold-one-transition {D falling within 4 ps of the hold moves Q at most once while CLK is high} -body {
+    lassign [fall_bracket hold_wide 0 [expr {$separation - 20}]] low high
+    lassign [fall_bracket hold_narrow $low $high] low high
+    set centre [expr {round(($low + $high) * 5) / 10.0}]
+    set falls {}
+    for {set step -8} {$step <= 8} {incr step} {
+        lappend falls [format %.1f [expr {$centre + 0.5 * $step}]]
+    }
+    puts "    D falls from [lindex $falls 0] ps to [lindex $falls end] ps after the edge, hold between $low ps and $high ps, bench $hold ps"
+
+    set results [fall_sweep hold_sweep $falls]
+    set repeated {}
+    foreach result $results {
+        lassign $result fall crossings q
+        puts [format "    D falls %s ps: half-swing crossings %d, Q %.3f V as CLK falls" $fall $crossings $q]
+        if {$crossings > 1} {lappend repeated $fall}
+    }
+
+    # Check that the sweep spans the change from a stored 0 to a 1
+    if {[lindex $results 0 2] >= 0.9 || [lindex $results end 2] < 0.9} {
+        error "D falling [lindex $falls 0] ps to [lindex $falls end] ps after the edge does not span the hold"
+    }
+    return $repeated
+} -result {}
 
 file delete -force $scratch
 cleanupTests

@@ -118,5 +118,91 @@ test sdff-windows-q-high {with Q held high the bench prints no hold} -body {
     lmap name {window_ps hold_ps window_minus_hold_ps} {dict exists $figures $name}
 } -result {1 0 0}
 
+# Simulate one flip-flop for each D fall time in a single deck
+# A first edge with D low stores a 0, so Q is low at the edge under test whatever the operating
+# point. CLK then stays high for 2 ns, which leaves Q time to rise and fall back before CLK falls.
+proc fall_sweep {name falls} {
+    global library scratch extracted
+    set output [file join $scratch $name.txt]
+    set deck "gs_sdff_1 D falling around the hold, one flip-flop per fall time\n\n"
+    append deck "* Models and extracted cells\n.lib $library tt\n.temp 25\n"
+    append deck ".include [file join $extracted gs_sdff_1.spice]\n.include [file join $extracted gs_inv_1.spice]\n\n"
+    append deck "* Clock with a first edge at 1.02 ns and the edge under test at 3.02 ns\n"
+    append deck "Vdd vdd 0 1.8\nVclk clk 0 pwl(0 0 1n 0 1.04n 1.8 2n 1.8 2.04n 0 3n 0 3.04n 1.8 5n 1.8 5.04n 0)\n"
+    set vectors {v(clk)}
+    set index 0
+    foreach fall $falls {
+        set start [format %.1fp [expr {3000 + $fall}]]
+        set end [format %.1fp [expr {3040 + $fall}]]
+        append deck "\n* D falling $fall ps after the edge\n"
+        append deck "Vd$index d$index 0 pwl(0 0 2.4n 0 2.44n 1.8 $start 1.8 $end 0)\n"
+        append deck "Xdut$index clk d$index q$index vdd 0 vdd 0 gs_sdff_1\n"
+        append deck "Xload$index q$index qb$index vdd 0 vdd 0 gs_inv_1\n"
+        lappend vectors v(q$index)
+        incr index
+    }
+    append deck "\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\ntran 1p 5.1n\n"
+    append deck "wrdata $output $vectors\n.endc\n.end"
+    set path [file join $scratch $name.spice]
+    set handle [open $path w]
+    puts $handle $deck
+    close $handle
+
+    puts "  ngspice $name, [llength $falls] flip-flops"
+    exec ngspice -b $path > [file join $scratch $name.out] 2>@1
+    set wave [waveform::read $output]
+
+    # Find the edge under test and CLK falling after it
+    set edge [waveform::crossing $wave v(clk) 0.9 rise [waveform::crossing $wave v(clk) 0.9 fall]]
+    set close [waveform::crossing $wave v(clk) 0.9 fall $edge]
+
+    # Count each Q's crossings of half swing while CLK is high
+    set results {}
+    set index 0
+    foreach fall $falls {
+        set name v(q$index)
+        set start [waveform::at $wave $name $edge]
+        if {$start >= 0.9} {error [format "the first edge left Q at %.3f V with D falling %s ps after the edge" $start $fall]}
+        set column [waveform::column $wave $name]
+        set crossings 0
+        set above 0
+        foreach row [dict get $wave rows] {
+            set time [lindex $row 0]
+            if {$time <= $edge || $time > $close} continue
+            if {([lindex $row $column] >= 0.9) != $above} {
+                set above [expr {!$above}]
+                incr crossings
+            }
+        }
+        lappend results [list $fall $crossings [waveform::at $wave $name $close]]
+        incr index
+    }
+    return $results
+}
+
+test sdff-hold-one-transition {D falling within 4 ps of the bench's hold moves Q at most once while CLK is high} -body {
+    set hold [dict get $windows hold_ps]
+    set centre [expr {round($hold * 10) / 10.0}]
+    set falls {}
+    for {set step -8} {$step <= 8} {incr step} {
+        lappend falls [format %.1f [expr {$centre + 0.5 * $step}]]
+    }
+    puts "    D falls from [lindex $falls 0] ps to [lindex $falls end] ps after the edge, hold $hold ps"
+
+    set results [fall_sweep hold_sweep $falls]
+    set repeated {}
+    foreach result $results {
+        lassign $result fall crossings q
+        puts [format "    D falls %s ps: half-swing crossings %d, Q %.3f V as CLK falls" $fall $crossings $q]
+        if {$crossings > 1} {lappend repeated $fall}
+    }
+
+    # Check that the sweep spans the change from a stored 0 to a 1
+    if {[lindex $results 0 2] >= 0.9 || [lindex $results end 2] < 0.9} {
+        error "D falling [lindex $falls 0] ps to [lindex $falls end] ps after the edge does not span the hold"
+    }
+    return $repeated
+} -result {}
+
 file delete -force $scratch
 cleanupTests

@@ -2,11 +2,12 @@
 
 .subckt gs_dsff_1 CLK D Q VPWR VGND VPB VNB
 
-* Delay the clock for the S1 closing path
-XMA1N CLKN CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMA1P CLKN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
-XMA2N CLKW CLKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.55
-XMA2P CLKW CLKN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.55
+* Delay the clock for the S1 closing path, slowly on the closing edge only
+XMA1T AT1 VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
+XMA1N CLKN CLK AT1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMA1P CLKN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMA2N CLKW CLKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMA2P CLKW CLKN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
 * Close the S1 window unless X has fallen
 XMBN1 VGND CLKW NB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -15,16 +16,21 @@ XMBP1 CLKB CLKW VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMBP2 VPWR X CLKB VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
 * Delay the clock by the separation in ID2
-XMD1N DN1 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
-XMD1P DN1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=1.0
+* The first stage pulls down through a long nfet whose gate is tied to VPWR, which delays the
+* rising edge of CLKD without a long gate on CLK. The falling edge is not delayed, so the series
+* precharge starts soon after CLK falls.
+XMD1T DT1 VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
+XMD1N DN1 CLK DT1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMD1P DN1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
 XMD2N CLKD DN1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMD2P CLKD DN1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
 
-* Delay CLKD for the S2 closing path
-XME1N CLKDN CLKD VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XME1P CLKDN CLKD VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
-XME2N CLKDW CLKDN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
-XME2P CLKDW CLKDN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=1.0
+* Delay CLKD for the S2 closing path, slowly on the closing edge only
+XME1T ET1 VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
+XME1N CLKDN CLKD ET1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XME1P CLKDN CLKD VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XME2N CLKDW CLKDN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XME2P CLKDW CLKDN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
 * Close the S2 window unless X has fallen
 XMFN1 VGND CLKDW NBD VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -34,32 +40,42 @@ XMFP2 VPWR X CLKBD VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
 * Precharge X only while both CLK and CLKD are low
 XMPRD NP CLKD VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
+XMPRD2 NP CLKD VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
 XMPRC X CLK NP VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
 
-* Sample D twice
+* Sample D in S1 and in S2, each drawn as two parallel stacks
 XMS1C X CLK N1A VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XMS1D N1A D N1B VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XMS1S N1B CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMS1S N1A CLKB N1B VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMS1D N1B D VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMS1C2 X CLK N1A2 VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMS1S2 N1A2 CLKB N1B2 VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMS1D2 N1B2 D VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 XMS2C X CLKD N2A VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XMS2D N2A D N2B VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XMS2S N2B CLKBD VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMS2S N2A CLKBD N2B VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMS2D N2B D VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMS2C2 X CLKD N2A2 VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMS2S2 N2A2 CLKBD N2B2 VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMS2D2 N2B2 D VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 
-* Keep X at both levels
+* Keep X at both levels, the low level only while CLKD is high
+* The nfet keeper is off whenever the series precharge is on, so the two never fight.
 XMXBN XB X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMXBP XB X VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMKN VGND XB X VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
-XMKP VPWR XB X VPB sky130_fd_pr__pfet_01v8 w=0.42 l=1.0
+XMKD KN CLKD VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMKN KN XB X VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.8
+XMKP VPWR XB X VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.8
 
 * Drive Y from X while CLK is high
-XMYC VGND CLK NY VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMYN NY X Y VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMYP VPWR X Y VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XMYC VGND CLK NY VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMYN NY X Y VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMYP VPWR X Y VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
 
-* Hold Y while CLK is low
-XMLFN Y YB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.6
-XMLFP Y YB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.6
-XMLN VGND Y YB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMLP VPWR Y YB VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* Hold Y, with the low level released while X is low
+XMLFX VGND X NF VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.3
+XMLFN NF YB Y VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.3
+XMLFP Y YB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
+XMLN VGND Y YB VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMLP VPWR Y YB VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
 
 * Drive Q from YB
 XMQN Q YB VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15

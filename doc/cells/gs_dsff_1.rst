@@ -6,7 +6,7 @@ gs_dsff_1 is the dual-sampling flip-flop of Zhang and Shanbhag ("Dual-Sampling S
 Operation
 ---------
 
-X is precharged high through two series pfets, gated by CLK and CLKD, so precharge starts only when both clocks are low. When CLK rises, sampler S1 (an nfet stack gated by CLK, D and CLKB) discharges X if D is high. CLKD rises one separation later and opens sampler S2 (gated by CLKD, D and CLKBD). Each closing signal is the NAND of X and its clock delayed through two inverters, so a window closes when D has stayed low and stays open once X has fallen. The second stage, the latch and the output inverter are those of gs_sdff_1.
+X is precharged high through two series pfets, gated by CLK and CLKD, so precharge starts only when both clocks are low. When CLK rises, sampler S1 (an nfet stack gated by CLK, CLKB and D) discharges X if D is high. CLKD rises one separation later and opens sampler S2 (gated by CLKD, CLKBD and D). Each sampler is drawn as two parallel stacks. Each closing signal is the NAND of X and its clock delayed through a closing chain, so a window closes when D has stayed low and stays open once X has fallen. The second stage pulls Y high through a pfet gated by X and low through an nfet stack gated by X and CLK. A latch holds Y while CLK is low, and Q is driven from the latch's complement node YB.
 
 ==========  ==========
 node        level after evaluation
@@ -17,12 +17,18 @@ YB          !D
 Q           D
 ==========  ==========
 
-S2 never conducts while X precharges. The precharge path needs CLKD low and S2 needs CLKD high, so the two cannot overlap at any clock-high, and S2 keeps sampling after CLK falls until CLKD follows it. The clock therefore has to stay low for at least the separation plus the precharge time before the next edge.
+S2 never conducts while X precharges. The precharge path needs CLKD low and S2 needs CLKD high, so the two cannot overlap. The keeper nfet of X reaches VGND through an nfet gated by CLKD, so it is off whenever the precharge is on and the two never fight. The latch's feedback nfet reaches VGND through an nfet gated by X, so the latch lets go of a low Y as soon as X falls, and the second stage raises Y without a fight.
 
-Timing for SET filtering
-------------------------
+The delay chains use long nfets whose gates are tied to VPWR, in series with the pull-down of one inverter each, so that they slow one edge without loading a clock with a long gate. In ID2, the tied nfet delays the rising edge of CLKD by the separation. The falling edge of CLKD is not delayed beyond two inverters, so the precharge starts soon after CLK falls. In the S1 and S2 closing chains, the tied nfets delay the closing edge, while the re-arming edge after CLK falls is fast.
 
-Ordinary capture needs only the S1 hold, since S1 stores the value in the first window. Filtering needs more. A falling D must stay high until S2 has sampled it, because a transient that hides D from S1 is only caught if D is still high in the S2 window. The test dsff-falling-d-within-separation shows the loss: with D falling 180 ps after the edge at tt and a 110 ps transient at the edge, a 0 is stored. Keep the data path's falling-D hold at least the separation plus the S2 hold, and keep CLK high for at least set_clock_high_ps. The precharge starts only when CLKD has fallen, so CLK must stay low for the separation plus the precharge time before the next edge.
+Clock timing
+------------
+
+The cell needs CLK low for long enough that X is precharged before the next edge. That time is counted from CLK falling, through the falling delay of CLKD (clkd_fall_ps) and the precharge through both pfets. The closing signals CLKB and CLKBD re-arm faster. The shortest CLK-low is the largest of three bisections of the bench ``flop_compare``: a 0 stored after a 1 (the precharge), and S1 alone and S2 alone each storing a 1 after a 0. At tt the precharge sets it at 394 ps, so the cell runs with a 1 GHz clock of 50% duty, and at ss it is 596 ps.
+
+Ordinary capture needs only the S1 hold, since S1 stores the value in the first window. SET filtering needs more. A falling D must stay high until S2 has sampled it, because a transient that hides D from S1 is caught only if D is still high in the S2 window. The test dsff-falling-d-within-separation shows the loss. Keep the data path's falling-D hold at least the separation plus the S2 hold. Since CLKD falls soon after CLK, S2 stops sampling when CLK falls, so SET filtering also needs CLK high for at least set_clock_high_ps, the separation plus the S2 window.
+
+A rising D is still stored by S2 until its window closes, so two gs_dsff_1 with no logic between them do not shift. Liberty states this hold.
 
 Ports
 -----
@@ -46,80 +52,130 @@ net     meaning
 ======  ====================================================
 X       precharged dynamic node
 XB      inverse of X, drives the keeper
-NP      node between the two precharge pfets
-CLKN    CLK after the first S1 closing-path inverter
-CLKW    CLK after the second S1 closing-path inverter
+NP      node between the precharge pfets
+KN      node between the keeper nfet and its CLKD nfet
+CLKN    CLK after the first S1 closing-chain stage
+CLKW    CLK after the second S1 closing-chain stage
+AT1     node above the tied nfet of the S1 closing chain
 CLKB    S1 closing signal, high during the S1 window
 DN1     node inside ID2
+DT1     node above the tied nfet of ID2
 CLKD    CLK delayed by ID2, opens the S2 window
-CLKDN   CLKD after the first S2 closing-path inverter
-CLKDW   CLKD after the second S2 closing-path inverter
+CLKDN   CLKD after the first S2 closing-chain stage
+CLKDW   CLKD after the second S2 closing-chain stage
+ET1     node above the tied nfet of the S2 closing chain
 CLKBD   S2 closing signal, high during the S2 window
-N1A     S1 stack node below the CLK device
-N1B     S1 stack node below the D device
-N2A     S2 stack node below the CLKD device
-N2B     S2 stack node below the D device
+N1A     first S1 stack, node below the CLK device
+N1B     first S1 stack, node below the CLKB device
+N1A2    second S1 stack, node below the CLK device
+N1B2    second S1 stack, node below the CLKB device
+N2A     first S2 stack, node below the CLKD device
+N2B     first S2 stack, node below the CLKBD device
+N2A2    second S2 stack, node below the CLKD device
+N2B2    second S2 stack, node below the CLKBD device
 NB      node of the S1 closing NAND's nfet stack
 NBD     node of the S2 closing NAND's nfet stack
 NY      node of the second stage's nfet stack
+NF      node between the latch's feedback nfet and its X nfet
 Y       second-stage output, held by the latch
 YB      complement of Y, drives the output inverter
 ======  ====================================================
 
+``signoff extract`` cannot tell the two stacks of a sampler apart, so it names the nodes of one stack from the schematic and leaves the other's unnamed.
+
 Devices
 -------
 
-All devices are sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8. Only the devices that differ from gs_sdff_1 in size or purpose are listed. The layout takes every size from the schematic, so the two cannot drift apart.
+All devices are sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8. The layout takes every size from the schematic, so the two cannot drift apart. The nfets of one strip share a width, because a narrower gate beside a wider diffusion breaks the poly-to-diffusion spacing.
 
-===========  ==============================  =========  =========  =================================================
-device       function                        W (um)     L (um)     reason
-===========  ==============================  =========  =========  =================================================
-XMD1N/P      ID2, first inverter             0.42/0.64  1.0        sets the separation at 232 ps at tt
-XMD2N/P      ID2, second inverter            0.42/0.64  0.15       gives CLKD sharp edges, so S2 turns on as fast
-                                                                   as S1
-XMA2N/P      S1 closing path, second         0.42/0.64  0.55       window 1 covers the S1 hold with 58% margin at
-             inverter                                              tt and 74% at ss
-XME2N/P      S2 closing path, second         0.42/0.64  1.0        window 2 covers both holds with 15% margin at ss
-             inverter
-XMPRD,       series precharge pfets          0.96       0.15       the widest pfet of the row, since two in series
-XMPRC                                                              must overpower the keeper nfet
-XMS2C/D/S    S2 stack, CLKD, D and CLKBD     0.55       0.15       as S1
-XMKP, XMKN   keeper pfet and nfet            0.42       1.0        weak enough for the series precharge to lift a
-                                                                   low X against the nfet
-===========  ==============================  =========  =========  =================================================
+=============  ===============================  =========  =========  ===========================================
+device         function                         W (um)     L (um)     reason
+=============  ===============================  =========  =========  ===========================================
+XMA1N/P        S1 closing chain, first stage    0.42       0.15       a short gate on CLK
+XMA1T          its tied nfet                    0.42       1.0        lengthens the S1 window to about the
+                                                                      separation, see below
+XMA2N/P        S1 closing chain, second stage   0.42       0.15
+XMD1N/P        ID2, first stage                 0.42/0.96  0.15       the wide pfet lets CLKD fall soon after CLK
+XMD1T          its tied nfet                    0.42       1.0        sets the separation at 233 ps at tt
+XMD2N/P        ID2, second stage                0.42/0.64  0.15       gives CLKD a sharp rising edge
+XME1N/P        S2 closing chain, first stage    0.42       0.15
+XME1T          its tied nfet                    0.42       1.0        delays the closing of the S2 window
+XME2N/P        S2 closing chain, second stage   0.42       0.15
+XMPRC          precharge pfet on CLK            0.96       0.15       the widest pfet of the row
+XMPRD, XMPRD2  precharge pfets on CLKD          0.96 each  0.15       in parallel, so that the series precharge
+                                                                      finishes within the CLK-low at ss
+XMS1C/S/D      first S1 stack, CLK, CLKB and D  0.55       0.15       the widest nfet of the row, and a second
+                                                                      stack alike (XMS1C2, XMS1S2, XMS1D2)
+XMS2C/S/D      first S2 stack                   0.55       0.15       as S1, with a second stack alike
+XMXBN/P        XB inverter                      0.42       0.15
+XMKP, XMKN     keeper pfet and nfet             0.42       0.8        weak, so that either sampler overrides the
+                                                                      pfet
+XMKD           keeper's CLKD nfet               0.42       0.15
+XMYC, XMYN     second stage nfet stack          0.55       0.15
+XMYP           second stage pfet                0.96       0.15
+XMLFX          latch's X nfet                   0.55       0.3        long enough that its pad sits beside the Y
+                                                                      gate's pad
+XMLFN/P        latch feedback                   0.55/0.42  0.3        weak, so that the second stage overrides it
+XMLN/P         latch inverter                   0.55/0.96  0.15       drives YB and the output inverter fast
+XMQN/P         output inverter                  0.55/0.96  0.15
+=============  ===============================  =========  =========  ===========================================
 
-The keepers were first drawn at L = 0.5 um as in gs_sdff_1. signoff's logic check then failed at tt after a stored 1, and a patched copy showed X held at 0.75 V at start-up with both precharge pfets on, so the series precharge could not lift X against the keeper nfet. Both keepers were lengthened to 1.0 um.
+The S2 window is held by a rule from the second review of the plan. A pulse as wide as the separation that starts just before the S1 hold has passed hides D from S1 and ends one S1 hold after CLKD rises. S2 then needs its own hold to discharge X, so window 2 must cover the S1 hold plus the S2 hold. The bench measures the S2 hold with D rising 20 ps after the S1 window has closed, and the project's row ``dsff_window2_covers_holds`` holds window 2 to at least 1.15 times the sum at both corners. A longer tied nfet in the S2 closing chain hardly lengthens window 2, because its channel first takes the charge of CLKDN. The S1 window was lengthened instead, to about the separation, which shortens the part of the S2 hold that waits for CLKD to rise.
 
-The S2 window is sized by a rule from the second review of the plan. A pulse as wide as the separation that starts just before the S1 hold has passed hides D from S1 and ends one S1 hold after CLKD rises. S2 then needs its own hold to discharge X, so window 2 must cover the S1 hold plus the S2 hold. The bench measures the S2 hold with D rising 20 ps after the S1 window has closed, and the project's row ``dsff_window2_covers_holds`` holds window 2 to at least 1.15 times the sum at both corners. The S2 hold is longer than the S1 hold, most of all at ss.
+The sizes were chosen by extracting drawn copies and running the benches of this section on each. A single S2 stack left S2 unable to store a 1 in its window, and a 0.84 um keeper pfet, which would have raised x_high_restored_pct at ss to 93%, lengthened both holds until window 2 covered them only 1.13 times at tt. The review of these changes is kept in the design review, section "Review of the re-sized flip-flops".
 
 Figures
 -------
 
-The figures below come from the whole sign-off run of this release (``signoff run signoff/gatedsampling.toml``, ``spec/values.csv``), on the extracted netlist.
+The figures below come from the whole sign-off run of this release (``signoff run signoff/gatedsampling.toml``, ``spec/values.csv`` and each bench's log), on the extracted netlist.
 
 ====================================  ========  ========  ===============================
 figure                                tt        ss        row
 ====================================  ========  ========  ===============================
-separation_ps                         232.0     367.3     at least 200
-window1_ps                            280.1     435.8
-hold_ps                               177.2     250.3
-window_minus_hold_ps                  102.9     185.5     at least 0
-window2_ps                            526.3     832.8
-hold2_ps                              204.9     456.4
-window2_over_holds                    1.38      1.18      at least 1.15 (project row)
+separation_ps                         233.4     389.1     at least 200
+clkd_fall_ps                          93.4      139.0
+window1_ps                            238.9     418.3
+hold_ps                               88.4      154.3
+window_minus_hold_ps                  150.5     264.0     at least 0
+window2_ps                            276.2     485.2
+hold2_ps                              131.2     212.0
+window2_over_holds                    1.26      1.32      at least 1.15 (project row)
 s1_capture, s2_capture                1, 1      1, 1      at least 1
 contention_ps                         0         0         at most 1
-set_clock_high_ps                     758.3     1200.1    reported
-x_high_restored_pct                   91.4      84.9      at least 80
-x_low_max_pct                         0.03      0.05      at most 20
-x_low_restored_pct                    0.31      2.72      at most 20 (project row)
+set_clock_high_ps                     509.5     874.3     reported
+x_high_restored_pct                   91.0      84.8      at least 80
+x_low_max_pct                         0.03      0.04      at most 20
+x_low_restored_pct                    2.26      7.31      at most 20 (project row)
 ====================================  ========  ========  ===============================
 
-The bench ``dsff_windows`` takes 24 to 26 ngspice runs a corner. One run with D low gives the separation and both windows, and it must store a 0, since it is the lower end of both captures and of the S2 hold. The captures are single runs, with D high only up to the close of the S1 window (and 20 ps before CLKD rises, if that is sooner) for S1, and only from 20 ps after the S1 window to the close of the S2 window for S2. A capture counts only when the D-low run stored a 0. The S1 hold is bisected with D falling before CLKD rises, so that S2 never sees it, and the S2 hold is bisected with D rising after the S1 window. Both ends of each bracket are simulated before the bisection starts, and a hold whose bracket does not hold a 0 at its lower end and a 1 at its upper end is not printed. window2_over_holds is printed only when both holds were measured.
+The bench ``flop_compare`` sets the cell beside gs_sdff_1 and the kit's sky130_fd_sc_hd__dfxtp_1, all three extracted, with a 400 MHz clock of 50% duty, 40 ps edges (10 to 90%) on CLK and D, and each Q loaded by gs_inv_1 and 2 fF. CLK-to-Q runs from CLK to Q at half swing. The energy a cycle is taken with D held at 0, from the cell's own supply plus C·V² of the charge that the CLK pin draws.
+
+====================================  ========  ========  ===============================
+figure                                tt        ss        row
+====================================  ========  ========  ===============================
+CLK-to-Q rise / fall (ps)             310.6     484.4
+                                      / 191.6   / 308.7
+dsff_over_dfxtp                       0.989     0.925     at most 1.1
+dsff_over_sdff                        1.121     1.139     at most 1.1 (stretch)
+energy a cycle (fJ)                   151.8     120.7
+CLK pin (fF)                          12.0      11.9
+dsff_energy_over_sdff                 2.40      2.38      at most 2.0, open
+dsff_clock_low_precharge_ps           394       596
+dsff_clock_low_s1_ps                  110       144
+dsff_clock_low_s2_ps                  88        119
+dsff_min_clock_low_ps                 394       596       at most 600 (tt), 800 (ss),
+                                                          500 at tt (stretch)
+====================================  ========  ========  ===============================
+
+The energy row is open. The cell's supply energy is 113.0 fJ a cycle at tt, against 35.8 fJ for gs_sdff_1, because the delayed clock CLKD, the S2 closing chain and the S2 closing signal switch every cycle as a second clock tree. Re-sizing brought the ratio down from 2.74 in the first drawn cell, and narrower ID2 and precharge pfets reached 2.33 only by giving up about 100 ps of the CLK-low margin at ss. Reaching 2.0 needs a change of the circuit, such as one closing chain serving both samplers.
+
+The bench ``dsff_windows`` takes 24 to 26 ngspice runs a corner. One run with D low gives the separation, the falling delay of CLKD and both windows, and it must store a 0, since it is the lower end of both captures and of the S2 hold. The captures are single runs, with D high only up to the close of the S1 window (and 20 ps before CLKD rises, if that is sooner) for S1, and only from 20 ps after the S1 window to the close of the S2 window for S2. A capture counts only when the D-low run stored a 0. The S1 hold is bisected with D falling before CLKD rises, so that S2 never sees it, and the S2 hold is bisected with D rising after the S1 window. Both ends of each bracket are simulated before the bisection starts, and a hold whose bracket does not hold a 0 at its lower end and a 1 at its upper end is not printed. window2_over_holds is printed only when both holds were measured.
 
 The contention comes from one cycle with D held at 1. The bench writes every waveform of that cycle, and the script ``benches/contention.tcl`` reads the netlist that was simulated. It traces every transistor path from X to VPWR and from X to VGND, and integrates the time during which at least one path of each kind has all its gates past half swing in the conducting sense. The keeper transistors, gated by XB, are left out because they are sized to lose every fight. Since the paths come from the simulated netlist and not from the net names of the design, a precharge transistor wired to the wrong clock is seen.
 
-The bench ``dsff_keeper`` takes 19 runs a corner. It repeats the gs_sdff_1 keeper bench 1 ns later, after both windows have closed at ss, and adds a strike that adds charge to a low X (as at a pfet drain). Its critical charge is found by bisection to 0.4 fC, and X is read 1 ns after a strike of half of it.
+The bench ``dsff_keeper`` takes 19 runs a corner. It repeats the gs_sdff_1 keeper bench 1 ns later, after both windows have closed at ss, and adds a strike that adds charge to a low X (as at a pfet drain). Its critical charge is found by bisection, and X is read 1 ns after a strike of half of it.
+
+The bench ``flop_compare`` takes 13 ngspice runs a corner. One run holds the comparison, and each of the others is one step of the three CLK-low bisections at once, on three more copies of the cell. Each bisection runs from 60 ps to 1500 ps of CLK-low to within 2 ps, with both ends simulated, and a bisection whose lower end passes or whose upper end fails prints no figure.
 
 Tests
 -----
@@ -131,27 +187,36 @@ Three tests plant a bug in the schematic of a copy of the project and run ``dsff
 =========================  ======================================  ==================================================
 test                       planted bug                             expected result
 =========================  ======================================  ==================================================
-dsff-contention-rewired    precharge pfet XMPRD gated by CLK       contention_ps past the row's limit, and within 2 ps of the time CLK is low before CLKD falls in a raw run of the same schematic
-dsff-windows-q-high        Q held at VPWR                          s1_capture and s2_capture 0, no hold and no ratio printed
-dsff-windows-s1-cut        S1's D transistor gated by VGND         s1_capture 0, the S2 hold printed, no S1 hold and no ratio
+dsff-contention-rewired    precharge pfets XMPRD and XMPRD2        contention_ps past the row's limit, and within 2 ps
+                           gated by CLK                            of the time CLK is low before CLKD falls in a raw
+                                                                   run of the same schematic
+dsff-windows-q-high        Q held at VPWR                          s1_capture and s2_capture 0, no hold and no ratio
+                                                                   printed
+dsff-windows-s1-cut        S1's D transistors gated by VGND        s1_capture 0, the S2 hold printed, no S1 hold and
+                                                                   no ratio
 =========================  ======================================  ==================================================
+
+The test dsff-hold-one-transition starts from a stored 0 and lets D fall in 0.5 ps steps across the hold, and expects Q to cross half swing at most once while CLK is high. It passes. ``tests/flop_compare.test`` checks the bench's own arithmetic and its bisections on recorded logs, compares dfxtp_1's CLK-to-Q, CLK pin and energy a cycle with the kit's Liberty at the same slew and load, and runs the bench on two planted copies. With the landed schematics put back, CLK-to-Q and energy fail their rows, while the shortest CLK-low of those schematics without wiring stays at 560 ps, inside its row, so that test is a listed miss. A drawn copy whose CLK precharge pfet is narrowed to 0.42 um and lengthened to 0.3 um needs 940 ps of CLK-low at tt, past its row (flop-compare-weak-precharge).
 
 Faults
 ------
 
-============================  =================================  =============================================
-fault                         change                             caught by
-============================  =================================  =============================================
-dsff_no_pfet_keeper           keeper pfet removed                dsff_x_high (72% at tt, 69% at ss)
-dsff_no_nfet_keeper           keeper nfet removed                not by dsff_x_low, see below
-dsff_no_nfet_keeper_strike    the same patch                     dsff_x_low_restored (24% at tt, 23% at ss)
-dsff_s2_cut                   S2 stack drains into its own net   dsff_s2_capture (0 at both corners)
-dsff_short_chain_separation   first ID2 inverter at L = 0.7 um   dsff_separation (179.5 ps at tt)
-============================  =================================  =============================================
+============================  ====================================  =============================================
+fault                         change                                caught by
+============================  ====================================  =============================================
+dsff_no_pfet_keeper           keeper pfet removed                   dsff_x_high (61.7% at tt, 63.0% at ss)
+dsff_no_nfet_keeper           keeper nfet removed                   not by dsff_x_low, see below
+dsff_no_nfet_keeper_strike    the same patch                        dsff_x_low_restored (23.3% at tt, 22.5% at ss)
+dsff_s2_cut                   both S2 stacks drain into their own   dsff_s2_capture (0 at both corners)
+                              net
+dsff_short_chain_separation   ID2's tied nfet at L = 0.5 um         dsff_separation (184.4 ps at tt)
+============================  ====================================  =============================================
 
-The figures in the last column come from ``signoff sim`` in patched copies while the cell was drawn. Without the keeper nfet, X still stays low through the 10 us of ``dsff_x_low`` (1.7% of VDD at ss), because the two off precharge pfets in series leak less into X than the off samplers leak out. That fault stays open in ``signoff/pending``, and the strike row shows what the keeper nfet is for.
+The figures in the last column come from the fault runs of the sign-off run of this release. Without the keeper nfet, X still stays low through the 10 us of ``dsff_x_low`` (2.2% of VDD at ss), because the two off precharge pfets in series leak less into X than the off samplers leak out. That fault stays open in ``signoff/pending``, and the strike row shows what the keeper nfet is for.
 
 Layout
 ------
 
-The cell is 44 sites wide (21.12 um), below the 27 um that fits between two taps of a row, and covers 70.33 um2. The kit's sky130hs dfxtp_1 covers 27.17 um2, and gs_sdff_1 covers 41.56 um2. The strips are placed as in gs_sdff_1. S1 and S2 sit on either side of a vertical X strip with the D pin between them, each closing NAND sits next to its sampler, and ID2, the keeper, the second stage, the latch and the output inverter follow to the right. CLK runs on the met1 track at y = 2.405 um and X on the track at y = 0.555 um, and their gate contacts reach these tracks through short vertical met1 jumpers.
+The cell is 56 sites wide (26.88 um), within the 27 um that fits between two taps of a row, and covers 89.51 um2. The first drawn gs_dsff_1 covered 70.33 um2, gs_sdff_1 covers 51.15 um2 and the kit's sky130hs dfxtp_1 27.17 um2. The cell grew by the second stacks of S1 and S2, the tied nfets of the three delay chains, the series keeper nfet and the latch's X nfet.
+
+From left to right, the strips are the S1 closing chain, the S1 closing NAND, the two S1 stacks (nfets only, sharing X in the middle), the CLK precharge pfet, the D pin, the two S2 stacks with the CLKD precharge pfets above their CLKD gates, the S2 closing NAND, the S2 closing chain, the XB inverter, the keeper, ID2, the second stage, the latch and the output inverter. A tied nfet's gate is joined to VPWR by an li1 strip through the pfet row, where its column has no pfet. CLK runs on the met1 track at y = 2.405 um, X at 0.555 um, D at 0.925 um and CLKD at 1.665 um, and gate contacts reach these tracks through short vertical met1 jumpers. NP joins the two precharge strips on the track at 2.775 um. The D pin is an li1 strip through the nfet row and the gate levels only, so that it fits beside the precharge strip.

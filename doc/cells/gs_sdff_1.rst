@@ -6,7 +6,7 @@ gs_sdff_1 is a rising-edge D flip-flop built as the semidynamic flip-flop of Kla
 Operation
 ---------
 
-While CLK is low, node X is precharged high and the closing signal CLKB is high. When CLK rises, the sampler S1, an nfet stack gated by CLK, D and CLKB, discharges X if D is high. CLKB is the NAND of X and CLK delayed through two inverters, so the window closes after that delay when D is low, and stays open once X has fallen, which lets a captured 1 finish discharging X. The second stage pulls Y high through a pfet gated by X and low through an nfet stack gated by X and CLK. A static latch holds Y while CLK is low, and Q is driven from the latch's complement node YB.
+While CLK is low, node X is precharged high and the closing signal CLKB is high. When CLK rises, the sampler S1, an nfet stack gated by CLK, CLKB and D and drawn as two parallel stacks, discharges X if D is high. CLKB is the NAND of X and CLK delayed through two inverters, so the window closes after that delay when D is low, and stays open once X has fallen, which lets a captured 1 finish discharging X. The second stage pulls Y high through a pfet gated by X and low through an nfet stack gated by X and CLK. A latch holds Y while CLK is low, and Q is driven from the latch's complement node YB. The latch's feedback nfet reaches VGND through an nfet gated by X, so the latch lets go of a low Y as soon as X falls, and the second stage raises Y without a fight.
 
 ==========  ==========
 node        level after evaluation
@@ -44,10 +44,13 @@ XB      inverse of X, drives the keeper
 CLKN    CLK after the first closing-path inverter
 CLKW    CLK after the second closing-path inverter, closes the window
 CLKB    S1 closing signal, high during the S1 window
-N1A     S1 stack node below the CLK device
-N1B     S1 stack node below the D device
+N1A     first S1 stack, node below the CLK device
+N1B     first S1 stack, node below the CLKB device
+N1A2    second S1 stack, node below the CLK device
+N1B2    second S1 stack, node below the CLKB device
 NB      node of the closing NAND's nfet stack
 NY      node of the second stage's nfet stack
+NF      node between the latch's feedback nfet and its X nfet
 Y       second-stage output, held by the latch
 YB      complement of Y, drives the output inverter
 ======  ===============================================
@@ -55,60 +58,69 @@ YB      complement of Y, drives the output inverter
 Devices
 -------
 
-All devices are sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8.
+All devices are sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8. The nfets of one strip share a width, because a narrower gate beside a wider diffusion breaks the poly-to-diffusion spacing.
 
 ===========  ============================  =========  =========  ================================================
 device       function                      W (um)     L (um)     reason
 ===========  ============================  =========  =========  ================================================
 XMA1N/P      closing path, first inverter  0.42/0.64  0.15
-XMA2N/P      closing path, second inverter 0.42/0.64  0.40       long gate sets the window at 1.15 times the hold
-                                                                 at ss or more (see below)
+XMA2N/P      closing path, second inverter 0.42/0.64  0.15       the doubled stack shortens the hold, so the
+                                                                 window needs no long gate
 XMBN1/N2     closing NAND, nfets           0.42       0.15
 XMBP1/P2     closing NAND, pfets           0.42       0.15
-XMPRE        precharge pfet                0.84       0.15
-XMS1C/D/S    S1 stack, CLK, D and CLKB     0.55       0.15       the widest nfet that the template's row holds
+XMPRE        precharge pfet                0.96       0.15       the widest pfet of the row
+XMS1C/S/D    S1 stack, CLK, CLKB and D     0.55       0.15       the widest nfet of the row, and a second
+                                                                 stack alike (XMS1C2, XMS1S2, XMS1D2)
 XMXBN/P      XB inverter                   0.42       0.15
-XMKP         keeper pfet for the high      0.42       0.50       weak, so that S1 overrides it
+XMKP         keeper pfet for the high      0.42       1.0        weak, so that S1 overrides it
              level
-XMKN         keeper nfet for the low level 0.42       0.50       weak, so that the precharge overrides it
-XMYC, XMYN   second stage nfet stack       0.42       0.15
-XMYP         second stage pfet             0.64       0.15
-XMLFN/P      latch feedback inverter      0.42       0.60       weak, so that the second stage overrides it
-                                                                 at ss
-XMLN/P       latch inverter                0.42       0.15
+XMKN         keeper nfet for the low level 0.42       1.0        weak, so that the precharge overrides it
+XMYC, XMYN   second stage nfet stack       0.55       0.15
+XMYP         second stage pfet             0.96       0.15       raises Y as soon as X falls
+XMLFX        latch's X nfet                0.55       0.3        long enough that its pad sits beside the Y
+                                                                 gate's pad
+XMLFN/P      latch feedback                0.55/0.42  0.3        weak, so that the second stage overrides it
+XMLN/P       latch inverter                0.55/0.96  0.15       drives YB and the output inverter fast
 XMQN/P       output inverter               0.55/0.96  0.15
 ===========  ============================  =========  =========  ================================================
 
-Node X carries 3.3 fF of wiring capacitance in the netlist that ``signoff extract`` writes, on top of its device capacitance. The S1 stack is held to 0.55 um because nfet diffusion must end 0.17 um of li1 spacing below the lower gate-contact level of the template.
-
-The window was first sized on the schematic, where the second closing-path inverter at L = 0.3 um gave a window of 1.48 times the hold at tt and 1.32 times at ss. The extracted netlist adds junction and wiring capacitance to X, which slowed the hold more than the window, and the margin at ss fell to 11%. The second inverter was lengthened to 0.4 um, which restores the margin to 31% at ss and 49% at tt. On the schematic, a latch feedback at L = 0.3 um held Y at 0.72 V against the second stage at ss, so the feedback devices were lengthened to 0.6 um.
+The first drawn cell rose about twice as slowly as it fell, because Y rose only 247 ps after X had fallen, against the latch's feedback nfet, and the long feedback gates loaded YB. Trials on extracted netlists with a second stack and a weaker feedback still gave 1.02 times dfxtp_1's CLK-to-Q at tt. The feedback nfet gated by X removes the fight, and with it the cell reaches 0.88 times dfxtp_1 at tt. The review of this change is kept in the design review, section "Review of the re-sized flip-flops".
 
 Figures
 -------
 
-The figures below come from ``signoff sim signoff/gatedsampling.toml sdff_windows`` and ``sdff_keeper`` at each corner, on the extracted netlist of this release.
+The figures below come from the whole sign-off run of this release (``signoff run signoff/gatedsampling.toml``, ``spec/values.csv`` and each bench's log), on the extracted netlist.
 
 ====================================  ========  ========  ===============
 figure                                tt        ss        specification
 ====================================  ========  ========  ===============
-window_ps                             239.2     374.5
-hold_ps                               160.9     285.2
-window_minus_hold_ps                  78.3      89.4      at least 0
-critical charge on X (fC)             13.9      11.7
-x_high_restored_pct                   99.5      97.9      at least 80
-x_low_max_pct                         0.004     0.71      at most 20
+window_ps                             135.2     221.6
+hold_ps                               82.8      129.7
+window_minus_hold_ps                  52.4      91.9      at least 0
+critical charge on X (fC)             17.2      14.1
+x_high_restored_pct                   91.7      85.0      at least 80
+x_low_max_pct                         0.013     0.016     at most 20
+CLK-to-Q rise / fall (ps)             277.1     425.3
+                                      / 195.3   / 318.2
+sdff_over_dfxtp                       0.883     0.812     at most 1.0, and 0.7
+                                                          (stretch)
+energy a cycle (fJ)                   63.3      50.6
+CLK pin (fF)                          8.50      8.42
+sdff_energy_over_dfxtp                1.30      1.31      at most 1.0 (stretch)
 ====================================  ========  ========  ===============
+
+The last five figures come from the bench ``flop_compare``, which is described with gs_dsff_1. Its conditions are a 400 MHz clock of 50% duty, 40 ps edges (10 to 90%) on CLK and D, and Q loaded by gs_inv_1 and 2 fF. The kit's sky130_fd_sc_hd__dfxtp_1, extracted alike, gives 310.5 / 313.9 ps at tt and 506.8 / 523.4 ps at ss, and 48.7 fJ a cycle at tt.
 
 The bench ``sdff_windows`` measures the window with D held low, then finds the hold by bisection to under 1 ps on the time that D stays high after the edge. Both ends of the bracket are simulated first, D falling at the edge must store a 0 and D falling 400 ps after it a 1, and otherwise no hold is printed. It takes 12 ngspice runs a corner. The bench ``sdff_keeper`` stores a 0 with CLK stopped high, lets D rise after the window has closed so that X shares its charge with the stack nodes, and strikes X 200 ps later with a collected-charge pulse (tau = 50 ps). The critical charge is found by bisection, and X is read 1 ns after a strike of half of it. The bench then stores a 1 and watches X for 10 us with CLK stopped high and D fallen. It takes 12 ngspice runs a corner.
 
-The test ``tests/sdff.test`` repeats one point of each figure at tt in a separate deck, ``tests/cases/sdff_raw.spice``, and measures it from the written waveform. The low level of X is compared at ss, where it moves enough to be told apart. The decks of both use the kit's ngspice start-up file, which selects HSPICE-compatible behaviour. The test sdff-windows-q-high runs ``sdff_windows`` on the schematic of a copy whose Q is held at VPWR, and expects the window but no hold to be printed.
+The test ``tests/sdff.test`` repeats one point of each figure at tt in a separate deck, ``tests/cases/sdff_raw.spice``, and measures it from the written waveform. The low level of X is compared at ss, where it moves enough to be told apart. The decks of both use the kit's ngspice start-up file, which selects HSPICE-compatible behaviour. The test sdff-windows-q-high runs ``sdff_windows`` on the schematic of a copy whose Q is held at VPWR, and expects the window but no hold to be printed. The test sdff-hold-one-transition starts from a stored 0 and lets D fall in 0.5 ps steps across the hold, and expects Q to cross half swing at most once while CLK is high. With D falling 82.8 and 83.3 ps after the edge at tt, X stays near 0.8 V for about 1 ns, and Q rises to a full 1 and falls back to 0 while CLK is still high, so the test is a listed miss. The band lies at the hold boundary, so the hold that Liberty states must cover it.
 
 Faults
 ------
 
-Two faults of the specification remove one keeper device each, from the schematic and the layout together. In patched copies run with ``signoff sim`` while the cell was drawn, ``sdff_no_pfet_keeper`` left X at 71% of VDD at tt and 73% at ss, and ``sdff_no_nfet_keeper`` let X rise to 104% of VDD at ss, while it stayed at 9% at tt. signoff plants both on every run.
+Two faults of the specification remove one keeper device each, from the schematic and the layout together. In the fault runs of the sign-off run of this release, ``sdff_no_pfet_keeper`` left X at 67.7% of VDD at tt and 66.5% at ss, and ``sdff_no_nfet_keeper`` let X rise to 36.4% of VDD at ss, while it stayed at 4.2% at tt.
 
 Layout
 ------
 
-The cell is 26 sites wide (12.48 um) and covers 41.56 um2, against 27.17 um2 for the kit's sky130hs dfxtp_1. Devices sit in strips that share their contact columns, with the gates contacted at two levels between the rows. Vertical li1 strips in the breaks between strips join nfet and pfet contacts, and the long nets CLK, X, D and CLKB run on met1 tracks at y = 1.665, 1.295 and 2.775 um. The pins CLK, D and Q are vertical li1 strips on li1 tracks.
+The cell is 32 sites wide (15.36 um) and covers 51.15 um2, against 41.56 um2 for the first drawn cell and 27.17 um2 for the kit's sky130hs dfxtp_1. It grew by the second S1 stack and the latch's X nfet. Devices sit in strips that share their contact columns, with the gates contacted at two levels between the rows. From left to right, the strips are the closing path, the closing NAND, the two S1 stacks (nfets only, sharing X in the middle), the precharge pfet, the D pin, the keeper, the second stage, the latch and the output inverter. CLK runs on the met1 track at y = 2.405 um, X at 0.555 um and D at 0.925 um, and gate contacts reach these tracks through short vertical met1 jumpers. CLKB joins the closing NAND's two ends on the track at 2.775 um, and Y reaches its latch gate on the track at 1.665 um. The pins CLK, D and Q are vertical li1 strips on li1 tracks.

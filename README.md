@@ -9,8 +9,8 @@ This release holds the row template, its first cells and both flip-flops.
 | gs_inv_1 | balanced inverter, Y = !A | 3 | 4.7952 |
 | gs_tap | well and substrate ties | 1 | 1.5984 |
 | gs_fill_1 | filler | 1 | 1.5984 |
-| gs_sdff_1 | semidynamic D flip-flop, rising edge | 26 | 41.5584 |
-| gs_dsff_1 | dual-sampling D flip-flop, rising edge, SET-filtering | 44 | 70.3296 |
+| gs_sdff_1 | semidynamic D flip-flop, rising edge | 32 | 51.1488 |
+| gs_dsff_1 | dual-sampling D flip-flop, rising edge, SET-filtering | 56 | 89.5104 |
 
 The template is described in `doc/template.rst`, each cell in `doc/cells/`, and the open findings of the design review in `doc/design_review.rst`.
 
