@@ -180,7 +180,7 @@ A probe ran the landed benches, build and tests on copies with faults written in
 Review of the re-sized flip-flops
 ---------------------------------
 
-Both flip-flops were re-sized for speed, clock cost and a short CLK-low, and gs_dsff_1 changed in its circuit. Its nfet keeper now reaches VGND through an nfet gated by CLKD, its delay chains use long nfets with their gates tied to VPWR in place of long gates on the clock, and in both cells the latch's feedback nfet reaches VGND through an nfet gated by X. Before the cells were drawn, the changed schematics went to a reviewer who had no part in the change, with the task of breaking them by worked cases. The reviewer simulated the schematics in ngspice, with and without an estimate of the wiring, and did not run signoff. The schematics reviewed had a single S2 stack, an S1 closing chain of two plain inverters and a second tied pfet in ID2, all of which changed after the review. Each failing case is kept here with its fix and the run or test that covers it on the drawn cells.
+Both flip-flops were re-sized for speed, clock cost and a short CLK-low, and gs_dsff_1 changed in its circuit. Its nfet keeper now reaches VGND through an nfet gated by CLKD, its delay chains use long nfets with their gates tied to VPWR in place of long gates on the clock, and in both cells the latch's feedback nfet reaches VGND through an nfet gated by X. Before the cells were drawn, the changed schematics went to a reviewer who had no part in the change, with the task of breaking them by worked cases, and the report came back while the cells were being drawn. The reviewer simulated the schematics in ngspice, with and without an estimate of the wiring, and did not run signoff. The schematics reviewed had a single S2 stack, an S1 closing chain of two plain inverters and a second tied pfet in ID2, all of which the drawn cells changed. Each failing case is kept here with its fix and the run or test that covers it on the drawn cells.
 
 .. list-table::
    :header-rows: 1
