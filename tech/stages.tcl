@@ -146,9 +146,7 @@ proc gs::output_stage {start sizes} {
     gs::label NF [gs::contact_rect $latch 1 n] locali
     gs::bridges $latch 0 $y_strip
     set y_gate [lindex [dict get $latch gates] 2]
-    gs::mcon $y_strip $::gs::high_track
-    gs::jumper $y_gate $::gs::low_track $::gs::high_track
-    gs::track_line $::gs::high_track [list $y_strip $y_gate]
+    gs::net_track $::gs::high_track [list $::gs::low_track [list $y_gate]] [list $y_strip]
     set yb_strip [expr {[lindex [dict get $latch contacts] end] + $offset}]
     gs::join $latch 3 $yb_strip YB
     gs::run high [lindex [dict get $latch gates] 0] $yb_strip
