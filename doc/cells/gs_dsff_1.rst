@@ -167,7 +167,7 @@ dsff_min_clock_low_ps                 394       596       at most 600 (tt), 800 
                                                           500 at tt (stretch)
 ====================================  ========  ========  ===============================
 
-The energy row is open. The cell's supply energy is 113.0 fJ a cycle at tt, against 35.8 fJ for gs_sdff_1, because the delayed clock CLKD, the S2 closing chain and the S2 closing signal switch every cycle as a second clock tree. Re-sizing brought the ratio down from 2.74 in the first drawn cell, and narrower ID2 and precharge pfets reached 2.33 only by giving up about 100 ps of the CLK-low margin at ss. Reaching 2.0 needs a change of the circuit, such as one closing chain serving both samplers.
+The energy row is open. The cell's supply energy is 113.0 fJ a cycle at tt, against 35.8 fJ for gs_sdff_1, because the delayed clock CLKD, the S2 closing chain and the S2 closing signal switch every cycle as a second clock tree. Re-sizing brought the ratio down from 2.74, which ``flop_compare`` gave at tt on the first drawn cells. In a trial on a drawn copy with narrower ID2 and precharge pfets, run with a scratch deck of the same definition and not kept, the ratio reached 2.33 only by giving up about 100 ps of the CLK-low margin at ss. Reaching 2.0 needs a change of the circuit, such as one closing chain serving both samplers.
 
 The bench ``dsff_windows`` takes 24 to 26 ngspice runs a corner. One run with D low gives the separation, the falling delay of CLKD and both windows, and it must store a 0, since it is the lower end of both captures and of the S2 hold. The captures are single runs, with D high only up to the close of the S1 window (and 20 ps before CLKD rises, if that is sooner) for S1, and only from 20 ps after the S1 window to the close of the S2 window for S2. A capture counts only when the D-low run stored a 0. The S1 hold is bisected with D falling before CLKD rises, so that S2 never sees it, and the S2 hold is bisected with D rising after the S1 window. Both ends of each bracket are simulated before the bisection starts, and a hold whose bracket does not hold a 0 at its lower end and a 1 at its upper end is not printed. window2_over_holds is printed only when both holds were measured.
 

@@ -84,7 +84,7 @@ XMLN/P       latch inverter                0.55/0.96  0.15       drives YB and t
 XMQN/P       output inverter               0.55/0.96  0.15
 ===========  ============================  =========  =========  ================================================
 
-The first drawn cell rose about twice as slowly as it fell, because Y rose only 247 ps after X had fallen, against the latch's feedback nfet, and the long feedback gates loaded YB. Trials on extracted netlists with a second stack and a weaker feedback still gave 1.02 times dfxtp_1's CLK-to-Q at tt. The feedback nfet gated by X removes the fight, and with it the cell reaches 0.88 times dfxtp_1 at tt. The review of this change is kept in the design review, section "Review of the re-sized flip-flops".
+The first drawn cell rose about twice as slowly as it fell, because Y rose only 247 ps after X had fallen, against the latch's feedback nfet, and the long feedback gates loaded YB. In trials on extracted netlists with a second stack and a weaker feedback, run with a scratch deck of the bench's definition and not kept, the cell still gave 1.02 times dfxtp_1's CLK-to-Q at tt. The feedback nfet gated by X removes the fight, and with it the cell reaches 0.88 times dfxtp_1 at tt. The review of this change is kept in the design review, section "Review of the re-sized flip-flops".
 
 Figures
 -------
