@@ -14,11 +14,11 @@ RUNS := $(CELLS:%=build/run/%/done)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all cells test tests signoff pending clean
+.PHONY: all cells test tests signoff pending clean study set_report
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: cells
+all: cells set_report
 
 cells: $(GDS) $(LEF)
 
@@ -59,6 +59,40 @@ signoff: cells
 
 test: cells tests
 	@$(SIGNOFF_RUN)
+
+# Run the CI grid of the SET benches and report it
+# signoff sim exits 1 when a row is missed, which signoff run judges, so the maps are checked in
+# its place. Each bench runs at the corners of its rows.
+SET_MAPS := $(foreach run,dsff_set/tt dsff_set/ss sdff_set/tt dfxtp_set/tt,build/study/ci/spec/$(run)/errormap.csv)
+SET_SOURCES := benches/set.tcl benches/waveform.tcl study/errormap.tcl study/worker.tcl \
+	$(CONFIG) signoff/gatedsampling.limits.toml
+
+build/study/ci.done: $(GDS) $(SET_SOURCES)
+	@echo "[study] signoff sim dsff_set sdff_set dfxtp_set"
+	@mkdir -p build/study && rm -f $@
+	@signoff sim $(CONFIG) dsff_set sdff_set dfxtp_set --out build/study/ci \
+		|| echo "[study] signoff sim exited non-zero, see its lines above"
+	@for map in $(SET_MAPS); do \
+		test -f $$map || { echo "[study] signoff sim left no $$map"; exit 1; }; \
+	done
+	@touch $@
+
+set_report: build/study/ci.done
+	@tclsh study/report.tcl all build/doc/study/set.rst $(SET_MAPS)
+
+# Run the SET study over every node
+# The prepare step writes a make fragment with a target for each job, so that make -j shares the
+# cores among them. STUDY_CELLS, STUDY_CORNERS, STUDY_NODES, STUDY_CHARGES and STUDY_TIMES
+# restrict it. The report takes the searched figures from the CI grid's maps where make left them.
+STUDY_OPTIONS = --cells "$(STUDY_CELLS)" --corners "$(STUDY_CORNERS)" --nodes "$(STUDY_NODES)" \
+	--charges "$(STUDY_CHARGES)" --times "$(STUDY_TIMES)"
+
+study: cells
+	@tclsh study/study.tcl prepare $(STUDY_OPTIONS)
+	@$(MAKE) --no-print-directory -f build/study/jobs.mk jobs
+	@tclsh study/study.tcl merge
+	@tclsh study/pictures.tcl build/study/pictures $$(cat build/study/maps.txt)
+	@tclsh study/report.tcl study build/doc/study/set.rst $$(cat build/study/maps.txt) $(wildcard $(SET_MAPS))
 
 clean:
 	rm -rf build

@@ -29,7 +29,7 @@ Findings of the first review
      - A shortened delay chain also shrinks the measured separation, so the SET grid caught it only when a t0 point fell into a narrow band.
      - high
      - dsff_set adds aimed pulses just under tau_max_ps and at 0.95 times the separation, and the short-chain fault is split into one entry against the SET row and one against the separation row.
-     - Nothing yet (pending ``todo:review_R3``).
+     - In part. dsff_set places a pulse of 196 ps and one of 0.95 times the separation at their latest hiding starts, and one of about 0.6 times tau_max_ps at its earliest, each by bisection on the charge and the start. The short-chain patch is entered twice. dsff_short_chain_separation is caught by dsff_separation. dsff_short_chain_set is not caught by dsff_no_1to0_within_tau_max, because S2 alone filters pulses wider than tau_max_ps even with ID2 at its shortest (see D1, pending ``gatedsampling:faults:dsff_short_chain_set``).
    * - R4
      - About 8,700 transients were planned for CI, well past 60 minutes on two cores.
      - high
@@ -105,12 +105,12 @@ A second review read the plan, the specification and the first drawn gs_dsff_1 b
      - S2 still stores a 1 when D rises late in its window, so the widest filtered 1-to-0 pulse is about the separation plus the margin W2 − h1 − h2, not the separation. A short-chain patch that trims ID2 by less than that margin leaves every aimed pulse under tau_max_ps filtered, and the fault is never caught.
      - high
      - The short-chain patch for the SET row shortens ID2 by more than the window margin at both corners. dsff_set prints filter_edge_ps and exposure_0to1_ps, and the study report states the filter edge beside the separation.
-     - The fault dsff_short_chain_set against dsff_no_1to0_within_tau_max, and the filter edge in the study report. Both wait for dsff_set (pending ``todo:review_D1``).
+     - In part. dsff_set prints filter_edge_ps (402.4 ps at tt, 560.2 ps at ss) and exposure_0to1_ps, and the study report gives the widest filtered pulse of each flip-flop. The margin turned out to be about W2 − h2, not W2 − h1 − h2, because the worst pulse starts at the edge, where S1 never sees D. With the tied nfet of ID2 removed the separation is 103.8 ps at tt, yet the filter edge is still 268.9 ps, so no patch of ID2 alone brings it under tau_max_ps and the fault stays open (pending ``gatedsampling:faults:dsff_short_chain_set``).
    * - D2
      - The aimed pulse at 0.95 times the separation is wider than tau_max_ps at both corners, so it never counts as a hidden case under tau_max_ps, and dsff_set_hidden would rest on where grid points fall.
      - medium
      - Two aimed pulses under tau_max_ps hide D from S1 at each corner, one just under tau_max_ps at the latest hiding start and one at about 0.6 times tau_max_ps at the earliest.
-     - The row dsff_set_hidden at tt and ss, once dsff_set exists (pending ``todo:review_D2``).
+     - In part. At tt the row passes with 3, from the aimed pulses of 195.8 ps and 130.0 ps (the 0.6 times tau_max_ps target widened to the narrowest pulse that hid) and one grid point. At ss no pulse under tau_max_ps hides D from S1, because the S1 window of 423 ps is long against the S1 hold, so the row reads 0 and stays open (pending ``gatedsampling:spec:dsff_set_hidden``).
    * - D3
      - A pulse up to the filter edge is still stored, and one that ends late in the S2 window gives a later Q than any pulse narrower than the separation.
      - medium, accepted in part
@@ -204,7 +204,7 @@ Both flip-flops were re-sized for speed, clock cost and a short CLK-low, and gs_
    * - E3
      - On the schematic, the separation and window 2 hardly moved with the length of the tied nfets, since the always-on channel is a large capacitance that the chain node first shares its charge with. The separation then depended on the wiring.
      - medium, accepted
-     - The separation and the windows are measured on the extracted cell at both corners on every run. On the drawn cell the tied nfets of ID2 and of the S1 closing chain do set their delays (the short-chain fault moves the separation from 233 ps to 184 ps by shortening XMD1T). Window 2 still moves little with XME1T, so it is held by the S1 window instead (E1).
+     - The separation and the windows are measured on the extracted cell at both corners on every run. On the drawn cell the tied nfets of ID2 and of the S1 closing chain do set their delays (shortening XMD1T to L = 0.39 um moves the separation from 233 ps to 153 ps, and the short-chain fault, which removes it, to 104 ps). Window 2 still moves little with XME1T, so it is held by the S1 window instead (E1).
      - The rows dsff_separation and dsff_window2_covers_holds, and the fault dsff_short_chain_separation.
    * - E4
      - x_high_restored_pct had only 5% margin at ss on the estimated schematic of gs_dsff_1, after S1 was doubled and the keeper pfet lengthened.

@@ -198,6 +198,34 @@ dsff-windows-s1-cut        S1's D transistors gated by VGND        s1_capture 0,
 
 The test dsff-hold-one-transition starts from a stored 0 and lets D fall in 0.5 ps steps across the hold, and expects Q to cross half swing at most once while CLK is high. It passes. ``tests/flop_compare.test`` checks the bench's own arithmetic and its bisections on recorded logs, compares dfxtp_1's CLK-to-Q, CLK pin and energy a cycle with the kit's Liberty at the same slew and load, and runs the bench on two planted copies. With the landed schematics put back, CLK-to-Q and energy fail their rows, while the shortest CLK-low of those schematics without wiring stays at 560 ps, inside its row, so that test is a listed miss. A drawn copy whose CLK precharge pfet is narrowed to 0.42 um and lengthened to 0.3 um needs 940 ps of CLK-low at tt, past its row (flop-compare-weak-precharge).
 
+SET filtering
+-------------
+
+The bench ``dsff_set`` drives D from gs_inv_1 and injects the collected-charge current of "Dual-Sampling Skewed CMOS Design for Soft-Error Tolerance" (Section II, equation 1) at the driver's output. A strike at the driver's nfet drain removes charge and gives a 1-to-0 pulse at D while a 1 is stored, and a strike at its pfet drain adds charge and gives a 0-to-1 pulse while a 0 is stored. The time constant tau is 50 ps, the value of the first injection run on these cells. With it, 0 to 100 fC gives pulses at D from none to about 240 ps at tt, so the grid covers both sides of tau_max_ps. The pulse at D grows only with the logarithm of the charge once D is driven past the driver's junctions, so the searches below go to charges of several pC to reach wider pulses.
+
+Each point is a transient with a 2 ns clock of 50% duty. The first edge stores the opposite value, D takes the stored value as CLK falls, and the strike falls within one period around the second edge. Q is read 50 ps before the third edge, since after a pulse that hides D from S1, Q can fall and recover late in the high phase. Before the grid, the bench checks with no strike that the cell stores 1, 0 and 1 at this period, and measures the separation and the S1 window for its own counts. The grid is 6 charges (0 to 100 fC) by 16 strike times (every 125 ps from 875 ps before the edge) for each stored value.
+
+Searches add aimed points. The charge of a pulse just under tau_max_ps (196 ps) is found by bisection, the starts of that pulse are scanned in 10 ps steps for those that hide D from S1 (X still above half swing when CLKB falls), and the latest hiding start is bisected to 1 ps. A pulse of about 0.6 times tau_max_ps is placed at its earliest hiding start in the same way. Where no start hides it, the target is widened in 10 ps steps, and at tt the narrowest pulse that hid was 130 ps. A pulse of 0.95 times the separation is placed at its latest hiding start. The filter edge is the widest 1-to-0 pulse that still stores the 1, by bisection on the charge. Each trial charge is struck at starts 10 ps apart, from just before the latest hiding start down to the edge, because near the latest hiding start X is left at about half swing and the keeper nfet completes the discharge once CLKD rises. The worst start lies near the edge, where S1 sees no D at all. The 0-to-1 exposure is the latest start after the edge at which a 100 fC pulse is still stored, by bisection.
+
+===========================  ========  ========  ===========================================
+figure                       tt        ss        row
+===========================  ========  ========  ===========================================
+errors_1to0_narrow           0         0         at most 0
+errors_1to0_tau_max          0         0         at most 0
+cases_narrow                 9         26        at least 8
+cases_hidden                 3         0         at least 2, open at ss
+errors_0to1                  14        27        reported
+filter_edge_ps               402.4     560.2
+exposure_0to1_ps             434.2     750.5
+separation_ps (this bench)   234.3     389.1
+===========================  ========  ========  ===========================================
+
+These figures come from ``signoff sim signoff/gatedsampling.toml dsff_set`` at each corner on the extracted netlist of this release. The bench writes every point, grid, aimed and search alike, to ``errormap.csv`` in its run folder. Errors are counted over every point at D, while the case counts take grid and aimed points only.
+
+The filter reaches well past the separation, to about the separation plus window 2 less the S2 hold, because S2 still stores the 1 for a pulse that ends one S2 hold before its window closes. The S1 hold does not come off, since the worst pulse starts at the edge and S1 never sees D. At ss the S1 window of 423 ps leaves D high for longer than the S1 hold around any pulse under tau_max_ps, so no such pulse hides D from S1. S1 then filters them alone, cases_hidden is 0, and the row stays open in ``signoff/pending``. Scans at ss found no hiding pulse of 260 ps, while pulses of 290 ps hide. The same grid at tt gives 3 errors under tau_max_ps for gs_sdff_1 (``sdff_set``) and 3 for sky130_fd_sc_hd__dfxtp_1 (``dfxtp_set``). The SET study in ``doc/study/set.rst`` gives the maps.
+
+The bench takes about 720 runs at tt and 770 at ss, most of them in the filter-edge search. It splits them over the machine's cores, one ngspice process in pipe mode and one run folder a worker, each worker running up to 32 grid points or one search.
+
 Faults
 ------
 
@@ -209,10 +237,14 @@ dsff_no_nfet_keeper           keeper nfet removed                   not by dsff_
 dsff_no_nfet_keeper_strike    the same patch                        dsff_x_low_restored (23.3% at tt, 22.5% at ss)
 dsff_s2_cut                   both S2 stacks drain into their own   dsff_s2_capture (0 at both corners)
                               net
-dsff_short_chain_separation   ID2's tied nfet at L = 0.5 um         dsff_separation (184.4 ps at tt)
+dsff_short_chain_separation   ID2's tied nfet removed, XMD2P        dsff_separation (103.8 ps at tt)
+                              widened to 0.96 um
+dsff_short_chain_set          the same patch                        not by dsff_no_1to0_within_tau_max, see below
 ============================  ====================================  =============================================
 
 The figures in the last column come from the fault runs of the sign-off run of this release. Without the keeper nfet, X still stays low through the 10 us of ``dsff_x_low`` (2.2% of VDD at ss), because the two off precharge pfets in series leak less into X than the off samplers leak out. That fault stays open in ``signoff/pending``, and the strike row shows what the keeper nfet is for.
+
+Without its tied nfet, ID2 gives a separation of 103.8 ps at tt and 146.9 ps at ss, but the filter edge of that copy is still 268.9 ps and 452.3 ps, so no pulse under tau_max_ps loses the 1 and the SET row cannot catch the patch. A patch with a separation of 152.7 ps at tt (tied nfet at L = 0.39 um) filters up to 315.3 ps. These figures come from ``signoff sim`` of ``dsff_set`` on drawn copies of each patch. The SET row guards against a short window 2 or a broken S2 more than against a short ID2, and ``tests/set.test`` shows it failing with S2 cut off.
 
 Layout
 ------

@@ -115,6 +115,8 @@ The bench ``sdff_windows`` measures the window with D held low, then finds the h
 
 The test ``tests/sdff.test`` repeats one point of each figure at tt in a separate deck, ``tests/cases/sdff_raw.spice``, and measures it from the written waveform. The low level of X is compared at ss, where it moves enough to be told apart. The decks of both use the kit's ngspice start-up file, which selects HSPICE-compatible behaviour. The test sdff-windows-q-high runs ``sdff_windows`` on the schematic of a copy whose Q is held at VPWR, and expects the window but no hold to be printed. The test sdff-hold-one-transition starts from a stored 0 and lets D fall in 0.5 ps steps across the hold, and expects Q to cross half swing at most once while CLK is high. With D falling 82.8 and 83.3 ps after the edge at tt, X stays near 0.8 V for about 1 ns, and Q rises to a full 1 and falls back to 0 while CLK is still high, so the test is a listed miss. The band lies at the hold boundary, so the hold that Liberty states must cover it.
 
+The bench ``sdff_set`` drives D from gs_inv_1 and strikes the driver's nfet drain on the same grid as ``dsff_set`` of gs_dsff_1, with a 1 stored, at tt. Three points with a 1-to-0 pulse at D narrower than tau_max_ps lost the 1 (errors_1to0_tau_max, reported by a stretch row, from ``signoff sim`` of this release). The kit's sky130_fd_sc_hd__dfxtp_1 also loses 3 points in ``dfxtp_set``, while gs_dsff_1 loses none. The SET study in ``doc/study/set.rst`` gives the maps.
+
 Faults
 ------
 

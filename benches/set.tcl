@@ -1,0 +1,185 @@
+# SET benches at D
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here waveform.tcl]
+source [file join $here .. study errormap.tcl]
+
+namespace eval setbench {
+    # CI grid at D, charges in fC and strike times from the edge in ps
+    variable charges {0 20 40 60 80 100}
+    variable times {}
+    for {set k 0} {$k < 16} {incr k} {lappend times [expr {-875 + 125 * $k}]}
+    variable job_points 32
+
+    # Flip-flop and stored values of each bench
+    variable benches {
+        dsff_set {cell gs_dsff_1 stored {1 0} aimed 1}
+        sdff_set {cell gs_sdff_1 stored {1} aimed 0}
+        dfxtp_set {cell sky130_fd_sc_hd__dfxtp_1 stored {1} aimed 0}
+    }
+}
+
+# Print a progress line
+proc setbench::say {bench message} {
+    puts "\[$bench\] $message"
+    flush stdout
+}
+
+# Read a variable that signoff sets
+proc setbench::setting {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {error "$name is not set; the bench runs under signoff"}
+    return $env($name)
+}
+
+# Write a task file for a worker
+proc setbench::task {folder name fields} {
+    file mkdir [file join $folder $name]
+    set path [file join $folder $name task.txt]
+    set handle [open $path w]
+    puts $handle [dict merge $fields [dict create folder [file join $folder $name] label $name]]
+    close $handle
+    return $path
+}
+
+# Split the grid into jobs
+proc setbench::grid_jobs {stored_values} {
+    variable charges
+    variable times
+    variable job_points
+    set jobs {}
+    foreach stored $stored_values {
+        set points {}
+        foreach q_fc $charges {
+            foreach t0_ps $times {lappend points [list $stored $q_fc $t0_ps]}
+        }
+        for {set first 0} {$first < [llength $points]} {incr first $job_points} {
+            lappend jobs [list $stored [lrange $points $first [expr {$first + $job_points - 1}]]]
+        }
+    }
+    return $jobs
+}
+
+# Read a worker's result file
+proc setbench::result {folder} {
+    set path [file join $folder result.txt]
+    if {[catch {open $path} handle]} {error "the worker in $folder left no result"}
+    set result [read $handle]
+    close $handle
+    if {[catch {dict size $result}]} {error "the result in $folder is garbled"}
+    return $result
+}
+
+# Run the bench
+proc setbench::main {bench} {
+    variable benches
+    if {![dict exists $benches $bench]} {error "unknown SET bench $bench"}
+    set cell [dict get $benches $bench cell]
+    set folder [setbench::setting SIGNOFF_DIR]
+    set corner [setbench::setting SIGNOFF_CORNER]
+    set vdd [setbench::setting SIGNOFF_VDD]
+    set tau_max [setbench::setting SIGNOFF_TAU_MAX_PS]
+    set common [dict create cell $cell corner $corner header [setbench::setting SIGNOFF_HEADER] \
+        netlists [list [setbench::setting SIGNOFF_NETLIST]] vdd $vdd]
+    set workers [exec getconf _NPROCESSORS_ONLN]
+    set say [list setbench::say $bench]
+
+    # Check the flip-flop with no strike
+    {*}$say "$cell at $corner: checking that it stores 1, 0, 1 with no strike"
+    set check [setbench::task $folder check [dict merge $common {kind check node D polarity nfet}]]
+    set failed [errormap::pool [list $check] 1 $say]
+    if {$failed ne ""} {error "the check with no strike failed: [lindex $failed 1]"}
+    set windows [setbench::result [file join $folder check]]
+
+    # Write the grid jobs and the searches
+    set tasks {}
+    set number 0
+    foreach job [setbench::grid_jobs [dict get $benches $bench stored]] {
+        lassign $job stored points
+        set polarity [expr {$stored ? "nfet" : "pfet"}]
+        lappend tasks [setbench::task $folder grid[incr number] [dict merge $common \
+            [dict create kind grid node D polarity $polarity points $points]]]
+    }
+    if {[dict get $benches $bench aimed]} {
+        set window1 [dict get $windows window1_ps]
+        set separation [dict get $windows separation_ps]
+        lappend tasks [setbench::task $folder aimed_tau [dict merge $common [dict create kind aimed node D \
+            polarity nfet target_ps [expr {0.98 * $tau_max}] early_ps [expr {0.6 * $tau_max}] \
+            widest_ps [expr {$tau_max - 10}] step_ps 10 window1_ps $window1 filter 0]]]
+        lappend tasks [setbench::task $folder aimed_separation [dict merge $common [dict create kind aimed node D \
+            polarity nfet target_ps [format %.1f [expr {0.95 * $separation}]] step_ps 30 window1_ps $window1 filter 0]]]
+
+        # Search the filter edge from a pulse as wide as the S1 window
+        # Such a pulse hides D from S1 at some start on any cell, while the aimed pulses need not.
+        lappend tasks [setbench::task $folder filter [dict merge $common [dict create kind aimed node D \
+            polarity nfet target_ps $window1 step_ps 30 window1_ps $window1 filter 1 promote 0]]]
+        lappend tasks [setbench::task $folder exposure [dict merge $common [dict create kind exposure node D \
+            polarity pfet q_fc 100]]]
+    }
+
+    # Run them on the cores
+    {*}$say "running [llength $tasks] jobs on $workers workers"
+    set failed [errormap::pool $tasks $workers $say]
+    if {$failed ne ""} {
+        foreach {task lines} $failed {puts "[file tail [file dirname $task]] failed:\n$lines"}
+        error "[expr {[llength $failed] / 2}] of [llength $tasks] jobs failed"
+    }
+
+    # Gather the points into one map
+    set rows {}
+    set runs [dict get $windows runs]
+    set results [dict create]
+    foreach task $tasks {
+        set job [file dirname $task]
+        lappend rows {*}[errormap::read_csv [file join $job rows.csv]]
+        set result [setbench::result $job]
+        incr runs [dict get $result runs]
+        dict set results [file tail $job] $result
+    }
+    set lines [list [join $errormap::columns ,] {*}[errormap::csv $rows $corner]]
+    set handle [open [file join $folder errormap.csv] w]
+    puts $handle [join $lines \n]
+    close $handle
+    {*}$say "wrote [llength $rows] points to errormap.csv"
+
+    # Count and print the figures
+    set figures [dict create]
+    if {[dict get $benches $bench aimed]} {
+        set separation [dict get $windows separation_ps]
+        set figures [errormap::counts $rows $separation $tau_max [dict get $windows window1_ps]]
+        dict set figures separation_ps $separation
+        dict set figures window1_ps [dict get $windows window1_ps]
+        foreach {job key} {aimed_tau latest aimed_tau earliest aimed_separation latest} {
+            if {[dict exists $results $job $key]} {
+                set row [dict get $results $job $key]
+                {*}$say "aimed $job $key: [dict get $row pulse_ps] ps from [dict get $row start_ps] ps, [dict get $row q_fc] fC, hidden [dict get $row hidden], error [dict get $row error]"
+            } else {
+                {*}$say "aimed $job $key: no start hides D from S1"
+            }
+        }
+        foreach {job key name} {filter filter_edge_ps filter_edge_ps exposure exposure_0to1_ps exposure_0to1_ps} {
+            if {[dict exists $results $job $key]} {
+                dict set figures $name [dict get $results $job $key]
+            } else {
+                {*}$say "no $name: the search found no boundary"
+            }
+        }
+    } else {
+        set counts [errormap::counts $rows 0 $tau_max 0]
+        dict set figures errors_1to0_tau_max [dict get $counts errors_1to0_tau_max]
+    }
+    dict set figures points [llength $rows]
+    dict set figures runs $runs
+
+    set handle [open [file join $folder summary.txt] w]
+    puts $handle $figures
+    close $handle
+    dict for {name value} $figures {puts "$name = $value"}
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {setbench::main [lindex $argv 0]} message]} {
+        puts "[lindex $argv 0] failed: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,248 @@
+# SET bench against second simulations
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches waveform.tcl]
+source [file join $root study errormap.tcl]
+source [file join $root tests cases bench.tcl]
+set cases [file join $root tests cases set]
+set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set library [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
+set config [file join $root signoff gatedsampling.toml]
+set scratch [file join $root build tests set_[pid]]
+set extracted [file join $scratch extracted]
+file mkdir $scratch
+
+# Start ngspice as the kit intends
+file copy -force [file join $pdk_root sky130A libs.tech combined spinit] [file join $scratch .spiceinit]
+set env(SPICE_USERINIT_DIR) $scratch
+
+# Fill a deck template and run it
+proc run_case {template name substitutions} {
+    global cases scratch
+    set handle [open [file join $cases $template]]
+    set deck [string map $substitutions [read $handle]]
+    close $handle
+    set path [file join $scratch $name.spice]
+    set handle [open $path w]
+    puts -nonewline $handle $deck
+    close $handle
+    set here [pwd]
+    cd $scratch
+    catch {exec ngspice -b $path 2>@1} output
+    cd $here
+    return $output
+}
+
+# Read a value that a deck printed
+proc printed {output name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
+        error "the deck printed no $name:\n$output"
+    }
+    return $value
+}
+
+# Charge of the source
+foreach {polarity sign} {nfet -1 pfet 1} {
+    set output($polarity) [run_case charge.spice charge_$polarity [list @STRIKE@ [errormap::strike D $polarity]]]
+}
+
+test set-charge-nfet {the source removes q from a node at an nfet drain, within 1%} -body {
+    set charge [printed $output(nfet) charge]
+    puts "    integral of i(vhold): [format %.4g $charge] C for q = 60 fC"
+    expr {abs($charge + 60e-15) < 0.6e-15}
+} -result 1
+
+test set-charge-pfet {the source adds q at a pfet drain, within 1%} -body {
+    set charge [printed $output(pfet) charge]
+    expr {abs($charge - 60e-15) < 0.6e-15}
+} -result 1
+
+test set-charge-peak {the current peaks at t0 + tau/2, 125 ps} -body {
+    regexp -line {^dip\s*=\s*\S+\s+at=\s*(\S+)} $output(nfet) -> time
+    puts "    peak at [format %.1f [expr {$time * 1e12}]] ps"
+    expr {abs($time - 125e-12) < 2e-12}
+} -result 1
+
+# Extract the cells once
+puts "  signoff extract gs_dsff_1 gs_inv_1"
+bench::signoff $root extract $config gs_dsff_1 gs_inv_1 --out [file join $scratch extract] --to $extracted
+foreach cell {gs_dsff_1 gs_inv_1} {
+    if {![file exists [file join $extracted $cell.spice]]} {error "signoff extract wrote no $cell.spice"}
+}
+set header [file join $scratch header_tt.spice]
+set handle [open $header w]
+puts $handle ".lib \"$library\" tt\n.temp 25\n.param vdd=1.8\n.param tau_max_ps=200"
+close $handle
+
+# Run one point of each polarity through the bench's worker
+set points {one {1 60 0 nfet} zero {0 100 0 pfet}}
+set engine [dict create]
+foreach {name point} $points {
+    lassign $point stored q_fc t0_ps polarity
+    set folder [file join $scratch worker_$name]
+    file mkdir $folder
+    set task [file join $folder task.txt]
+    set handle [open $task w]
+    puts $handle [dict create kind grid cell gs_dsff_1 corner tt node D polarity $polarity header $header \
+        netlists [list [file join $extracted gs_dsff_1.spice] [file join $extracted gs_inv_1.spice]] \
+        folder $folder vdd 1.8 label worker_$name points [list [list $stored $q_fc $t0_ps]]]
+    close $handle
+    puts "  worker point $name: stored $stored, $q_fc fC at $t0_ps ps"
+    if {[catch {exec tclsh [file join $root study worker.tcl] $task 2>@1} message]} {
+        puts "    worker failed: $message"
+        continue
+    }
+    dict set engine $name [lindex [errormap::read_csv [file join $folder rows.csv]] 0]
+}
+
+# Run the same points in decks written by hand
+proc hand_point {name stored q_fc} {
+    global scratch header extracted
+    set first [expr {$stored ? "1.8" : "0"}]
+    set second [expr {$stored ? "0" : "1.8"}]
+    set from [expr {$stored ? "d" : "0"}]
+    set to [expr {$stored ? "0" : "d"}]
+    set output [run_case point.spice hand_$name [list @HEADER@ $header @DSFF@ [file join $extracted gs_dsff_1.spice] \
+        @INVERTER@ [file join $extracted gs_inv_1.spice] @A_FIRST@ $first @A_STORED@ $second \
+        @FROM@ $from @TO@ $to @CHARGE@ ${q_fc}f @STRIKE_TIME@ 2.5n \
+        @ENTER@ [expr {$stored ? "fall" : "rise"}] @LEAVE@ [expr {$stored ? "rise" : "fall"}]]]
+    return [dict create width [printed $output point_width] q [printed $output point_q]]
+}
+
+foreach {name point} $points {
+    lassign $point stored q_fc
+    puts "  hand-written deck $name"
+    set hand($name) [hand_point $name $stored $q_fc]
+}
+
+test set-point-width-1to0 {the bench's pulse at D matches the hand deck within 2 ps} -body {
+    set bench [dict get $engine one pulse_ps]
+    puts "    1-to-0 pulse: bench $bench ps, hand deck [format %.1f [dict get $hand(one) width]] ps"
+    expr {abs($bench - [dict get $hand(one) width]) < 2}
+} -result 1
+
+test set-point-width-0to1 {the same for a 0-to-1 pulse} -body {
+    set bench [dict get $engine zero pulse_ps]
+    puts "    0-to-1 pulse: bench $bench ps, hand deck [format %.1f [dict get $hand(zero) width]] ps"
+    expr {abs($bench - [dict get $hand(zero) width]) < 2}
+} -result 1
+
+test set-point-error-1to0 {the bench's Q and outcome of a 1-to-0 point match the hand deck} -body {
+    set q [dict get $hand(one) q]
+    puts "    Q before the next edge: bench [dict get $engine one q_v] V, hand deck [format %.4f $q] V"
+    list [expr {abs([dict get $engine one q_v] - $q) < 0.05}] [dict get $engine one error] [expr {$q < 1.62}]
+} -result {1 0 0}
+
+test set-point-error-0to1 {the same for a 0-to-1 point, which is stored} -body {
+    set q [dict get $hand(zero) q]
+    puts "    Q before the next edge: bench [dict get $engine zero q_v] V, hand deck [format %.4f $q] V"
+    list [expr {abs([dict get $engine zero q_v] - $q) < 0.05}] [dict get $engine zero error] [expr {$q > 0.18}]
+} -result {1 1 1}
+
+# Build a planted copy and extract its cells
+proc planted_cells {patch} {
+    global root scratch
+    set name [file rootname $patch]
+    set copy [bench::planted $root [file join $scratch $name] [file join $root tests faults $patch]]
+    puts "  make cells in the copy"
+    if {[catch {exec make -C $copy -j4 cells 2>@1} output]} {error "make cells failed in the copy of $patch:\n$output"}
+    set folder [file join $scratch ${name}_extracted]
+    puts "  signoff extract gs_dsff_1 gs_inv_1 from the copy"
+    bench::signoff $copy extract [file join $copy signoff gatedsampling.toml] gs_dsff_1 gs_inv_1 \
+        --out [file join $scratch ${name}_extract] --to $folder
+    return [list [file join $folder gs_dsff_1.spice] [file join $folder gs_inv_1.spice]]
+}
+
+# Run some of the bench's tasks on a planted copy at tt
+# Each task is a dict of the fields that differ from the check, and the check runs first.
+proc planted_map {patch tasks} {
+    global scratch header
+    set name [file rootname $patch]
+    set common [dict create cell gs_dsff_1 corner tt header $header netlists [planted_cells $patch] vdd 1.8 \
+        node D polarity nfet]
+    set say [list apply {{line} {puts "    $line"}}]
+
+    set check [file join $scratch $name check task.txt]
+    file mkdir [file dirname $check]
+    set handle [open $check w]
+    puts $handle [dict merge $common [dict create kind check folder [file dirname $check] label "$name check"]]
+    close $handle
+    if {[errormap::pool [list $check] 1 $say] ne ""} {error "the check of $name failed"}
+    set handle [open [file join [file dirname $check] result.txt]]
+    set windows [read $handle]
+    close $handle
+
+    set files {}
+    foreach {label fields} $tasks {
+        if {[dict exists $fields separation_share]} {
+            dict set fields target_ps [expr {[dict get $fields separation_share] * [dict get $windows separation_ps]}]
+        }
+        set folder [file join $scratch $name $label]
+        file mkdir $folder
+        set path [file join $folder task.txt]
+        set handle [open $path w]
+        puts $handle [dict merge $common [dict create window1_ps [dict get $windows window1_ps]] $fields \
+            [dict create folder $folder label "$name $label"]]
+        close $handle
+        lappend files $path
+    }
+    set failed [errormap::pool $files 8 $say]
+    if {$failed ne ""} {error "tasks of $name failed: $failed"}
+
+    set rows {}
+    foreach path $files {lappend rows {*}[errormap::read_csv [file join [file dirname $path] rows.csv]]}
+    return [list $windows $rows]
+}
+
+# Give the grid of stored 1s as task fields
+proc grid_tasks {} {
+    set tasks {}
+    foreach q_fc {0 20 40 60 80 100} {
+        set points {}
+        for {set k 0} {$k < 16} {incr k} {lappend points [list 1 $q_fc [expr {-875 + 125 * $k}]]}
+        lappend tasks grid$q_fc [dict create kind grid points $points]
+    }
+    return $tasks
+}
+
+# Count a planted map
+proc planted_counts {result} {
+    lassign $result windows rows
+    set separation [dict get $windows separation_ps]
+    puts "    separation [dict get $windows separation_ps] ps, window 1 [dict get $windows window1_ps] ps, [llength $rows] points"
+    return [errormap::counts $rows $separation 200 [dict get $windows window1_ps]]
+}
+
+test set-planted-s2-cut {with S2 cut off, a pulse narrower than the separation that hides D from S1 loses the 1} -body {
+    set counts [planted_counts [planted_map dsff_s2_cut.patch \
+        [list aimed [dict create kind aimed separation_share 0.95 step_ps 30 filter 0]]]]
+    puts "    $counts"
+    list [expr {[dict get $counts errors_1to0_narrow] > [bench::limit $root dsff_no_1to0_within_separation max]}] \
+        [expr {[dict get $counts errors_1to0_tau_max] > [bench::limit $root dsff_no_1to0_within_tau_max max]}]
+} -result {1 1}
+
+test set-planted-short-chain-cases {with ID2 shortened, the grid holds fewer narrow cases than the row asks} -body {
+    set counts [planted_counts [planted_map dsff_short_chain.patch [grid_tasks]]]
+    puts "    $counts"
+    expr {[dict get $counts cases_narrow] < [bench::limit $root dsff_set_cases min]}
+} -result 1
+
+test set-planted-long-window {with a longer S1 window, no pulse under tau_max_ps hides D from S1 at tt} -body {
+    set tasks [list {*}[grid_tasks] tau [dict create kind aimed target_ps 196 early_ps 120 widest_ps 190 step_ps 10 filter 0]]
+    set counts [planted_counts [planted_map dsff_long_s1_window.patch $tasks]]
+    puts "    $counts"
+    expr {[dict get $counts cases_hidden] < [bench::limit $root dsff_set_hidden min]}
+} -result 1
+
+test set-planted-mild-chain {a separation of about 150 ps loses a 1 under a pulse narrower than tau_max_ps at tt} -body {
+    set counts [planted_counts [planted_map dsff_short_chain_mild.patch \
+        [list tau [dict create kind aimed target_ps 196 early_ps 120 widest_ps 190 step_ps 10 filter 0]]]]
+    puts "    $counts"
+    expr {[dict get $counts errors_1to0_tau_max] > 0}
+} -result 1
+
+file delete -force $scratch
+cleanupTests
