@@ -6,6 +6,8 @@ source [file join $here .. study errormap.tcl]
 
 namespace eval setbench {
     # CI grid at D, charges in fC and strike times from the edge in ps
+    # Strikes take errormap's tau of 50 ps, the time constant of the project's first injection
+    # runs, with which 0 to 100 fC gives pulses at D from none to past tau_max_ps at tt.
     variable charges {0 20 40 60 80 100}
     variable times {}
     for {set k 0} {$k < 16} {incr k} {lappend times [expr {-875 + 125 * $k}]}
@@ -168,6 +170,7 @@ proc setbench::main {bench} {
         set counts [errormap::counts $rows 0 $tau_max 0]
         dict set figures errors_1to0_tau_max [dict get $counts errors_1to0_tau_max]
     }
+    dict set figures tau_ps $errormap::tau_ps
     dict set figures points [llength $rows]
     dict set figures runs $runs
 

@@ -105,7 +105,7 @@ A second review read the plan, the specification and the first drawn gs_dsff_1 b
      - S2 still stores a 1 when D rises late in its window, so the widest filtered 1-to-0 pulse is about the separation plus the margin W2 − h1 − h2, not the separation. A short-chain patch that trims ID2 by less than that margin leaves every aimed pulse under tau_max_ps filtered, and the fault is never caught.
      - high
      - The short-chain patch for the SET row shortens ID2 by more than the window margin at both corners. dsff_set prints filter_edge_ps and exposure_0to1_ps, and the study report states the filter edge beside the separation.
-     - In part. dsff_set prints filter_edge_ps (402.4 ps at tt, 560.2 ps at ss) and exposure_0to1_ps, and the study report gives the widest filtered pulse of each flip-flop. The margin turned out to be about W2 − h2, not W2 − h1 − h2, because the worst pulse starts at the edge, where S1 never sees D. With the tied nfet of ID2 removed the separation is 103.8 ps at tt, yet the filter edge is still 268.9 ps, so no patch of ID2 alone brings it under tau_max_ps and the fault stays open (pending ``gatedsampling:faults:dsff_short_chain_set``).
+     - In part. dsff_set prints filter_edge_ps (401.4 ps at tt, 559.6 ps at ss) and exposure_0to1_ps, and the study report gives the widest filtered pulse of each flip-flop. The margin turned out to be about W2 − h2, not W2 − h1 − h2, because the worst pulse starts at the edge, where S1 never sees D. With the tied nfet of ID2 removed the separation is 103.8 ps at tt, yet the filter edge is still 270.2 ps, so no patch of ID2 alone brings it under tau_max_ps and the fault stays open (pending ``gatedsampling:faults:dsff_short_chain_set``).
    * - D2
      - The aimed pulse at 0.95 times the separation is wider than tau_max_ps at both corners, so it never counts as a hidden case under tau_max_ps, and dsff_set_hidden would rest on where grid points fall.
      - medium
@@ -220,7 +220,7 @@ Both flip-flops were re-sized for speed, clock cost and a short CLK-low, and gs_
      - The nfet in series with the keeper nfet lowers the charge that a strike must add to a low X: 13.4 fC against 19.2 fC with the keeper nfet straight to VGND, on the estimated schematic at tt.
      - low, accepted
      - The series nfet keeps the width of the keeper nfet, since the nfets of one strip share a width. The row dsff_x_low_restored holds at both corners, and the SET study states the critical charge of a low X.
-     - dsff_x_low_restored, and the SET study once written (pending ``todo:review_E6``).
+     - dsff_x_low_restored, and the SET study, whose map of X under a strike that adds charge while a 1 is stored gives 75 fC at tt and 65 fC at ss as the least charge that erred on its 5 fC grid with the clock running, against 20 fC and 15 fC for gs_sdff_1 (``make study``, ``doc/study/set.rst``).
    * - E7
      - Two gs_dsff_1 in series with no logic between them race. On the estimated schematic at tt, a rising D was still stored about 320 ps after the edge, later than the CLK-to-Q.
      - low, known

@@ -12,17 +12,18 @@ namespace eval errormap {
     variable read_at 4450
     variable stop 4500
     variable check_stop 6500
+
+    # Transient step
     variable step 10
 
     # Collected charge
-    # tau is 50 ps, the time constant of the first injection run on these cells. With it the CI
-    # grid's 0 to 100 fC gives pulses at D from none to past tau_max_ps at tt, so the grid covers
-    # both sides of the widest pulse that the dual-sampling flip-flop must filter.
+    # tau is 50 ps, the time constant of the project's first injection runs. With it the CI grid's
+    # 0 to 100 fC gives pulses at D from none to past tau_max_ps at tt, so the grid covers both
+    # sides of the widest pulse that the dual-sampling flip-flop must filter.
     variable tau_ps 50
 
     # Search steps
     variable start_resolution 1
-    variable width_resolution 2
     variable log_resolution 0.005
     variable charge_ceiling 25600
 

@@ -78,18 +78,21 @@ proc report::filtered {rows} {
 proc report::grid {rows} {
     set charges {}
     set times {}
+    set nodes {}
     set points 0
     foreach row $rows {
         if {[dict get $row kind] ne "grid"} continue
         lappend charges [dict get $row q_fc]
         lappend times [dict get $row t0_ps]
+        lappend nodes [dict get $row node]
         incr points
     }
     set charges [lsort -unique -real $charges]
     set times [lsort -unique -real $times]
-    if {$charges eq ""} {return [dict create charges none times none points 0]}
+    if {$charges eq ""} {return [dict create charges none times none nodes none points 0]}
     return [dict create charges "[llength $charges] from [lindex $charges 0] to [lindex $charges end] fC" \
-        times "[llength $times] from [lindex $times 0] to [lindex $times end] ps" points $points]
+        times "[llength $times] from [lindex $times 0] to [lindex $times end] ps" \
+        nodes [join [lsort -unique -dictionary $nodes] ", "] points $points]
 }
 
 # Read the commit of the tree
@@ -151,7 +154,7 @@ proc report::text {target maps commit tau_ps tau_max_ps} {
         In the full study, every inner net that meets the drain or source of a transistor is struck as a drain of each kind of transistor that it meets, with both stored values.\
         Q is struck on the net that the cell drives, while the supplies and CLK are not struck." ""
     lappend lines "The current rises with the square root of time from the strike and decays with the time constant tau, and it carries the charge q in all.\
-        tau is $tau_ps ps, the time constant of the first injection runs on these cells.\
+        tau is $tau_ps ps, the time constant of the project's first injection runs.\
         With it, charges from 0 to 100 fC give pulses at D that range from none to wider than tau_max_ps ($tau_max_ps ps) at tt, so the grid reaches both sides of the widest pulse that gs_dsff_1 must filter." ""
 
     lappend lines "Running the maps" "----------------" ""
@@ -248,10 +251,10 @@ proc report::text {target maps commit tau_ps tau_max_ps} {
     set rows {}
     dict for {name map} $maps {
         set grid [dict get $map grid]
-        lappend rows [list [dict get $map cell] [dict get $map corner] [dict get $grid charges] [dict get $grid times] \
-            [dict get $grid points] [dict get $map path] [dict get $map summary_path]]
+        lappend rows [list [dict get $map cell] [dict get $map corner] [dict get $grid nodes] [dict get $grid charges] \
+            [dict get $grid times] [dict get $grid points] [dict get $map path] [dict get $map summary_path]]
     }
-    lappend lines [report::table {cell corner charges times "grid points" map summary} $rows]
+    lappend lines [report::table {cell corner nodes charges times "grid points" map summary} $rows]
     return "[join $lines \n]\n"
 }
 

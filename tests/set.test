@@ -98,14 +98,14 @@ foreach {name point} $points {
     dict set engine $name [lindex [errormap::read_csv [file join $folder rows.csv]] 0]
 }
 
-# Run the same points in decks written by hand
-proc hand_point {name stored q_fc} {
+# Run the same points in a deck of their own
+proc separate_point {name stored q_fc} {
     global scratch header extracted
     set first [expr {$stored ? "1.8" : "0"}]
     set second [expr {$stored ? "0" : "1.8"}]
     set from [expr {$stored ? "d" : "0"}]
     set to [expr {$stored ? "0" : "d"}]
-    set output [run_case point.spice hand_$name [list @HEADER@ $header @DSFF@ [file join $extracted gs_dsff_1.spice] \
+    set output [run_case point.spice separate_$name [list @HEADER@ $header @DSFF@ [file join $extracted gs_dsff_1.spice] \
         @INVERTER@ [file join $extracted gs_inv_1.spice] @A_FIRST@ $first @A_STORED@ $second \
         @FROM@ $from @TO@ $to @CHARGE@ ${q_fc}f @STRIKE_TIME@ 2.5n \
         @ENTER@ [expr {$stored ? "fall" : "rise"}] @LEAVE@ [expr {$stored ? "rise" : "fall"}]]]
@@ -114,31 +114,31 @@ proc hand_point {name stored q_fc} {
 
 foreach {name point} $points {
     lassign $point stored q_fc
-    puts "  hand-written deck $name"
-    set hand($name) [hand_point $name $stored $q_fc]
+    puts "  separate deck $name"
+    set separate($name) [separate_point $name $stored $q_fc]
 }
 
-test set-point-width-1to0 {the bench's pulse at D matches the hand deck within 2 ps} -body {
+test set-point-width-1to0 {the bench's pulse at D matches the separate deck within 2 ps} -body {
     set bench [dict get $engine one pulse_ps]
-    puts "    1-to-0 pulse: bench $bench ps, hand deck [format %.1f [dict get $hand(one) width]] ps"
-    expr {abs($bench - [dict get $hand(one) width]) < 2}
+    puts "    1-to-0 pulse: bench $bench ps, separate deck [format %.1f [dict get $separate(one) width]] ps"
+    expr {abs($bench - [dict get $separate(one) width]) < 2}
 } -result 1
 
 test set-point-width-0to1 {the same for a 0-to-1 pulse} -body {
     set bench [dict get $engine zero pulse_ps]
-    puts "    0-to-1 pulse: bench $bench ps, hand deck [format %.1f [dict get $hand(zero) width]] ps"
-    expr {abs($bench - [dict get $hand(zero) width]) < 2}
+    puts "    0-to-1 pulse: bench $bench ps, separate deck [format %.1f [dict get $separate(zero) width]] ps"
+    expr {abs($bench - [dict get $separate(zero) width]) < 2}
 } -result 1
 
-test set-point-error-1to0 {the bench's Q and outcome of a 1-to-0 point match the hand deck} -body {
-    set q [dict get $hand(one) q]
-    puts "    Q before the next edge: bench [dict get $engine one q_v] V, hand deck [format %.4f $q] V"
+test set-point-error-1to0 {the bench's Q and outcome of a 1-to-0 point match the separate deck} -body {
+    set q [dict get $separate(one) q]
+    puts "    Q before the next edge: bench [dict get $engine one q_v] V, separate deck [format %.4f $q] V"
     list [expr {abs([dict get $engine one q_v] - $q) < 0.05}] [dict get $engine one error] [expr {$q < 1.62}]
 } -result {1 0 0}
 
 test set-point-error-0to1 {the same for a 0-to-1 point, which is stored} -body {
-    set q [dict get $hand(zero) q]
-    puts "    Q before the next edge: bench [dict get $engine zero q_v] V, hand deck [format %.4f $q] V"
+    set q [dict get $separate(zero) q]
+    puts "    Q before the next edge: bench [dict get $engine zero q_v] V, separate deck [format %.4f $q] V"
     list [expr {abs([dict get $engine zero q_v] - $q) < 0.05}] [dict get $engine zero error] [expr {$q > 0.18}]
 } -result {1 1 1}
 

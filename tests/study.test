@@ -43,7 +43,7 @@ proc write_text {name text} {
     return $path
 }
 
-test study-nodes-case {a hand-written cell gives its inner nets with each kind of transistor they meet} -body {
+test study-nodes-case {a cell written for the test gives its inner nets with each kind of transistor they meet} -body {
     puts "  listing the nodes of tests/cases/study/cell.spice"
     study::nodes [file join $cases cell.spice] gs_case_1
 } -result {{n1 nfet} {p1 pfet} {Q nfet} {Q pfet} {x nfet} {x pfet} {y nfet}}

@@ -201,7 +201,7 @@ The test dsff-hold-one-transition starts from a stored 0 and lets D fall in 0.5 
 SET filtering
 -------------
 
-The bench ``dsff_set`` drives D from gs_inv_1 and injects the collected-charge current of "Dual-Sampling Skewed CMOS Design for Soft-Error Tolerance" (Section II, equation 1) at the driver's output. A strike at the driver's nfet drain removes charge and gives a 1-to-0 pulse at D while a 1 is stored, and a strike at its pfet drain adds charge and gives a 0-to-1 pulse while a 0 is stored. The time constant tau is 50 ps, the value of the first injection run on these cells. With it, 0 to 100 fC gives pulses at D from none to about 240 ps at tt, so the grid covers both sides of tau_max_ps. The pulse at D grows only with the logarithm of the charge once D is driven past the driver's junctions, so the searches below go to charges of several pC to reach wider pulses.
+The bench ``dsff_set`` drives D from gs_inv_1 and injects the collected-charge current of "Dual-Sampling Skewed CMOS Design for Soft-Error Tolerance" (Section II, equation 1) at the driver's output. A strike at the driver's nfet drain removes charge and gives a 1-to-0 pulse at D while a 1 is stored, and a strike at its pfet drain adds charge and gives a 0-to-1 pulse while a 0 is stored. The time constant tau is 50 ps, the value of the project's first injection runs. With it, 0 to 100 fC gives pulses at D from none to about 240 ps at tt, so the grid covers both sides of tau_max_ps. The pulse at D grows only with the logarithm of the charge once D is driven past the driver's junctions, so the searches below go to charges of several pC to reach wider pulses.
 
 Each point is a transient with a 2 ns clock of 50% duty. The first edge stores the opposite value, D takes the stored value as CLK falls, and the strike falls within one period around the second edge. Q is read 50 ps before the third edge, since after a pulse that hides D from S1, Q can fall and recover late in the high phase. Before the grid, the bench checks with no strike that the cell stores 1, 0 and 1 at this period, and measures the separation and the S1 window for its own counts. The grid is 6 charges (0 to 100 fC) by 16 strike times (every 125 ps from 875 ps before the edge) for each stored value.
 
@@ -215,16 +215,18 @@ errors_1to0_tau_max          0         0         at most 0
 cases_narrow                 9         26        at least 8
 cases_hidden                 3         0         at least 2, open at ss
 errors_0to1                  14        27        reported
-filter_edge_ps               402.4     560.2
+filter_edge_ps               401.4     559.6
 exposure_0to1_ps             434.2     750.5
 separation_ps (this bench)   234.3     389.1
 ===========================  ========  ========  ===========================================
 
-These figures come from ``signoff sim signoff/gatedsampling.toml dsff_set`` at each corner on the extracted netlist of this release. The bench writes every point, grid, aimed and search alike, to ``errormap.csv`` in its run folder. Errors are counted over every point at D, while the case counts take grid and aimed points only.
+These figures come from ``signoff sim signoff/gatedsampling.toml dsff_set sdff_set dfxtp_set`` under ``make`` at each corner, on the extracted netlists of this release. The bench writes every point, grid, aimed and search alike, to ``errormap.csv`` in its run folder. Errors are counted over every point at D, while the case counts take grid and aimed points only.
 
 The filter reaches well past the separation, to about the separation plus window 2 less the S2 hold, because S2 still stores the 1 for a pulse that ends one S2 hold before its window closes. The S1 hold does not come off, since the worst pulse starts at the edge and S1 never sees D. At ss the S1 window of 423 ps leaves D high for longer than the S1 hold around any pulse under tau_max_ps, so no such pulse hides D from S1. S1 then filters them alone, cases_hidden is 0, and the row stays open in ``signoff/pending``. Scans at ss found no hiding pulse of 260 ps, while pulses of 290 ps hide. The same grid at tt gives 3 errors under tau_max_ps for gs_sdff_1 (``sdff_set``) and 3 for sky130_fd_sc_hd__dfxtp_1 (``dfxtp_set``). The SET study in ``doc/study/set.rst`` gives the maps.
 
-The bench takes about 720 runs at tt and 770 at ss, most of them in the filter-edge search. It splits them over the machine's cores, one ngspice process in pipe mode and one run folder a worker, each worker running up to 32 grid points or one search.
+The bench took 625 runs at tt and 606 at ss, most of them in the searches. It splits them over the machine's cores, one ngspice process in pipe mode and one run folder a worker, each worker running up to 32 grid points or one search.
+
+``tests/errormap.test`` checks the pulse measurement, the counts 1 ps either side of each limit, the map files, and the searches on a model of the cell. ``tests/set.test`` integrates the strike current in ngspice (60 fC within 1%, with its peak at t0 plus tau/2), and repeats one point of each polarity in a separate deck that ngspice's own measures read (the pulse within 2 ps, Q within 50 mV, and the same outcome). It also runs the bench's tasks on three planted copies at tt. With S2 cut off, errors_1to0_narrow is 32 and errors_1to0_tau_max 2. With the tied nfet of ID2 removed, cases_narrow falls to 0. With the tied nfet of the S1 closing chain at L = 2.0 um (``dsff_long_s1_window.patch``), the S1 window grows to 297 ps and cases_hidden falls to 0. A fourth copy, with a separation of 152.7 ps, is expected to lose a 1 and does not, and that test is a listed miss.
 
 Faults
 ------
@@ -244,7 +246,7 @@ dsff_short_chain_set          the same patch                        not by dsff_
 
 The figures in the last column come from the fault runs of the sign-off run of this release. Without the keeper nfet, X still stays low through the 10 us of ``dsff_x_low`` (2.2% of VDD at ss), because the two off precharge pfets in series leak less into X than the off samplers leak out. That fault stays open in ``signoff/pending``, and the strike row shows what the keeper nfet is for.
 
-Without its tied nfet, ID2 gives a separation of 103.8 ps at tt and 146.9 ps at ss, but the filter edge of that copy is still 268.9 ps and 452.3 ps, so no pulse under tau_max_ps loses the 1 and the SET row cannot catch the patch. A patch with a separation of 152.7 ps at tt (tied nfet at L = 0.39 um) filters up to 315.3 ps. These figures come from ``signoff sim`` of ``dsff_set`` on drawn copies of each patch. The SET row guards against a short window 2 or a broken S2 more than against a short ID2, and ``tests/set.test`` shows it failing with S2 cut off.
+Without its tied nfet, ID2 gives a separation of 103.8 ps at tt and 146.9 ps at ss, but the filter edge of that copy is still 270.2 ps and 454.4 ps, so no pulse under tau_max_ps loses the 1 and the SET row cannot catch the patch. A patch with a separation of 152.7 ps at tt (tied nfet at L = 0.39 um) filters up to 316.6 ps. These figures come from ``signoff sim`` of ``dsff_set`` on drawn copies of each patch. The SET row catches a broken S2 instead, which ``tests/set.test`` shows with S2 cut off.
 
 Layout
 ------

@@ -1,4 +1,4 @@
-* gs_case_1, a hand-written extraction for the study tests
+* gs_case_1, an extraction written for the study tests
 .subckt gs_case_1 CLK D Q VPWR VGND VPB VNB
 X0 x CLK n1 VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15
 X1 n1 D VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15
