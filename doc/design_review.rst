@@ -105,7 +105,7 @@ A second review read the plan, the specification and the first drawn gs_dsff_1 b
      - S2 still stores a 1 when D rises late in its window, so the widest filtered 1-to-0 pulse is about the separation plus the margin W2 − h1 − h2, not the separation. A short-chain patch that trims ID2 by less than that margin leaves every aimed pulse under tau_max_ps filtered, and the fault is never caught.
      - high
      - The short-chain patch for the SET row shortens ID2 by more than the window margin at both corners. dsff_set prints filter_edge_ps and exposure_0to1_ps, and the study report states the filter edge beside the separation.
-     - In part. dsff_set prints filter_edge_ps (401.4 ps at tt, 559.6 ps at ss) and exposure_0to1_ps, and the study report gives the widest filtered pulse of each flip-flop. The margin turned out to be about W2 − h2, not W2 − h1 − h2, because the worst pulse starts at the edge, where S1 never sees D. With the tied nfet of ID2 removed the separation is 103.8 ps at tt, yet the filter edge is still 270.2 ps, so no patch of ID2 alone brings it under tau_max_ps and the fault stays open (pending ``gatedsampling:faults:dsff_short_chain_set``).
+     - In part. dsff_set prints filter_edge_ps (401.4 ps at tt, 559.6 ps at ss) and exposure_0to1_ps, and the study report gives the widest filtered pulse of each flip-flop. The margin beyond the separation is 167 ps at tt and 171 ps at ss, wider than W2 − h1 − h2 (57 ps and 119 ps), since the worst pulse starts at the edge, where S1 never sees D. With the tied nfet of ID2 removed the separation is 103.8 ps at tt, yet the filter edge is still 270.2 ps, so no patch of ID2 alone brings it under tau_max_ps and the fault stays open (pending ``gatedsampling:faults:dsff_short_chain_set``).
    * - D2
      - The aimed pulse at 0.95 times the separation is wider than tau_max_ps at both corners, so it never counts as a hidden case under tau_max_ps, and dsff_set_hidden would rest on where grid points fall.
      - medium

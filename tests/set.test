@@ -142,6 +142,31 @@ test set-point-error-0to1 {the same for a 0-to-1 point, which is stored} -body {
     list [expr {abs([dict get $engine zero q_v] - $q) < 0.05}] [dict get $engine zero error] [expr {$q > 0.18}]
 } -result {1 1 1}
 
+# Run one task file in a worker and give its output
+proc worker_run {name fields} {
+    global root scratch header
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    set task [file join $folder task.txt]
+    set handle [open $task w]
+    puts $handle [dict merge [dict create cell gs_dsff_1 corner tt node D polarity nfet header $header vdd 1.8 \
+        folder $folder label $name] $fields]
+    close $handle
+    puts "  worker task $name"
+    return [exec tclsh [file join $root study worker.tcl] $task 2>@1]
+}
+
+test set-check-no-store {a flip-flop that does not store 1, 0, 1 with no strike fails the check} -body {
+    set copy [bench::planted $root [file join $scratch q_tied_high] [file join $root tests faults dsff_q_tied_high.patch]]
+    worker_run check_q_high [dict create kind check netlists [list [file join $copy cells gs_dsff_1 gs_dsff_1.spice] \
+        [file join $copy cells gs_inv_1 gs_inv_1.spice]]]
+} -returnCodes error -match glob -result {*did not store 1, 0, 1*}
+
+test set-point-no-driver {a point that ngspice cannot simulate fails the job} -body {
+    worker_run no_driver [dict create kind grid netlists [list [file join $extracted gs_dsff_1.spice]] \
+        points {{1 40 0}}]
+} -returnCodes error -match glob -result {*no_driver failed: ngspice*}
+
 # Build a planted copy and extract its cells
 proc planted_cells {patch} {
     global root scratch

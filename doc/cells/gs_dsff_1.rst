@@ -222,7 +222,7 @@ separation_ps (this bench)   234.3     389.1
 
 These figures come from ``signoff sim signoff/gatedsampling.toml dsff_set sdff_set dfxtp_set`` under ``make`` at each corner, on the extracted netlists of this release. The bench writes every point, grid, aimed and search alike, to ``errormap.csv`` in its run folder. Errors are counted over every point at D, while the case counts take grid and aimed points only.
 
-The filter reaches well past the separation, to about the separation plus window 2 less the S2 hold, because S2 still stores the 1 for a pulse that ends one S2 hold before its window closes. The S1 hold does not come off, since the worst pulse starts at the edge and S1 never sees D. At ss the S1 window of 423 ps leaves D high for longer than the S1 hold around any pulse under tau_max_ps, so no such pulse hides D from S1. S1 then filters them alone, cases_hidden is 0, and the row stays open in ``signoff/pending``. Scans at ss found no hiding pulse of 260 ps, while pulses of 290 ps hide. The same grid at tt gives 3 errors under tau_max_ps for gs_sdff_1 (``sdff_set``) and 3 for sky130_fd_sc_hd__dfxtp_1 (``dfxtp_set``). The SET study in ``doc/study/set.rst`` gives the maps.
+The filter reaches well past the separation, by 167 ps at tt and 171 ps at ss, because S2 still stores the 1 for a pulse that ends early enough in the S2 window. That margin is wider than window 2 less both holds (57 ps and 119 ps), since the worst pulse starts at the edge, where S1 never sees D, so no S1 hold is spent. At ss the S1 window of 423 ps leaves D high for longer than the S1 hold around any pulse under tau_max_ps, so no such pulse hides D from S1. S1 then filters them alone, cases_hidden is 0, and the row stays open in ``signoff/pending``. Scans at ss found no hiding pulse of 260 ps, while pulses of 290 ps hide. The same grid at tt gives 3 errors under tau_max_ps for gs_sdff_1 (``sdff_set``) and 3 for sky130_fd_sc_hd__dfxtp_1 (``dfxtp_set``). The SET study in ``doc/study/set.rst`` gives the maps.
 
 The bench took 625 runs at tt and 606 at ss, most of them in the searches. It splits them over the machine's cores, one ngspice process in pipe mode and one run folder a worker, each worker running up to 32 grid points or one search.
 
@@ -239,14 +239,14 @@ dsff_no_nfet_keeper           keeper nfet removed                   not by dsff_
 dsff_no_nfet_keeper_strike    the same patch                        dsff_x_low_restored (23.3% at tt, 22.5% at ss)
 dsff_s2_cut                   both S2 stacks drain into their own   dsff_s2_capture (0 at both corners)
                               net
-dsff_short_chain_separation   ID2's tied nfet removed, XMD2P        dsff_separation (103.8 ps at tt)
+dsff_short_chain_separation   ID2's tied nfet removed, XMD2P        dsff_separation (101.3 ps at tt)
                               widened to 0.96 um
 dsff_short_chain_set          the same patch                        not by dsff_no_1to0_within_tau_max, see below
 ============================  ====================================  =============================================
 
 The figures in the last column come from the fault runs of the sign-off run of this release. Without the keeper nfet, X still stays low through the 10 us of ``dsff_x_low`` (2.2% of VDD at ss), because the two off precharge pfets in series leak less into X than the off samplers leak out. That fault stays open in ``signoff/pending``, and the strike row shows what the keeper nfet is for.
 
-Without its tied nfet, ID2 gives a separation of 103.8 ps at tt and 146.9 ps at ss, but the filter edge of that copy is still 270.2 ps and 454.4 ps, so no pulse under tau_max_ps loses the 1 and the SET row cannot catch the patch. A patch with a separation of 152.7 ps at tt (tied nfet at L = 0.39 um) filters up to 316.6 ps. These figures come from ``signoff sim`` of ``dsff_set`` on drawn copies of each patch. The SET row catches a broken S2 instead, which ``tests/set.test`` shows with S2 cut off.
+Without its tied nfet, ID2 gives a separation of 101.3 ps at tt and 144.0 ps at ss, but the filter edge of that copy is still 270.2 ps and 454.4 ps, so no pulse under tau_max_ps loses the 1 and the SET row cannot catch the patch. These figures come from the fault runs of the sign-off run. A patch with a separation of 152.7 ps at tt (tied nfet at L = 0.39 um) filters up to 316.6 ps in ``signoff sim`` of ``dsff_set`` on a drawn copy. The SET row catches a broken S2 instead, which ``tests/set.test`` shows with S2 cut off.
 
 Layout
 ------
