@@ -81,7 +81,7 @@ These cases were found by reading the plan. Where a case concerns a part that is
    * - C2
      - At a clock-high of exactly separation plus window2, CLK falls while S2 is still pulling X low late in its window, and the precharge lifts X before the latch has switched, so a 1 is lost at the clock-high that Liberty states.
      - set_clock_high in Liberty is found by bisecting the clock-high with the aimed pulses at each corner, until the stored 1 is lost. The sum stays as the reported figure of the locked row.
-     - Already handled by the design. gs_dsff_1 takes the other permitted option, a precharge through series pfets gated by CLK and CLKD, so CLK falling does not lift X. The project test dsff-late-s2-capture stores a 1 with CLK high for exactly set_clock_high_ps and D high only for the S2 hold plus 10 ps before the S2 window closes. Filling the Liberty attribute by bisection waits for Liberty and dsff_set (``todo:case_set_clock_high_bisect``).
+     - Already handled by the design. gs_dsff_1 takes the other permitted option, a precharge through series pfets gated by CLK and CLKD, so CLK falling does not lift X. The project test dsff-late-s2-capture stores a 1 with CLK high for exactly set_clock_high_ps and D high only for the S2 hold plus 10 ps before the S2 window closes. Filling the Liberty attribute by bisection with the aimed pulses of dsff_set waits for the Liberty characteriser (``todo:case_set_clock_high_bisect``).
    * - C3
      - A pulse that starts just before S1's hold ends one hold after CLKD rises, so S2 needs a window of about twice the hold, more than the 1.15 times the hold that the sizing rule gives. A wider window then lets the latency search find captures later than hold plus separation.
      - The S2 window is sized for S1's hold plus S2's own discharge time, with 15% margin at both corners. dsff_latency searches only pulses up to the separation in width.
