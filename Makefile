@@ -14,7 +14,7 @@ RUNS := $(CELLS:%=build/run/%/done)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all cells test tests signoff pending clean study set_report
+.PHONY: all cells test tests signoff pending clean study set_report test_phases test_tests test_signoff
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -57,8 +57,24 @@ SIGNOFF_RUN = echo "[signoff] signoff run $(CONFIG)"; \
 signoff: cells
 	@$(SIGNOFF_RUN)
 
-test: cells tests
-	@$(SIGNOFF_RUN)
+# Test and sign off with each phase timed
+# The project's tests run beside signoff run, so make -j shares the cores between them. Each phase
+# prints its ngspice runs, wall time and CPU time, and the pending list comes last.
+PHASE := tclsh tests/phase.tcl
+
+test:
+	@$(PHASE) cells -- $(MAKE) --no-print-directory cells
+	@$(MAKE) --no-print-directory test_phases; status=$$?; \
+		echo "[signoff] pending rows:"; grep -v '^\#' signoff/pending | grep -v '^$$'; \
+		$(PHASE) summary cells tests signoff; exit $$status
+
+test_phases: test_tests test_signoff
+
+test_tests:
+	@$(PHASE) tests -- tclsh tests/all.tcl
+
+test_signoff:
+	@$(PHASE) signoff --logs build/signoff/gatedsampling -- signoff run $(CONFIG)
 
 # Run the CI grid of the SET benches and report it
 # signoff sim exits 1 when a row is missed, which signoff run judges, so the maps are checked in

@@ -2,6 +2,18 @@
 
 set test_dir [file dirname [file normalize [info script]]]
 set misses_path [file join $test_dir misses]
+source [file join $test_dir phase.tcl]
+
+# Tally the transients of every ngspice that the tests start
+if {![info exists env(NGSPICE_TALLY)]} {
+    set env(NGSPICE_TALLY) [file join [file dirname $test_dir] build tests ngspice_[pid].tally]
+    set env(PATH) "[file join $test_dir tally]:$env(PATH)"
+    file mkdir [file dirname $env(NGSPICE_TALLY)]
+    file delete $env(NGSPICE_TALLY)
+}
+set run_start [clock milliseconds]
+set run_cpu [phase::cpu]
+set run_runs [phase::tally $env(NGSPICE_TALLY)]
 
 set totals(passed) 0
 set totals(failed) 0
@@ -165,6 +177,9 @@ if {[llength $test_files] == 0} {
 foreach path $test_files {
     set file_name [file tail $path]
     array set counts {passed 0 failed 0 missed 0 skipped 0}
+    set file_start [clock milliseconds]
+    set file_cpu [phase::cpu]
+    set file_runs [phase::tally $env(NGSPICE_TALLY)]
 
     set child [interp create]
     $child hide exit
@@ -182,6 +197,9 @@ foreach path $test_files {
     if {$counts(missed) > 0} {append line ", $counts(missed) known misses"}
     if {$counts(skipped) > 0} {append line ", $counts(skipped) skipped"}
     puts $line
+    puts [format "%s: %d ngspice runs, %.0f s wall, %.0f s CPU" $file_name \
+        [expr {[phase::tally $env(NGSPICE_TALLY)] - $file_runs}] \
+        [expr {([clock milliseconds] - $file_start) / 1000.0}] [expr {[phase::cpu] - $file_cpu}]]
     flush stdout
 
     foreach key {passed failed missed skipped} {
@@ -207,6 +225,8 @@ if {$totals(skipped) > 0} {
     puts "skipped: $totals(skipped)"
 }
 puts "known misses: $totals(missed)"
+puts [format "ngspice runs: %d, %.0f s wall, %.0f s CPU" [expr {[phase::tally $env(NGSPICE_TALLY)] - $run_runs}] \
+    [expr {([clock milliseconds] - $run_start) / 1000.0}] [expr {[phase::cpu] - $run_cpu}]]
 puts "$totals(passed) passed, $totals(failed) failed"
 
 exit [expr {$totals(failed) > 0 || [llength $problems] > 0}]

@@ -16,6 +16,7 @@ proc run_case {name case misses} {
     set folder [file join $scratch $name]
     file mkdir $folder
     file copy -force [file join $here all.tcl] [file join $folder all.tcl]
+    file copy -force [file join $here phase.tcl] [file join $folder phase.tcl]
     file copy -force [file join $cases $case] [file join $folder case.test]
     file copy -force [file join $cases $misses] [file join $folder misses]
 
