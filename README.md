@@ -36,7 +36,7 @@ runs the full SET study: every struck node of gs_dsff_1, gs_sdff_1 and sky130_fd
 make test
 ```
 
-builds the cells, runs the project's tests and then `signoff run signoff/gatedsampling.toml` over the whole library. It prints the pending list at the end and fails when signoff fails. `.ci/run` installs what the build uses and calls this command.
+builds the cells, then runs the project's tests beside `signoff run signoff/gatedsampling.toml` over the whole library, so that `make -j test` shares the cores between them. Each phase (cells, tests and signoff) prints its ngspice runs, wall time and CPU time, and the pending list and a summary of the phases come at the end. The command fails when a test or signoff fails. `.ci/run` installs what the build uses and calls this command.
 
 ## Layout
 
