@@ -2,8 +2,8 @@ gs_sdff_1, gs_dsff_1 and sky130_fd_sc_hd__dfxtp_1 compared, and the shortest CLK
 
 * Run selection and trial timing
 * With trial = 0 the comparison runs and the trial clocks and data are held low, with trial = 1 the
-* reverse. low_KIND is the CLK-low time of a trial, and s1_fall, s2_rise and s2_fall place D after
-* its second edge, all in whole ps.
+* reverse. low_KIND is the CLK-low time of a trial, which is also its CLK-high time, and s1_fall,
+* s2_rise and s2_fall place D after its second edge, all in whole ps.
 .param trial=0 low_precharge=1500 low_s1=1500 low_s2=1500 s1_fall=200 s2_rise=300 s2_fall=750
 
 * Comparison clocks
@@ -35,26 +35,46 @@ Xload_dfxtp q_dfxtp qb_dfxtp vload 0 vload 0 gs_inv_1
 Cload_dfxtp q_dfxtp 0 2f
 
 * Trial clocks
-* CLK is high for 1.25 ns from 1 ns, low for low_KIND and high again for 1.25 ns.
-Vclk_precharge clk_precharge 0 pwl(0 0 975p 0 1025p {vdd*trial} 2225p {vdd*trial} 2275p 0
-+ {(2225+low_precharge)*1e-12} 0 {(2275+low_precharge)*1e-12} {vdd*trial}
-+ {(3475+low_precharge)*1e-12} {vdd*trial} {(3525+low_precharge)*1e-12} 0)
-Vclk_s1 clk_s1 0 pwl(0 0 975p 0 1025p {vdd*trial} 2225p {vdd*trial} 2275p 0
-+ {(2225+low_s1)*1e-12} 0 {(2275+low_s1)*1e-12} {vdd*trial}
-+ {(3475+low_s1)*1e-12} {vdd*trial} {(3525+low_s1)*1e-12} 0)
-Vclk_s2 clk_s2 0 pwl(0 0 975p 0 1025p {vdd*trial} 2225p {vdd*trial} 2275p 0
-+ {(2225+low_s2)*1e-12} 0 {(2275+low_s2)*1e-12} {vdd*trial}
-+ {(3475+low_s2)*1e-12} {vdd*trial} {(3525+low_s2)*1e-12} 0)
+* Each trial clock is a 50% clock of period 2*low_KIND, so that a trial qualifies the clock whose
+* CLK-low it gives, CLK high for as long as it is low. CLK first crosses half swing rising at 1 ns,
+* falls low_KIND later, rises at the second edge, the edge under test, 2*low_KIND after the first,
+* and falls low_KIND after that. The run reads Q before the next edge and ends before it, so the
+* clock stays low after its second fall. Each edge is a 50 ps linear ramp, so low_KIND must be at
+* least 50 ps.
+Vclk_precharge clk_precharge 0 pwl(0 0 975p 0 1025p {vdd*trial}
++ {(975+low_precharge)*1e-12} {vdd*trial} {(1025+low_precharge)*1e-12} 0
++ {(975+2*low_precharge)*1e-12} 0 {(1025+2*low_precharge)*1e-12} {vdd*trial}
++ {(975+3*low_precharge)*1e-12} {vdd*trial} {(1025+3*low_precharge)*1e-12} 0)
+Vclk_s1 clk_s1 0 pwl(0 0 975p 0 1025p {vdd*trial}
++ {(975+low_s1)*1e-12} {vdd*trial} {(1025+low_s1)*1e-12} 0
++ {(975+2*low_s1)*1e-12} 0 {(1025+2*low_s1)*1e-12} {vdd*trial}
++ {(975+3*low_s1)*1e-12} {vdd*trial} {(1025+3*low_s1)*1e-12} 0)
+Vclk_s2 clk_s2 0 pwl(0 0 975p 0 1025p {vdd*trial}
++ {(975+low_s2)*1e-12} {vdd*trial} {(1025+low_s2)*1e-12} 0
++ {(975+2*low_s2)*1e-12} 0 {(1025+2*low_s2)*1e-12} {vdd*trial}
++ {(975+3*low_s2)*1e-12} {vdd*trial} {(1025+3*low_s2)*1e-12} 0)
 
 * Trial data
-* The precharge trial stores a 1 at the first edge and D falls 600 ps later. The S1 trial has D
-* high from 200 ps before the second edge to s1_fall after it, and the S2 trial from s2_rise to
-* s2_fall after it.
-Vd_precharge d_precharge 0 pwl(0 0 375p 0 425p {vdd*trial} 1575p {vdd*trial} 1625p 0)
-Vd_s1 d_s1 0 pwl(0 0 {(2025+low_s1)*1e-12} 0 {(2075+low_s1)*1e-12} {vdd*trial}
-+ {(2225+low_s1+s1_fall)*1e-12} {vdd*trial} {(2275+low_s1+s1_fall)*1e-12} 0)
-Vd_s2 d_s2 0 pwl(0 0 {(2225+low_s2+s2_rise)*1e-12} 0 {(2275+low_s2+s2_rise)*1e-12} {vdd*trial}
-+ {(2225+low_s2+s2_fall)*1e-12} {vdd*trial} {(2275+low_s2+s2_fall)*1e-12} 0)
+* The precharge trial stores a 1 at the first edge, and D falls in the middle of the CLK-low before
+* the second edge. The S1 trial stores a 0 at the first edge and has D high from the middle of that
+* CLK-low to s1_fall after the second edge. While CLK is low, S1 is off through its CLK nfet and S2
+* through its CLKD nfet, so D moving there is seen by neither sampler of the first edge. s1_fall
+* ends the pulse 20 ps before CLKD rises at the latest, so S2 never sees it; a CLK high shorter than
+* s1_fall closes S1 sooner, through the same CLK nfet.
+* The S2 trial stores a 0 at the first edge and has D high from s2_rise to s2_fall after the second
+* edge, placed from the windows of the comparison run as in dsff_windows, so that the S1 window has
+* closed before D rises. At the CLK-high times that decide this trial, CLK falls while S2 is still
+* pulling X down, so the trial relies on S2 going on sampling after CLK falls: S2 is gated by CLKD
+* and CLKBD, not by CLK, and the series precharge of X waits for CLKD as well as CLK, so S2 samples
+* until CLKD falls, clkd_fall after CLK, and nothing fights it. Y must have risen far enough by then
+* for the latch to hold it while the precharge lifts X again. A CLK high too short for that loses
+* the 1, so at a 50% clock this trial's time is set by its CLK-high as much as by its CLK-low.
+Vd_precharge d_precharge 0 pwl(0 0 375p 0 425p {vdd*trial}
++ {(975+1.5*low_precharge)*1e-12} {vdd*trial} {(1025+1.5*low_precharge)*1e-12} 0)
+Vd_s1 d_s1 0 pwl(0 0 {(975+1.5*low_s1)*1e-12} 0 {(1025+1.5*low_s1)*1e-12} {vdd*trial}
++ {(975+2*low_s1+s1_fall)*1e-12} {vdd*trial} {(1025+2*low_s1+s1_fall)*1e-12} 0)
+Vd_s2 d_s2 0 pwl(0 0 {(975+2*low_s2+s2_rise)*1e-12} 0 {(1025+2*low_s2+s2_rise)*1e-12} {vdd*trial}
++ {(975+2*low_s2+s2_fall)*1e-12} {vdd*trial} {(1025+2*low_s2+s2_fall)*1e-12} 0)
 
 * Trial flip-flops with the same loads
 Xprecharge clk_precharge d_precharge q_precharge vdd_trial 0 vdd_trial 0 gs_dsff_1
@@ -78,6 +98,9 @@ let s2_fall = 0
 let q_precharge = 0
 let q_s1 = 0
 let q_s2 = 0
+let before_precharge = 0
+let before_s1 = 0
+let before_s2 = 0
 
 * Run the comparison
 * Edge 2 at 3.5 ns is the steady cycle with D held at 0, edge 4 at 8.5 ns stores the 1 and edge 5
@@ -183,8 +206,9 @@ alterparam s2_fall = $&s2_fall
 * Bisect the three CLK-low times together, one run a step
 * Step 0 simulates the lower ends of the brackets and step 1 the upper ends. A kind goes on only if
 * it failed at the lower end and passed at the upper one, and stops once its bracket is 2 ps wide.
-* Q is read 2.4 ns after the second edge, because at the slow corner S1 alone can leave X near half
-* swing until CLK falls 1.25 ns after the edge, and Q then rises about 2 ns after it.
+* Q is read twice, 5 ps before the rising ramp of the second edge starts and 5 ps before that of the
+* next edge starts, so the value stored by the second edge must have arrived within the clock's
+* period, as it must for the flip-flop that follows Q.
 let low_precharge = 60
 let low_s1 = 60
 let low_s2 = 60
@@ -218,16 +242,21 @@ while going
       let try_s2 = nint((low_s2 + high_s2) / 2)
     end
   end
-  let read_precharge = (4650 + try_precharge) * 1e-12
-  let read_s1 = (4650 + try_s1) * 1e-12
-  let read_s2 = (4650 + try_s2) * 1e-12
+  let early_precharge = (970 + 2 * try_precharge) * 1e-12
+  let early_s1 = (970 + 2 * try_s1) * 1e-12
+  let early_s2 = (970 + 2 * try_s2) * 1e-12
+  let read_precharge = (970 + 4 * try_precharge) * 1e-12
+  let read_s1 = (970 + 4 * try_s1) * 1e-12
+  let read_s2 = (970 + 4 * try_s2) * 1e-12
   alterparam low_precharge = $&try_precharge
   alterparam low_s1 = $&try_s1
   alterparam low_s2 = $&try_s2
 
   * Run the step and read each Q
-  * The run stops 50 ps after the latest read. A largest step of 5 ps gave the same bisections as
-  * 1 ps.
+  * The run stops 5 ps after the latest read, where the next edge of the longest trial starts to rise.
+  * A largest step of 5 ps gave the same bisections as 1 ps at tt. At ss it gave the same
+  * dsff_min_clock_low_ps, and the precharge 598 ps against 600 ps, where Q was still moving at the
+  * read.
   let longest = try_precharge
   if try_s1 gt longest
     let longest = try_s1
@@ -235,12 +264,18 @@ while going
   if try_s2 gt longest
     let longest = try_s2
   end
-  let stop = (4700 + longest) * 1e-12
+  let stop = (975 + 4 * longest) * 1e-12
   reset
   tran 5p $&stop
+  meas tran early_level_precharge find v(q_precharge) at=$&early_precharge > /dev/null
+  meas tran early_level_s1 find v(q_s1) at=$&early_s1 > /dev/null
+  meas tran early_level_s2 find v(q_s2) at=$&early_s2 > /dev/null
   meas tran level_precharge find v(q_precharge) at=$&read_precharge > /dev/null
   meas tran level_s1 find v(q_s1) at=$&read_s1 > /dev/null
   meas tran level_s2 find v(q_s2) at=$&read_s2 > /dev/null
+  let const.before_precharge = early_level_precharge
+  let const.before_s1 = early_level_s1
+  let const.before_s2 = early_level_s2
   let const.q_precharge = level_precharge
   let const.q_s1 = level_s1
   let const.q_s2 = level_s2
@@ -249,20 +284,21 @@ while going
   let runs = runs + 1
 
   * Print both ends and each trial of an open bracket
-  * The precharge trial passes when the second edge stores a 0, the S1 and S2 trials when it
-  * stores a 1.
+  * Each trial prints Q before the second edge and Q before the next one. The precharge trial
+  * passes when the first edge stored a 1 and the second a 0, the S1 and S2 trials when the first
+  * stored a 0 and the second a 1, so a clock too short for the first edge fails.
   if (step lt 2) + open_precharge
-    echo "flop_compare trial precharge $&try_precharge $&q_precharge"
+    echo "flop_compare trial precharge $&try_precharge $&before_precharge $&q_precharge"
   end
   if (step lt 2) + open_s1
-    echo "flop_compare trial s1 $&try_s1 $&q_s1"
+    echo "flop_compare trial s1 $&try_s1 $&before_s1 $&q_s1"
   end
   if (step lt 2) + open_s2
-    echo "flop_compare trial s2 $&try_s2 $&q_s2"
+    echo "flop_compare trial s2 $&try_s2 $&before_s2 $&q_s2"
   end
-  let pass_precharge = q_precharge lt half
-  let pass_s1 = q_s1 gt half
-  let pass_s2 = q_s2 gt half
+  let pass_precharge = (before_precharge gt half) * (q_precharge lt half)
+  let pass_s1 = (before_s1 lt half) * (q_s1 gt half)
+  let pass_s2 = (before_s2 lt half) * (q_s2 gt half)
 
   * Close a bracket that has no crossing
   if step eq 0

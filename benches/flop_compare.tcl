@@ -42,8 +42,9 @@ proc flop::number {name value} {
 }
 
 # Read the measures and trials that the deck printed
-# Each line is "flop_compare measure NAME VALUE", "flop_compare trial KIND PS VOLTS" or
-# "flop_compare runs COUNT". A measure printed twice is refused, since its two values could differ.
+# Each line is "flop_compare measure NAME VALUE", "flop_compare trial KIND PS BEFORE AFTER" or
+# "flop_compare runs COUNT", where BEFORE and AFTER are Q in volts before the edge under test and
+# before the next edge. A measure printed twice is refused, since its two values could differ.
 proc flop::parse {log} {
     variable kinds
     if {[catch {open $log} handle]} {error "cannot read ngspice log $log"}
@@ -63,12 +64,13 @@ proc flop::parse {log} {
                 if {[dict exists $measures $name]} {error "$log gives the measure $name twice"}
                 dict set measures $name [flop::number "$name in $log" $value]
             }
-            trial:5 {
-                lassign $words - - kind time level
+            trial:6 {
+                lassign $words - - kind time before level
                 if {$kind ni $kinds} {error "$log has a trial of an unknown kind: $line"}
                 set time [flop::number "$kind trial time in $log" $time]
+                set before [flop::number "$kind trial at $time ps before its edge in $log" $before]
                 set level [flop::number "$kind trial at $time ps in $log" $level]
-                dict lappend trials $kind [list $time $level]
+                dict lappend trials $kind [list $time $before $level]
             }
             runs:3 {
                 set runs [flop::number "run count in $log" [lindex $words 2]]
@@ -160,13 +162,14 @@ proc flop::ratios {figures} {
     return $ratios
 }
 
-# Tell whether a trial passed from Q at the read time
-# The precharge trial passes when the second edge stores a 0, the S1 and S2 trials when it stores a 1.
-proc flop::passes {kind level half} {
+# Tell whether a trial passed from Q before the edge under test and before the next edge
+# The precharge trial passes when the first edge stored a 1 and the second a 0, the S1 and S2 trials
+# when the first stored a 0 and the second a 1. A clock too short for the first edge fails.
+proc flop::passes {kind before level half} {
     if {$kind eq "precharge"} {
-        return [expr {$level < $half}]
+        return [expr {$before > $half && $level < $half}]
     }
-    return [expr {$level > $half}]
+    return [expr {$before < $half && $level > $half}]
 }
 
 # Judge one bisection from its trials and give its passing end
@@ -180,8 +183,8 @@ proc flop::judge {kind trials half} {
     set passing {}
     set failing {}
     foreach trial $trials {
-        lassign $trial time level
-        if {[flop::passes $kind $level $half]} {
+        lassign $trial time before level
+        if {[flop::passes $kind $before $level $half]} {
             lappend passing $time
         } else {
             lappend failing $time

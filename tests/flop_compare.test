@@ -116,33 +116,50 @@ test flop-stored-zero {Q just above half swing after the 0 fails} -body {
 } -returnCodes error -result {gs_sdff_1 did not store the 0}
 
 test flop-passes-precharge {a precharge trial passes just below half swing and fails just above} -body {
-    list [flop::passes precharge 0.8999 0.9] [flop::passes precharge 0.9001 0.9]
+    list [flop::passes precharge 1.8 0.8999 0.9] [flop::passes precharge 1.8 0.9001 0.9]
 } -result {1 0}
 
 test flop-passes-capture {an S1 trial passes just above half swing and fails just below} -body {
-    list [flop::passes s1 0.9001 0.9] [flop::passes s1 0.8999 0.9]
+    list [flop::passes s1 0 0.9001 0.9] [flop::passes s1 0 0.8999 0.9]
 } -result {1 0}
 
-# Judge short trial lists of S2, where 1.8 V passes and 0 fails
+# Put Q before the edge under test 0.1 mV either side of half swing
+test flop-passes-precharge-before {a precharge trial whose first edge left Q just below half swing fails} -body {
+    list [flop::passes precharge 0.9001 0 0.9] [flop::passes precharge 0.8999 0 0.9]
+} -result {1 0}
+
+test flop-passes-capture-before {an S2 trial whose first edge left Q just above half swing fails} -body {
+    list [flop::passes s2 0.8999 1.8 0.9] [flop::passes s2 0.9001 1.8 0.9]
+} -result {1 0}
+
+# Judge short trial lists of S2, where 1.8 V passes and 0 fails after a 0 before the edge
 test flop-judge-within {a last step of 2 ps gives the passing end} -body {
-    flop::judge s2 {{60 0} {1500 1.8} {780 1.8} {522 0} {524 1.8}} 0.9
+    flop::judge s2 {{60 0 0} {1500 0 1.8} {780 0 1.8} {522 0 0} {524 0 1.8}} 0.9
 } -result 524
 
 test flop-judge-past {a last step of 3 ps fails} -body {
-    flop::judge s2 {{60 0} {1500 1.8} {521 0} {524 1.8}} 0.9
+    flop::judge s2 {{60 0 0} {1500 0 1.8} {521 0 0} {524 0 1.8}} 0.9
 } -returnCodes error -result {s2 ends at 521 ps failing and 524 ps passing, more than 2 ps apart}
 
 test flop-judge-no-lower {a bisection without its lower end fails} -body {
-    flop::judge s2 {{1500 1.8} {780 1.8} {522 0} {524 1.8}} 0.9
+    flop::judge s2 {{1500 0 1.8} {780 0 1.8} {522 0 0} {524 0 1.8}} 0.9
 } -returnCodes error -result {s2 has no trial at the lower end, 60 ps}
 
 test flop-judge-old-lower {a bisection that starts at 100 ps has no lower end} -body {
-    flop::judge s2 {{100 0} {1500 1.8} {780 1.8} {522 0} {524 1.8}} 0.9
+    flop::judge s2 {{100 0 0} {1500 0 1.8} {780 0 1.8} {522 0 0} {524 0 1.8}} 0.9
 } -returnCodes error -result {s2 has no trial at the lower end, 60 ps}
 
 test flop-judge-no-upper {a bisection without its upper end fails} -body {
-    flop::judge s2 {{60 0} {780 1.8} {522 0} {524 1.8}} 0.9
+    flop::judge s2 {{60 0 0} {780 0 1.8} {522 0 0} {524 0 1.8}} 0.9
 } -returnCodes error -result {s2 has no trial at the upper end, 1500 ps}
+
+test flop-judge-lower-first-edge {a lower end that holds the 1 from the start fails its first edge and is not a pass} -body {
+    flop::judge s2 {{60 1.8 1.8} {1500 0 1.8} {780 0 1.8} {522 0 0} {524 0 1.8}} 0.9
+} -result 524
+
+test flop-judge-first-edge-lost {a trial that stores the 1 only because its first edge failed to store the 0 is a fail} -body {
+    flop::judge s2 {{60 0 0} {1500 0 1.8} {780 0 1.8} {522 1.8 1.8} {524 0 1.8}} 0.9
+} -result 524
 
 # Read the logs of a deck run at tt and of its broken copies
 test flop-log-good {a whole log gives every figure and no note} -body {
@@ -215,6 +232,14 @@ test flop-log-twice {a measure printed twice fails} -body {
     close $handle
     flop::figures $path 1.8
 } -returnCodes error -match glob -result {*twice.txt gives the measure sdff_rise_s twice}
+
+test flop-log-old-format {a trial line without Q before its edge, as the deck printed it with CLK high for 1.25 ns, fails} -body {
+    set path [file join $scratch old_format.txt]
+    set handle [open $path w]
+    puts $handle "flop_compare trial precharge 394 4.70625E-07\nflop_compare runs 13"
+    close $handle
+    flop::figures $path 1.8
+} -returnCodes error -match glob -result {*old_format.txt has a garbled line: flop_compare trial precharge 394 4.70625E-07}
 
 test flop-log-unfinished {a log that ends before the run count fails} -body {
     flop::figures [file join $cases unfinished.txt] 1.8
@@ -495,6 +520,38 @@ puts "  ngspice input capacitance of gs_inv_1"
 set charges [ngspice_measures inverter_input $deck {charge_up charge_down}]
 set input_ff [expr {(-[dict get $charges charge_up] + [dict get $charges charge_down]) / 2 / 1.8 * 1e15}]
 puts [format "    gs_inv_1 A: %.3f fF" $input_ff]
+
+# Store a 1 and then a 0 in the test's own deck with a 50% clock of a given CLK-low
+# The deck builds the clock from a pulse source and steps 1 ps at most, where the bench uses
+# piecewise-linear sources and 5 ps. Q is read 5 ps before the rising ramps of the second and third
+# edges start, and the result is whether Q was 1 before the second edge and 0 before the third.
+proc clock_low_case {low} {
+    global cases header cells
+    set handle [open [file join $cases clock_low.spice]]
+    set template [read $handle]
+    close $handle
+    set deck [string map [list @HEADER@ $header @CELLS@ $cells @LOW@ $low @WIDTH@ [expr {$low - 50}] \
+        @PERIOD@ [expr {2 * $low}] @DSTART@ [expr {975 + 1.5 * $low}] @DEND@ [expr {1025 + 1.5 * $low}] \
+        @BEFORE@ [expr {970 + 2 * $low}] @AFTER@ [expr {970 + 4 * $low}] @STOP@ [expr {975 + 4 * $low}]] $template]
+    puts "  ngspice gs_dsff_1 at a 50% clock of $low ps CLK-low"
+    set levels [ngspice_measures clock_low_$low $deck {before after}]
+    puts [format "    Q %.3f V before the second edge, %.3f V before the third" \
+        [dict get $levels before] [dict get $levels after]]
+    return [list [expr {[dict get $levels before] > 0.9}] [expr {[dict get $levels after] < 0.9}]]
+}
+
+# Check the shortest CLK-low at tt in a second simulation
+# At tt the precharge trial sets dsff_min_clock_low_ps, so the 0 after a 1 is stored at the figure.
+# The bisection leaves its last failing trial at most 2 ps below the figure, and this deck has found
+# the edge up to 1 ps below the bench's (the 0 lost at 415 ps and stored at 416 ps, where the bench
+# failed at 416 ps and passed at 417 ps), so the 0 is expected lost 4 ps below the figure.
+test flop-sim-clock-low-stored {at a 50% clock of dsff_min_clock_low_ps CLK-low the 0 after a 1 is stored} -body {
+    clock_low_case [dict get $figures dsff_min_clock_low_ps]
+} -result {1 1}
+
+test flop-sim-clock-low-lost {at a 50% clock 4 ps shorter the 0 after a 1 is lost} -body {
+    clock_low_case [expr {[dict get $figures dsff_min_clock_low_ps] - 4}]
+} -result {1 0}
 
 # Read the kit's tables at the bench's slew and load
 # The Liberty states its slews from 20 to 80%, so the 50 ps linear ramp is 30 ps, in ns. Loads are in pF.
