@@ -24,7 +24,7 @@ The delay chains use long nfets whose gates are tied to VPWR, in series with the
 Clock timing
 ------------
 
-The cell needs CLK low for long enough that X is precharged before the next edge. That time is counted from CLK falling, through the falling delay of CLKD (clkd_fall_ps) and the precharge through both pfets. The closing signals CLKB and CLKBD re-arm faster. The shortest CLK-low is the largest of three bisections of the bench ``flop_compare``: a 0 stored after a 1 (the precharge), and S1 alone and S2 alone each storing a 1 after a 0. At tt the precharge sets it at 394 ps, so the cell runs with a 1 GHz clock of 50% duty, and at ss it is 596 ps.
+The cell needs CLK low for long enough that X is precharged before the next edge. That time is counted from CLK falling, through the falling delay of CLKD (clkd_fall_ps) and the precharge through both pfets. The closing signals CLKB and CLKBD re-arm faster. The shortest CLK-low is the largest of three bisections of the bench ``flop_compare``: a 0 stored after a 1 (the precharge), and S1 alone and S2 alone each storing a 1 after a 0. Each trial uses a 50% clock, CLK high for as long as it is low, for the cycle before the edge under test and the cycle after it. A trial passes only if Q holds the old value before that edge and the new one just before the next rising edge, so a clock too short for the first edge fails. In ``signoff sim`` of flop_compare at d6ead60, the precharge sets the shortest CLK-low at 417 ps at tt, so the cell runs with a 1 GHz clock of 50% duty at tt. At ss it is 660 ps, set by S2 alone. With CLK high for no longer than it is low, CLK falls while S2 is still pulling X down, and S2 samples on only until CLKD falls. The precharge alone needs 598 ps at ss. Earlier trials held CLK high for 1.25 ns around the CLK-low and gave 394 ps at tt and 596 ps at ss, but with a 50% clock of 394 ps CLK-low the 0 after a 1 is lost at tt.
 
 Ordinary capture needs only the S1 hold, since S1 stores the value in the first window. SET filtering needs more. A falling D must stay high until S2 has sampled it, because a transient that hides D from S1 is caught only if D is still high in the S2 window. The test dsff-falling-d-within-separation shows the loss. Keep the data path's falling-D hold at least the separation plus the S2 hold. Since CLKD falls soon after CLK, S2 stops sampling when CLK falls, so SET filtering also needs CLK high for at least set_clock_high_ps, the separation plus the S2 window.
 
@@ -148,7 +148,7 @@ x_low_max_pct                         0.03      0.04      at most 20
 x_low_restored_pct                    2.26      7.31      at most 20 (project row)
 ====================================  ========  ========  ===============================
 
-The bench ``flop_compare`` sets the cell beside gs_sdff_1 and the kit's sky130_fd_sc_hd__dfxtp_1, all three extracted, with a 400 MHz clock of 50% duty, 40 ps edges (10 to 90%) on CLK and D, and each Q loaded by gs_inv_1 and 2 fF. CLK-to-Q runs from CLK to Q at half swing. The energy a cycle is taken with D held at 0, from the cell's own supply plus C·V² of the charge that the CLK pin draws.
+The bench ``flop_compare`` sets the cell beside gs_sdff_1 and the kit's sky130_fd_sc_hd__dfxtp_1, all three extracted, with a 400 MHz clock of 50% duty, 40 ps edges (10 to 90%) on CLK and D, and each Q loaded by gs_inv_1 and 2 fF. CLK-to-Q runs from CLK to Q at half swing. The energy a cycle is taken with D held at 0, from the cell's own supply plus C·V² of the charge that the CLK pin draws. The four CLK-low rows come from ``signoff sim`` of flop_compare at d6ead60 at each corner, the first run with 50% trial clocks, and the other rows from the sign-off run.
 
 ====================================  ========  ========  ===============================
 figure                                tt        ss        row
@@ -160,10 +160,10 @@ dsff_over_sdff                        1.121     1.139     at most 1.1 (stretch)
 energy a cycle (fJ)                   151.8     120.7
 CLK pin (fF)                          12.0      11.9
 dsff_energy_over_sdff                 2.40      2.38      at most 2.0, open
-dsff_clock_low_precharge_ps           394       596
-dsff_clock_low_s1_ps                  110       144
-dsff_clock_low_s2_ps                  88        119
-dsff_min_clock_low_ps                 394       596       at most 600 (tt), 800 (ss),
+dsff_clock_low_precharge_ps           417       598
+dsff_clock_low_s1_ps                  182       285
+dsff_clock_low_s2_ps                  388       660
+dsff_min_clock_low_ps                 417       660       at most 600 (tt), 800 (ss),
                                                           500 at tt (stretch)
 ====================================  ========  ========  ===============================
 
@@ -175,7 +175,7 @@ The contention comes from one cycle with D held at 1. The bench writes every wav
 
 The bench ``dsff_keeper`` takes 19 runs a corner. It repeats the gs_sdff_1 keeper bench 1 ns later, after both windows have closed at ss, and adds a strike that adds charge to a low X (as at a pfet drain). Its critical charge is found by bisection, and X is read 1 ns after a strike of half of it.
 
-The bench ``flop_compare`` takes 13 ngspice runs a corner. One run holds the comparison, and each of the others is one step of the three CLK-low bisections at once, on three more copies of the cell. Each bisection runs from 60 ps to 1500 ps of CLK-low to within 2 ps, with both ends simulated, and a bisection whose lower end passes or whose upper end fails prints no figure.
+The bench ``flop_compare`` takes 13 ngspice runs a corner. One run holds the comparison, and each of the others is one step of the three CLK-low bisections at once, on three more copies of the cell. Each bisection runs from 60 ps to 1500 ps of CLK-low to within 2 ps, with both ends simulated, and a bisection whose lower end passes or whose upper end fails prints no figure. Each trial clock has a 50% duty cycle, and Q is read 5 ps before the rising ramp of the edge under test starts and 5 ps before that of the next edge starts.
 
 Tests
 -----
@@ -196,7 +196,7 @@ dsff-windows-s1-cut        S1's D transistors gated by VGND        s1_capture 0,
                                                                    no ratio
 =========================  ======================================  ==================================================
 
-The test dsff-hold-one-transition starts from a stored 0 and lets D fall in 0.5 ps steps across the hold, and expects Q to cross half swing at most once while CLK is high. It passes. ``tests/flop_compare.test`` checks the bench's own arithmetic and its bisections on recorded logs, compares dfxtp_1's CLK-to-Q, CLK pin and energy a cycle with the kit's Liberty at the same slew and load, and runs the bench on two planted copies. With the landed schematics put back, CLK-to-Q and energy fail their rows, while the shortest CLK-low of those schematics without wiring stays at 560 ps, inside its row, so that test is a listed miss. A drawn copy whose CLK precharge pfet is narrowed to 0.42 um and lengthened to 0.3 um needs 940 ps of CLK-low at tt, past its row (flop-compare-weak-precharge).
+The test dsff-hold-one-transition starts from a stored 0 and lets D fall in 0.5 ps steps across the hold, and expects Q to cross half swing at most once while CLK is high. It passes. ``tests/flop_compare.test`` checks the bench's own arithmetic and its bisections on recorded logs, compares dfxtp_1's CLK-to-Q, CLK pin and energy a cycle with the kit's Liberty at the same slew and load, and runs the bench on two planted copies. With the landed schematics put back, CLK-to-Q and energy fail their rows, while the shortest CLK-low of those schematics without wiring stays at 566 ps, inside its row, so that test is a listed miss. A drawn copy whose CLK precharge pfet is narrowed to 0.42 um and lengthened to 0.3 um needs 954 ps of CLK-low at tt, past its row (flop-compare-weak-precharge). The tests flop-sim-clock-low-stored and flop-sim-clock-low-lost repeat the shortest CLK-low at tt in a deck of their own, ``tests/cases/flop_compare/clock_low.spice``, with a 50% clock built from a pulse source and 1 ps steps. The 0 after a 1 is stored at the bench's dsff_min_clock_low_ps and lost 4 ps below it, which covers the bisection's 2 ps and the 1 ps by which this deck has found the edge below the bench's.
 
 SET filtering
 -------------
