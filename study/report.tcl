@@ -53,23 +53,33 @@ proc report::counts {rows} {
 }
 
 # Pick the widest 1-to-0 pulse at D that a flip-flop filters on the grid
-# The narrowest pulse of a stored 1 that erred bounds it, and the widest pulse narrower than that,
-# which never erred, is the one filtered. Where nothing erred, the widest pulse is given.
+# A charge is filtered only where it erred at no strike time of the grid, since a pulse that keeps
+# the 1 by landing far from the sampling window says nothing about the filter. The widest pulse of
+# any grid point of a filtered charge is picked. Aimed and search points add no width, yet one that
+# erred takes its charge out of the filtered ones.
 proc report::filtered {rows} {
     set narrowest ""
-    set widths {}
+    set widths [dict create]
+    set erred [dict create]
     foreach row $rows {
-        if {[dict get $row kind] ne "grid" || [dict get $row node] ne "D" || [dict get $row stored] != 1} continue
+        if {[dict get $row node] ne "D" || [dict get $row polarity] ne "nfet" || [dict get $row stored] != 1} continue
+        set charge [list [dict get $row cell] [dict get $row corner] [scan [dict get $row q_fc] %f]]
         set width [dict get $row pulse_ps]
-        lappend widths $width
-        if {[dict get $row error] && ($narrowest eq "" || $width < $narrowest)} {set narrowest $width}
+        set error [dict get $row error]
+        if {$error} {dict set erred $charge 1}
+        if {[dict get $row kind] ne "grid"} continue
+        dict lappend widths $charge $width
+        if {$error && ($narrowest eq "" || $width < $narrowest)} {set narrowest $width}
     }
-    if {$widths eq ""} {return {}}
+    if {[dict size $widths] == 0} {return {}}
 
+    # Take the widest pulse of the charges that never erred
     set widest ""
-    foreach width $widths {
-        if {$narrowest ne "" && $width >= $narrowest} continue
-        if {$widest eq "" || $width > $widest} {set widest $width}
+    dict for {charge pulses} $widths {
+        if {[dict exists $erred $charge]} continue
+        foreach width $pulses {
+            if {$widest eq "" || $width > $widest} {set widest $width}
+        }
     }
     return [dict create narrowest_error $narrowest widest_filtered $widest]
 }
@@ -200,8 +210,14 @@ proc report::text {target maps commit tau_ps tau_max_ps} {
 
     # Pick the filtered pulse of each flip-flop
     lappend lines "Widest filtered pulse at D" "--------------------------" ""
-    lappend lines "For each flip-flop and corner, the narrowest 1-to-0 pulse at D that erred on the grid is given, with the widest pulse narrower than it, which never erred at any strike time.\
-        Where no point erred, the widest pulse of the grid is given as a lower bound." ""
+    lappend lines "For each flip-flop and corner, the table gives the narrowest 1-to-0 pulse at D that erred on the grid, and the widest pulse from a filtered charge.\
+        A charge is filtered when it erred at none of the grid's strike times.\
+        A pulse that kept the 1 only because it landed far from the sampling window tells you nothing about the filter, so its charge counts only if it also kept the 1 at every other strike time.\
+        The widest pulse from a filtered charge is the widest pulse that any such charge gave, at any of its strike times.\
+        Since the width of a pulse moves a little with its strike time, it can be wider than the narrowest error.\
+        The aimed and search points of the benches add no charge or width, but a charge that erred at such a point is not filtered." ""
+    lappend lines "Where no point erred, every charge is filtered, and the widest pulse of the grid is given as a lower bound.\
+        Where every charge erred, the table gives none." ""
     set rows {}
     dict for {name map} $maps {
         set picked [report::filtered [dict get $map rows]]
@@ -219,7 +235,7 @@ proc report::text {target maps commit tau_ps tau_max_ps} {
     if {$rows eq ""} {
         lappend lines "No map of this run holds grid points at D with a stored 1." ""
     } else {
-        lappend lines [report::table {cell corner "narrowest error (ps)" "widest filtered (ps)"} $rows] ""
+        lappend lines [report::table {cell corner "narrowest error (ps)" "widest from a filtered charge (ps)"} $rows] ""
     }
 
     # Give the searched figures of the dual-sampling flip-flop

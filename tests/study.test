@@ -149,26 +149,55 @@ test study-fragment-rules {each job gets a target that runs the worker on its ta
 } -result {1 1 1}
 
 # Pick the filtered pulse from rows in both orders
-set filter_rows [list [point D 1 120.0 0] [point D 1 180.0 0] [point D 1 240.0 1] [point D 1 260.0 1] [point D 1 300.0 0] \
-    [point D 0 50.0 1] [point x 1 10.0 1] [point D 1 100.0 1 search]]
+# 40 fC errs at one strike time only, so its pulses are not filtered. The pfet strike at D, the
+# stored 0, node x and the search points must add no width.
+set filter_rows [list [point D 1 118.0 0 grid 20 -500] [point D 1 121.5 0 grid 20 -50] [point D 1 119.0 0 grid 20 500] \
+    [point D 1 150.0 0 grid 30 -500] [point D 1 156.0 0 grid 30 500] \
+    [point D 1 159.8 1 grid 40 -50] [point D 1 158.9 0 grid 40 500] \
+    [point D 1 250.0 1 grid 60 -500] [point D 1 240.0 1 grid 60 -50] [point D 1 0.0 0 grid 10 -50] \
+    [dict replace [point D 1 500.0 0 grid 90] polarity pfet] [point D 0 300.0 0 grid 50] [point x 1 400.0 0 grid 70] \
+    [point D 1 170.0 0 search 35 -50] [point D 1 165.0 0 search 30.000 -50]]
 
-test report-filtered-ascending {the narrowest error and the widest pulse under it are picked, widths rising} -body {
+test report-filtered-ascending {the narrowest error and the widest pulse of a filtered charge are picked, rows in order} -body {
+    puts "  picking from [llength $filter_rows] rows"
     report::filtered $filter_rows
-} -result {narrowest_error 240.0 widest_filtered 180.0}
+} -result {narrowest_error 159.8 widest_filtered 156.0}
 
-test report-filtered-descending {the narrowest error and the widest pulse under it are picked, widths falling} -body {
+test report-filtered-descending {the same rows reversed give the same widths} -body {
+    puts "  picking from [llength $filter_rows] rows reversed"
     report::filtered [lreverse $filter_rows]
-} -result {narrowest_error 240.0 widest_filtered 180.0}
+} -result {narrowest_error 159.8 widest_filtered 156.0}
 
-test report-filtered-tie {a kept pulse as wide as the narrowest error is not filtered} -body {
-    report::filtered [list [point D 1 200.0 0] [point D 1 199.9 0] [point D 1 200.0 1]]
-} -result {narrowest_error 200.0 widest_filtered 199.9}
+test report-filtered-jitter {a charge that erred at one strike time and not at another is not filtered} -body {
+    puts "  picking from 40 fC that erred at -50 ps only and 20 fC that never erred"
+    report::filtered [list [point D 1 159.8 1 grid 40 -50] [point D 1 158.9 0 grid 40 500] \
+        [point D 1 60.0 0 grid 20 -50] [point D 1 61.5 0 grid 20 500]]
+} -result {narrowest_error 159.8 widest_filtered 61.5}
 
-test report-filtered-no-error {with no error the widest pulse of the grid is given} -body {
-    report::filtered [list [point D 1 150.0 0] [point D 1 310.0 0] [point D 1 90.0 0]]
+test report-filtered-clean-charge {a charge with no erring time is filtered, even with a pulse wider than the narrowest error} -body {
+    puts "  picking from 35 fC that never erred and 40 fC that did"
+    report::filtered [list [point D 1 90.0 1 grid 40 -50] [point D 1 95.0 0 grid 35 -50] [point D 1 93.0 0 grid 35 500]]
+} -result {narrowest_error 90.0 widest_filtered 95.0}
+
+test report-filtered-search-error {a search point that erred takes its grid charge out of the filtered ones} -body {
+    puts "  picking with a search point in error at 20.000 fC"
+    report::filtered [list [point D 1 60.0 0 grid 20 -50] [point D 1 61.0 0 grid 20 500] [point D 1 62.0 1 search 20.000 100] \
+        [point D 1 30.0 0 grid 10 -50] [point D 1 200.0 1 grid 80 -50]]
+} -result {narrowest_error 200.0 widest_filtered 30.0}
+
+test report-filtered-search-alone {search and aimed points that kept the 1 off the grid do not make a charge filtered} -body {
+    puts "  picking with every grid charge in error and a search point that kept the 1"
+    report::filtered [list [point D 1 60.0 1 grid 20 -50] [point D 1 58.0 0 grid 20 500] [point D 1 70.0 0 search 25 -50] \
+        [point D 1 50.0 0 aimed 15 -50]]
+} -result {narrowest_error 60.0 widest_filtered {}}
+
+test report-filtered-no-error {with no error every charge is filtered and the widest pulse of the grid is given} -body {
+    puts "  picking from three charges that never erred"
+    report::filtered [list [point D 1 150.0 0 grid 40] [point D 1 310.0 0 grid 80] [point D 1 90.0 0 grid 20]]
 } -result {narrowest_error {} widest_filtered 310.0}
 
 test report-filtered-no-d {a map without D at a stored 1 gives nothing} -body {
+    puts "  picking from a map without D at a stored 1"
     report::filtered [list [point x 1 150.0 1] [point D 0 80.0 0]]
 } -result {}
 
@@ -200,6 +229,21 @@ test report-page {a map with its summary gives the counts, the filtered pulse an
         [string match "*from ``make`` at *commit *" $text]
 } -result {1 1 1 1 1}
 
+test report-page-filtered {the page gives the widest pulse of a filtered charge, or none where every charge erred} -body {
+    set sdff [write_map filtered/sdff/errormap.csv [list [point D 1 159.8 1 grid 40 -50 gs_sdff_1] \
+        [point D 1 158.9 0 grid 40 500 gs_sdff_1] [point D 1 60.0 0 grid 20 -50 gs_sdff_1] [point D 1 61.5 0 grid 20 500 gs_sdff_1]]]
+    set dfxtp [write_map filtered/dfxtp/errormap.csv [list [point D 1 137.1 1 grid 40 -50 sky130_fd_sc_hd__dfxtp_1] \
+        [point D 1 137.0 0 grid 40 500 sky130_fd_sc_hd__dfxtp_1]]]
+    set output [file join $scratch filtered set.rst]
+    puts "  writing the report of two maps with tclsh study/report.tcl"
+    puts [exec tclsh [file join $root study report.tcl] study $output $sdff $dfxtp]
+    set text [study::slurp $output]
+    list [regexp -line {^gs_sdff_1 +tt +159.8 +61.5$} $text] \
+        [regexp -line {^sky130_fd_sc_hd__dfxtp_1 +tt +137.1 +none$} $text] \
+        [regexp -line {^cell +corner +narrowest error \(ps\) +widest from a filtered charge \(ps\)$} $text] \
+        [string match "*A charge is filtered when it erred at none of the grid's strike times.*" $text]
+} -result {1 1 1 1}
+
 test report-study-and-bench {a study map gives the counts and a bench map of the same cell its summary} -body {
     set study [write_map mixed/study/errormap.csv [list [point D 1 120.0 0 grid 20 -50] [point D 1 130.0 1 grid 25 -50] \
         [point D 1 140.0 1 grid 30 -50]]]
@@ -223,6 +267,23 @@ test report-garbled-field {a map with a garbled charge fails} -body {
     write_text garbled/errormap.csv $text
     exec tclsh [file join $root study report.tcl] all [file join $scratch garbled set.rst] $csv
 } -returnCodes error -match glob -result {report failed: error map *errormap.csv line 2 has a garbled q_fc: '2O'*}
+
+test report-garbled-error {a map with a garbled error field fails} -body {
+    set csv [write_map garbled_error/errormap.csv [list [point D 1 120.0 0 grid 20 -50] [point D 1 130.0 1 grid 40 -50]]]
+    set text [string map {",130.0,1," ",130.0,yes,"} [study::slurp $csv]]
+    write_text garbled_error/errormap.csv $text
+    puts "  reading a map whose second point has the error field yes"
+    report::main study [file join $scratch garbled_error set.rst] [list $csv]
+} -returnCodes error -match glob -result {error map *errormap.csv line 3 has a garbled error: 'yes'}
+
+test report-short-row {a map with a point short of a field fails} -body {
+    set csv [write_map short/errormap.csv [list [point D 1 120.0 0 grid 20 -50] [point D 1 130.0 1 grid 40 -50]]]
+    set lines [split [string trim [study::slurp $csv]] \n]
+    lset lines 2 [join [lrange [split [lindex $lines 2] ,] 0 end-1] ,]
+    write_text short/errormap.csv [join $lines \n]
+    puts "  reading a map whose second point lacks its kind"
+    report::main study [file join $scratch short set.rst] [list $csv]
+} -returnCodes error -match glob -result {error map *errormap.csv line 3 has 13 fields: *}
 
 test report-missing-map {a missing map fails} -body {
     exec tclsh [file join $root study report.tcl] study [file join $scratch missing set.rst] [file join $scratch absent.csv]
