@@ -60,10 +60,16 @@ end
 
 * Write a cycle with D held at 1 for the contention script
 * The script reads the simulated netlist for every path that pulls X up or down, and integrates the
-* time that one of each conducts, judged by their own gates at half swing.
+* time that one of each conducts, judged by their own gates at half swing. It also integrates the
+* crowbar charge from VPWR through the pull-up paths (the precharge) and through the pull-down
+* paths that pass a transistor gated by CLKD (S2) to VGND, from the channel current of each of
+* their transistors. signoff renumbers extracted transistors, so the same script names those
+* currents from the netlist that ngspice reads, cells.spice in the run folder, and they are saved
+* besides every node.
 alterparam dlevel = 1
 alterparam dfall = 4n
 reset
+save all `tclsh $ROOT/benches/contention.tcl saves cells.spice $ROOT/benches/dsff_windows.spice Xdut X XB CLKD`
 tran 1p 5.5n
 wrdata contention.txt all
 let const.runs = const.runs + 1

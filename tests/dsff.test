@@ -50,8 +50,8 @@ set keeper_data "Vd d 0 pwl(0 {(1-high)*vdd} 2.6n {(1-high)*vdd} 2.64n {high*vdd
 set defaults [dict create @DLEVEL@ 0 @DRISE@ -600p @DFALL@ 400p @HIGH@ 1 @CHARGE@ 0 \
     @CLOCK@ $edge_clock @DATA@ $edge_data @TRAN@ "1p 3n" @EXTRACTED@ $extracted]
 
-# Run one case of the raw deck and read its waveform
-proc raw_case {name values {corner tt}} {
+# Run one case of the raw deck, or of another deck of tests/cases, and read its waveform
+proc raw_case {name values {corner tt} {template dsff_raw.spice}} {
     global root library scratch defaults
     set conditions [dict create tt {1.8 25} ss {1.6 100}]
     lassign [dict get $conditions $corner] vdd temp
@@ -63,7 +63,7 @@ proc raw_case {name values {corner tt}} {
     dict set values @LIB@ $library
     dict set values @OUTPUT@ $output
 
-    set handle [open [file join $root tests cases dsff_raw.spice]]
+    set handle [open [file join $root tests cases $template]]
     set deck [string map $values [read $handle]]
     close $handle
     set path [file join $scratch $name.spice]
@@ -203,6 +203,118 @@ test dsff-contention-rewired {a precharge gated by CLK gives contention past the
     puts [format "    contention: bench %s ps, CLK low before CLKD falls %.2f ps, row at most %s ps" $bench $raw $limit]
     expr {$bench > $limit && abs($bench - $raw) <= 2.0}
 } -result 1
+
+# Give a transistor's channel current at each sample of a crowbar case, from one node to another
+# ngspice's id gives the size of the current, and the nodes' levels give its direction. A node
+# named 0 is ground.
+proc channel {wave device kind from to} {
+    set current [waveform::column $wave "@m.xdut.$device.msky130_fd_pr__${kind}fet_01v8\[id\]"]
+    set columns [lmap node [list $from $to] {expr {$node eq "0" ? -1 : [waveform::column $wave $node]}}]
+    lassign $columns a b
+    return [lmap row [dict get $wave rows] {
+        set va [expr {$a < 0 ? 0.0 : [lindex $row $a]}]
+        set vb [expr {$b < 0 ? 0.0 : [lindex $row $b]}]
+        expr {abs([lindex $row $current]) * ($va > $vb ? 1.0 : ($va < $vb ? -1.0 : 0.0))}
+    }]
+}
+
+# Combine lists of samples one sample at a time, by sum, min or max
+proc samples {operation args} {
+    set command [dict get {sum tcl::mathop::+ min tcl::mathfunc::min max tcl::mathfunc::max} $operation]
+    set result {}
+    set count [llength [lindex $args 0]]
+    for {set index 0} {$index < $count} {incr index} {
+        lappend result [$command {*}[lmap list $args {lindex $list $index}]]
+    }
+    return $result
+}
+
+# Integrate samples over a span of the waveform in fC, as ngspice's integ does
+proc charge_fc {wave values {from -1} {to 1}} {
+    set total 0.0
+    set previous {}
+    foreach row [dict get $wave rows] value $values {
+        set time [lindex $row 0]
+        if {$time < $from || $time > $to} continue
+        if {$previous ne ""} {
+            lassign $previous time0 value0
+            set total [expr {$total + ($time - $time0) * ($value + $value0) / 2.0}]
+        }
+        set previous [list $time $value]
+    }
+    return [expr {$total * 1e15}]
+}
+
+# Compare the crowbar charges with a second simulation of the schematic
+# The schematic gets 0 V sources at both ends of the precharge and of S2, and the deck saves the
+# channel currents of their nine transistors by their schematic names. Over the whole cycle, which
+# starts and ends with X precharged, each end's channel current, turned by the nodes' levels,
+# carries the same charge as its source; a current taken without its direction would not. The
+# charges are then formed again from the channel currents and compared with the bench run on the
+# same schematic: the charge at X within 10%, with its largest current between CLK's fall and the
+# end of CLKD's fall, and the charge from rail to rail under 1% of it in both.
+test dsff-crowbar-raw {the crowbar charges match a schematic run with 0 V sources and channel currents} -body {
+    set bench [bench::figures $root dsff_windows tt [file join $scratch sim_dsff_windows_schematic] --schematic]
+    set schematics [file join $scratch crowbar_cells]
+    file mkdir $schematics
+    set handle [open [file join $root cells gs_dsff_1 gs_dsff_1.spice]]
+    set text [read $handle]
+    close $handle
+    foreach {from to} {
+        "XMPRD NP CLKD VPWR VPB" "XMPRD NP CLKD VPR VPB"
+        "XMPRD2 NP CLKD VPWR VPB" "XMPRD2 NP CLKD VPR VPB"
+        "XMPRC X CLK NP VPB" "XMPRC XPR CLK NP VPB"
+        "XMS2C X CLKD N2A VNB" "XMS2C XS2 CLKD N2A VNB"
+        "XMS2C2 X CLKD N2A2 VNB" "XMS2C2 XS2 CLKD N2A2 VNB"
+        "XMS2D N2B D VGND VNB" "XMS2D N2B D GS2 VNB"
+        "XMS2D2 N2B2 D VGND VNB" "XMS2D2 N2B2 D GS2 VNB"
+        ".ends" "VPRAIL VPWR VPR 0\nVPRX XPR X 0\nVS2X X XS2 0\nVS2G GS2 VGND 0\n.ends"
+    } {
+        if {[string first $from $text] < 0} {error "the schematic has no '$from'"}
+        set text [string map [list $from $to] $text]
+    }
+    set handle [open [file join $schematics gs_dsff_1.spice] w]
+    puts $handle $text
+    close $handle
+    file copy -force [file join $root cells gs_inv_1 gs_inv_1.spice] $schematics
+    set wave [raw_case crowbar [dict create @CELLS@ $schematics] tt dsff_crowbar.spice]
+
+    # Check each end's direction against its source
+    set up_rail [samples sum [channel $wave xmprd p vdd xdut.np] [channel $wave xmprd2 p vdd xdut.np]]
+    set up_node [channel $wave xmprc p xdut.np xdut.xpr]
+    set down_node [samples sum [channel $wave xms2c n xdut.xs2 xdut.n2a] [channel $wave xms2c2 n xdut.xs2 xdut.n2a2]]
+    set down_middle [samples sum [channel $wave xms2s n xdut.n2a xdut.n2b] [channel $wave xms2s2 n xdut.n2a2 xdut.n2b2]]
+    set down_rail [samples sum [channel $wave xms2d n xdut.n2b xdut.gs2] [channel $wave xms2d2 n xdut.n2b2 xdut.gs2]]
+    set agree 1
+    foreach {name values source} [list "VPWR into the precharge" $up_rail vprail "the precharge into X" $up_node vprx \
+            "X into S2" $down_node vs2x "S2 into VGND" $down_rail vs2g] {
+        set channel [charge_fc $wave $values]
+        set column [waveform::column $wave v.xdut.$source#branch]
+        set terminal [charge_fc $wave [lmap row [dict get $wave rows] {lindex $row $column}]]
+        puts [format "    %s over the cycle: channel %.4f fC, source %.4f fC" $name $channel $terminal]
+        if {abs($channel - $terminal) > 0.02 * abs($terminal) + 0.01} {set agree 0}
+    }
+
+    # Form both charges again and find where the current at X peaks
+    set zero [lrepeat [llength $up_node] 0.0]
+    set up_through [samples max $zero [samples min $up_rail $up_node]]
+    set down_through [samples max $zero [samples min $down_node $down_middle $down_rail]]
+    set rail [charge_fc $wave [samples min $up_through $down_through]]
+    set at_node [samples min [samples max $zero $up_node] [samples max $zero $down_node]]
+    set node [charge_fc $wave $at_node]
+    set peak [lindex [dict get $wave rows] [lsearch -exact $at_node [tcl::mathfunc::max {*}$at_node]] 0]
+    set clk_fall [waveform::crossing $wave clk 0.9 fall]
+    set clkd_end [waveform::crossing $wave xdut.clkd 0.18 fall $clk_fall]
+
+    set bench_rail [dict get $bench crowbar_fc]
+    set bench_node [dict get $bench crowbar_at_node_fc]
+    puts [format "    at X: raw %.4f fC, peak at %.1f ps, CLK falls at %.1f ps and CLKD at 10%% at %.1f ps; bench %s fC" \
+        $node [expr {$peak * 1e12}] [expr {$clk_fall * 1e12}] [expr {$clkd_end * 1e12}] $bench_node]
+    puts [format "    rail to rail: raw %.3g fC, bench %s fC" $rail $bench_rail]
+    puts "    extracted bench: [dict get $windows crowbar_at_node_fc] fC at X, [dict get $windows crowbar_fc] fC rail to rail"
+    list $agree [expr {abs($bench_node / $node - 1) <= 0.1}] [expr {$peak > $clk_fall && $peak < $clkd_end}] \
+        [expr {$rail < 0.01 * $node && $bench_rail < 0.01 * $node}]
+} -result {1 1 1 1}
 
 test dsff-windows-q-high {with Q held high the bench reports no capture and prints no hold} -body {
     set figures [planted_figures dsff_q_tied_high.patch dsff_windows]

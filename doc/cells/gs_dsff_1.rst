@@ -17,7 +17,7 @@ YB          !D
 Q           D
 ==========  ==========
 
-S2 never conducts while X precharges. The precharge path needs CLKD low and S2 needs CLKD high, so the two cannot overlap. The keeper nfet of X reaches VGND through an nfet gated by CLKD, so it is off whenever the precharge is on and the two never fight. The latch's feedback nfet reaches VGND through an nfet gated by X, so the latch lets go of a low Y as soon as X falls, and the second stage raises Y without a fight.
+S2 never conducts while X precharges. The precharge path needs CLKD low and S2 needs CLKD high, so the two cannot overlap at half swing. Within CLKD's fall both have their gates past threshold for a few tens of ps, but X is then just below ground and S2 feeds it rather than draining it; the bench states the charge (crowbar_fc, under Figures). The keeper nfet of X reaches VGND through an nfet gated by CLKD, so it is off whenever the precharge is on and the two never fight. The latch's feedback nfet reaches VGND through an nfet gated by X, so the latch lets go of a low Y as soon as X falls, and the second stage raises Y without a fight.
 
 The delay chains use long nfets whose gates are tied to VPWR, in series with the pull-down of one inverter each, so that they slow one edge without loading a clock with a long gate. In ID2, the tied nfet delays the rising edge of CLKD by the separation. The falling edge of CLKD is not delayed beyond two inverters, so the precharge starts soon after CLK falls. In the S1 and S2 closing chains, the tied nfets delay the closing edge, while the re-arming edge after CLK falls is fast.
 
@@ -142,11 +142,15 @@ hold2_ps                              131.2     212.0
 window2_over_holds                    1.26      1.32      at least 1.15 (project row)
 s1_capture, s2_capture                1, 1      1, 1      at least 1
 contention_ps                         0         0         at most 1
+crowbar_fc (fC)                       1.6e-6    2.2e-5    reported, see below
+crowbar_at_node_fc (fC)               0.207     0.160     reported, see below
 set_clock_high_ps                     509.5     874.3     reported
 x_high_restored_pct                   91.0      84.8      at least 80
 x_low_max_pct                         0.03      0.04      at most 20
 x_low_restored_pct                    2.26      7.31      at most 20 (project row)
 ====================================  ========  ========  ===============================
+
+crowbar_fc and crowbar_at_node_fc came after that run. Their values are from ``signoff sim signoff/gatedsampling.toml dsff_windows --corner tt --out build/sim_case3_tt`` and the same at ss (``--out build/sim_case3_ss``) on the extracted netlist, and every other figure of ``dsff_windows`` in those runs equals the table's.
 
 The bench ``flop_compare`` sets the cell beside gs_sdff_1 and the kit's sky130_fd_sc_hd__dfxtp_1, all three extracted, with a 400 MHz clock of 50% duty, 40 ps edges (10 to 90%) on CLK and D, and each Q loaded by gs_inv_1 and 2 fF. CLK-to-Q runs from CLK to Q at half swing. The energy a cycle is taken with D held at 0, from the cell's own supply plus C·V² of the charge that the CLK pin draws.
 
@@ -171,7 +175,16 @@ The energy row is open. The cell's supply energy is 113.0 fJ a cycle at tt, agai
 
 The bench ``dsff_windows`` takes 24 to 26 ngspice runs a corner. One run with D low gives the separation, the falling delay of CLKD and both windows, and it must store a 0, since it is the lower end of both captures and of the S2 hold. The captures are single runs, with D high only up to the close of the S1 window (and 20 ps before CLKD rises, if that is sooner) for S1, and only from 20 ps after the S1 window to the close of the S2 window for S2. A capture counts only when the D-low run stored a 0. The S1 hold is bisected with D falling before CLKD rises, so that S2 never sees it, and the S2 hold is bisected with D rising after the S1 window. Both ends of each bracket are simulated before the bisection starts, and a hold whose bracket does not hold a 0 at its lower end and a 1 at its upper end is not printed. window2_over_holds is printed only when both holds were measured.
 
-The contention comes from one cycle with D held at 1. The bench writes every waveform of that cycle, and the script ``benches/contention.tcl`` reads the netlist that was simulated. It traces every transistor path from X to VPWR and from X to VGND, and integrates the time during which at least one path of each kind has all its gates past half swing in the conducting sense. The keeper transistors, gated by XB, are left out because they are sized to lose every fight. Since the paths come from the simulated netlist and not from the net names of the design, a precharge transistor wired to the wrong clock is seen.
+The contention comes from one cycle with D held at 1. The bench writes every waveform of that cycle, and the script ``benches/contention.tcl`` reads the netlist that was simulated. It traces every transistor path from X to VPWR and from X to VGND, and integrates the time during which at least one path of each kind has all its gates past half swing in the conducting sense. The keeper transistors, gated by XB, are left out because they are sized to lose every fight. Since the paths come from the simulated netlist and not from the net names of the design, a precharge transistor wired to the wrong clock is seen. Nets joined by resistors are one net, so the pieces that an RC extraction makes of X (``x__*``) and of the rails are traced as X and the rails. The script fails, and prints no figure, when X, XB or a rail is no net of the cell, when a net named ``x__*`` is joined to X by no resistor, when a path would pass more than six transistors, or when it finds no pull-up or no pull-down path on X, since each of these would otherwise read 0 ps and pass the row. It cannot tell a net that was renamed to X from X itself. With ``parasitics = "rc"`` (not the project's setting), in a trial run of the bench at tt from a scratch copy of the configuration that was not kept, the script found the same 2 pull-up and 4 pull-down paths and read contention_ps = 1.000 ps, at the row's limit: the wires delay the pieces of CLK so that XMPRC's gate is still below half swing for 1 ps while those of XMS1C and XMS1C2 are past it.
+
+Half swing does not see two transistors on one gate net conducting together within that net's edge. The precharge pfets XMPRD and XMPRD2 and the S2 nfets XMS2C and XMS2C2 share CLKD, and during CLKD's fall after a stored 1 CLKD lies between 0.5 V and VDD less 0.5 V, where both could conduct, for 46 ps at tt and 65 ps at ss in the runs named above. The row keeps half swing (design review, third review, F1), and the bench states the crowbar charge beside it:
+
+- crowbar_fc is the integral over the D-high cycle of the smaller of two currents: the current that the pull-up paths of X (the precharge) carry from VPWR into X, and the current that the pull-down paths through a transistor gated by CLKD (S2) carry from X to VGND. A group of paths carries through, at each moment, the smallest of the currents of its cuts, or 0 if that flows the other way. A cut is the set of the group's transistors at one place along its paths, counted from X or from the rail: XMPRC, then XMPRD with XMPRD2 for the precharge, and the CLKD, the CLKBD and the D nfets of both stacks for S2. So charge that NP gives to X, or that X gives to the inner nodes of S2, does not count.
+- crowbar_at_node_fc is the same integral with each group's current taken only at its cut next to X, XMPRC against XMS2C with XMS2C2.
+
+Each current is the channel current id of one transistor. ngspice gives its size, and its direction is from the higher of the transistor's channel terminals to the lower. signoff renumbers extracted transistors, so the deck asks the script for their names in the netlist of the run folder and saves those currents with every node.
+
+crowbar_fc is 1.6e-6 fC at tt and 2.2e-5 fC at ss. While CLKD lies between those levels, X is 29 to 85 mV below ground at tt (30 to 71 mV at ss), pulled there when CLK fell, so S2 feeds X instead of draining it, and by the time X is back above ground CLKD is under 0.3 V. The charge at X is 0.207 fC at tt (at most 7.8 uA) and 0.160 fC at ss. Of it, 0.177 fC at tt and 0.134 fC at ss flow after CLK has fallen while CLKD is still above VDD less 0.3 V, before the CLKD pfets conduct: it is charge of NP, shared into X through XMPRC, that S2 drains while X is a few mV above ground. That is the quantity of the review's probe run (about 0.24 fC and 7 uA), and it is not drawn from VPWR at the time. Either charge is under 0.3 fC a cycle, under 0.5 fJ against the cell's 113 fJ a cycle. On the planted copy whose precharge pfets XMPRD and XMPRD2 are gated by CLK (dsff-contention-rewired), the precharge fights S2 for 54 ps, and crowbar_fc reads 0.48 fC and crowbar_at_node_fc 1.65 fC.
 
 The bench ``dsff_keeper`` takes 19 runs a corner. It repeats the gs_sdff_1 keeper bench 1 ns later, after both windows have closed at ss, and adds a strike that adds charge to a low X (as at a pfet drain). Its critical charge is found by bisection, and X is read 1 ns after a strike of half of it.
 
@@ -181,6 +194,10 @@ Tests
 -----
 
 ``tests/dsff.test`` repeats one point of each figure in a separate deck, ``tests/cases/dsff_raw.spice``, and measures it from the written waveform. Each timing figure agrees with the bench within 1 ps, and each hold is bracketed 2 ps either side. The same file holds two tests of the clock-high. With CLK high for exactly set_clock_high_ps and D high only for the S2 hold plus 10 ps before the S2 window closes, the 1 is stored (dsff-late-s2-capture). With CLK high for 0.9 times set_clock_high_ps, a D seen only by S2 is still stored, because S2 goes on sampling until CLKD falls, so the test dsff-r2-short-clock, which expects the 1 to be lost, is a listed miss.
+
+The test dsff-crowbar-raw repeats the crowbar charges at tt in a deck of its own, ``tests/cases/dsff_crowbar.spice``, on the schematic with 0 V sources at both ends of the precharge and of S2, saving the channel currents of their nine transistors by their schematic names. Over the cycle, which starts and ends with X precharged, each end's channel current, with the direction that the nodes' levels give it, carries the charge of its source within 0.2% (0.819 fC against 0.818 fC from X into S2, where the size alone would give 2.594 fC). Formed again from those currents, the charge at X is 0.2051 fC with its largest current between CLK's fall and the end of CLKD's fall, and ``dsff_windows`` run on the same schematic gives 0.2051 fC (within 10% is required); the charge from rail to rail is 2.8e-7 fC in both, under 1% of the charge at X. On the schematic about half of the charge at X flows while CLK is high, as NP, pushed above VDD by CLK's rise, leaks into X through the off XMPRC while S2 holds X low, so the schematic's 0.2051 fC and the extracted 0.207 fC agree by chance; the test compares each simulation with the bench on the same netlist. The test adds a run of the bench on the schematic at tt (22 transient runs in one ngspice) and the deck's one run, about 50 s of CPU.
+
+``tests/contention.test`` runs the script on small cells of ``tests/cases/contention`` with written waveforms. Besides the half-swing cases, a cell whose pull-up or pull-down does not reach X, a node or keeper gate that the cell lacks, a piece of X that no resistor joins to X and a path longer than the search depth each fail, and the script then exits non-zero and prints no figure; a cell whose X and VGND are split into pieces joined by resistors is traced as one net. The crowbar cases, on a cell with a precharge and a sampler that share a gate net, put X 0.1 mV either side of the sampler's inner node and NP 0.1 mV either side of VPWR, each of which turns a current round, make either group the smaller, starve one end of a path, and feed a missing or garbled current, a sampler gate that gates no pull-down or that the cell lacks, and a transistor shared with a pull-down outside the sampler.
 
 Three tests plant a bug in the schematic of a copy of the project and run ``dsff_windows`` on that schematic with ``signoff sim --schematic``.
 
