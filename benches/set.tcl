@@ -83,7 +83,11 @@ proc setbench::main {bench} {
     set tau_max [setbench::setting SIGNOFF_TAU_MAX_PS]
     set common [dict create cell $cell corner $corner header [setbench::setting SIGNOFF_HEADER] \
         netlists [list [setbench::setting SIGNOFF_NETLIST]] vdd $vdd]
-    set workers [exec getconf _NPROCESSORS_ONLN]
+
+    # Take the cores that this process may use
+    # nproc counts the cores of the process's affinity, so taskset limits the workers too. signoff
+    # sets OMP_NUM_THREADS to 1 for ngspice, which nproc would otherwise take as the count.
+    set workers [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
     set say [list setbench::say $bench]
 
     # Check the flip-flop with no strike
