@@ -13,6 +13,9 @@ namespace eval setbench {
     for {set k 0} {$k < 16} {incr k} {lappend times [expr {-875 + 125 * $k}]}
     variable job_points 32
 
+    # Fractions of the separation placed across the S1 window
+    variable narrow_fractions {0.5 0.75 0.95}
+
     # Flip-flop and stored values of each bench
     variable benches {
         dsff_set {cell gs_dsff_1 stored {1 0} aimed 1}
@@ -75,6 +78,7 @@ proc setbench::result {folder} {
 # Run the bench
 proc setbench::main {bench} {
     variable benches
+    variable narrow_fractions
     if {![dict exists $benches $bench]} {error "unknown SET bench $bench"}
     set cell [dict get $benches $bench cell]
     set folder [setbench::setting SIGNOFF_DIR]
@@ -114,6 +118,8 @@ proc setbench::main {bench} {
             widest_ps [expr {$tau_max - 10}] step_ps 10 window1_ps $window1 filter 0]]]
         lappend tasks [setbench::task $folder aimed_separation [dict merge $common [dict create kind aimed node D \
             polarity nfet target_ps [format %.1f [expr {0.95 * $separation}]] step_ps 30 window1_ps $window1 filter 0]]]
+        lappend tasks [setbench::task $folder aimed_narrow [dict merge $common [dict create kind narrow node D \
+            polarity nfet separation_ps $separation window1_ps $window1 fractions $narrow_fractions]]]
 
         # Search the filter edge from a pulse as wide as the S1 window
         # Such a pulse hides D from S1 at some start on any cell, while the aimed pulses need not.
@@ -163,7 +169,18 @@ proc setbench::main {bench} {
                 {*}$say "aimed $job $key: no start hides D from S1"
             }
         }
-        foreach {job key name} {filter filter_edge_ps filter_edge_ps exposure exposure_0to1_ps exposure_0to1_ps} {
+        if {![dict exists $results aimed_narrow narrow]} {error "the narrow cases gave no result"}
+        foreach row [dict get $results aimed_narrow narrow] {
+            {*}$say "aimed narrow: [dict get $row pulse_ps] ps from [dict get $row start_ps] ps, [dict get $row q_fc] fC, hidden [dict get $row hidden], error [dict get $row error]"
+        }
+        if {[dict exists $results filter filter_lost]} {
+            set kept [dict get $results filter filter_kept]
+            set lost [dict get $results filter filter_lost]
+            {*}$say "filter edge: [dict get $kept q_fc] fC from [dict get $kept start_ps] ps (strike at [dict get $kept t0_ps] ps) stores the 1,\
+                [dict get $lost q_fc] fC from [dict get $lost start_ps] ps (strike at [dict get $lost t0_ps] ps) loses it"
+        }
+        foreach {job key name} {filter filter_edge_ps filter_edge_ps filter filter_start_ps filter_start_ps
+            exposure exposure_0to1_ps exposure_0to1_ps} {
             if {[dict exists $results $job $key]} {
                 dict set figures $name [dict get $results $job $key]
             } else {

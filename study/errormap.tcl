@@ -27,11 +27,24 @@ namespace eval errormap {
     variable log_resolution 0.005
     variable charge_ceiling 25600
 
+    # Starts of the filter-edge search, in ps
+    # Coarse starts lie 10 ps apart over the hidden starts. Each trial charge is struck at starts
+    # 2 ps apart within 4 ps of the worst start, since at tt the 1 is lost and kept at starts 2 ps
+    # apart.
+    variable coarse_step 10.0
+    variable fine_step 2.0
+    variable fine_reach 4.0
+
+    # Starts of the narrow cases, in ps from the edge and from the close of the S1 window
+    variable narrow_lead 10.0
+    variable narrow_margin 20.0
+
     variable columns {cell corner node polarity stored q_fc t0_ps pulse_ps error start_ps ended hidden q_v kind}
 
-    # The worker of this process and the points it simulated
+    # The worker of this process, the points it simulated and those of the current search
     variable live {}
     variable rows {}
+    variable searched {}
     variable worker_script [file join [file dirname [file normalize [info script]]] worker.tcl]
 
     # Instance nodes and the inner nets that the measurements read
@@ -411,8 +424,7 @@ proc errormap::levels {stored q_fc t0_ps} {
 proc errormap::aim {stored q_fc start_ps vdd} {
     variable live
     variable start_resolution
-    set delay 20.0
-    if {[dict exists $live delays $q_fc]} {set delay [dict get $live delays $q_fc]}
+    set delay [errormap::delay $q_fc]
 
     for {set attempt 0} {$attempt < 3} {incr attempt} {
         set t0 [format %.1f [expr {$start_ps - $delay}]]
@@ -423,6 +435,26 @@ proc errormap::aim {stored q_fc start_ps vdd} {
         if {abs([dict get $row start_ps] - $start_ps) <= $start_resolution} break
     }
     return $row
+}
+
+# Guess the delay from a strike to the start of its pulse
+# The delay of the nearest charge already struck is taken, since the delay changes slowly with the
+# charge, and 20 ps where none was.
+proc errormap::delay {q_fc} {
+    variable live
+    set delays [dict get $live delays]
+    if {[dict exists $delays $q_fc]} {return [dict get $delays $q_fc]}
+    set delay 20.0
+    set nearest ""
+    dict for {charge value} $delays {
+        if {$charge <= 0 || $q_fc <= 0} continue
+        set distance [expr {abs(log($charge / double($q_fc)))}]
+        if {$nearest eq "" || $distance < $nearest} {
+            set nearest $distance
+            set delay $value
+        }
+    }
+    return $delay
 }
 
 # Bisect between two values whose outcomes differ
@@ -465,13 +497,21 @@ proc errormap::charge {log_q} {
 }
 
 proc errormap::wider {target_ps t0_ps vdd log_q} {
-    set row [errormap::tried [list width $log_q] [errormap::point 1 [errormap::charge $log_q] $t0_ps $vdd search]]
-    return [expr {[dict get $row pulse_ps] > $target_ps}]
+    variable searched
+    set key [list width $t0_ps $log_q]
+    if {![dict exists $searched $key]} {
+        errormap::tried $key [errormap::point 1 [errormap::charge $log_q] $t0_ps $vdd search]
+    }
+    return [expr {[dict get $searched $key pulse_ps] > $target_ps}]
 }
 
 proc errormap::wider_from {target_ps start_ps vdd log_q} {
-    set row [errormap::tried [list width $log_q] [errormap::aim 1 [errormap::charge $log_q] $start_ps $vdd]]
-    return [expr {[dict get $row pulse_ps] > $target_ps}]
+    variable searched
+    set key [list width $start_ps $log_q]
+    if {![dict exists $searched $key]} {
+        errormap::tried $key [errormap::aim 1 [errormap::charge $log_q] $start_ps $vdd]
+    }
+    return [expr {[dict get $searched $key pulse_ps] > $target_ps}]
 }
 
 proc errormap::hides {q_fc vdd start_ps} {
@@ -486,17 +526,33 @@ proc errormap::captures {q_fc vdd start_ps} {
 
 # Find the charge of a 1-to-0 pulse no wider than a target
 # outcome is errormap::wider with the strike time, or errormap::wider_from with the pulse start.
+# Charges that the search already tried at the same time narrow the bracket, so that a second
+# target costs fewer runs.
 proc errormap::charge_for {outcome target_ps time_ps vdd} {
     variable log_resolution
     variable charge_ceiling
+    variable searched
+    set low 0.0
     set high [expr {log(100.0)}]
+    set wider_tried ""
+    dict for {key row} $searched {
+        lassign $key kind time log_q
+        if {$kind ne "width" || $time != $time_ps} continue
+        if {[dict get $row pulse_ps] > $target_ps} {
+            if {$wider_tried eq "" || $log_q < $wider_tried} {set wider_tried $log_q}
+        } elseif {$log_q > $low} {
+            set low $log_q
+        }
+    }
+    if {$wider_tried ne ""} {set high $wider_tried}
+
     while {![$outcome $target_ps $time_ps $vdd $high]} {
         set high [expr {$high + log(2.0)}]
         if {exp($high) > $charge_ceiling} {error "no charge up to $charge_ceiling fC gives a pulse wider than $target_ps ps"}
     }
-    set found [errormap::bisect [list $outcome $target_ps $time_ps $vdd] 0.0 $high $log_resolution]
-    if {$found eq ""} {error "1 fC already gives a pulse wider than $target_ps ps"}
-    return [errormap::row [list width [lindex $found 0]]]
+    set found [errormap::bisect [list $outcome $target_ps $time_ps $vdd] $low $high $log_resolution]
+    if {$found eq ""} {error "[errormap::charge $low] fC already gives a pulse wider than $target_ps ps"}
+    return [errormap::row [list width $time_ps [lindex $found 0]]]
 }
 
 # Scan the starts of a pulse for those that hide D from S1
@@ -564,43 +620,215 @@ proc errormap::earliest {target_ps widest_ps wider vdd} {
 }
 
 # Find the widest 1-to-0 pulse that still stores the 1
-# Close to the latest hiding start, X is left near half swing and the keeper nfet pulls it low
-# once CLKD rises, so a pulse struck there stores the 1 at any width. Earlier starts leave X
-# higher, and the worst lies near the edge, where S1 sees no D at all. Before the edge an earlier
-# start only ends the pulse sooner. Each trial charge is therefore struck at starts 10 ps apart
-# from 5 ps before the latest hiding start down to the edge, or to the first hidden start where
-# that is later, and loses the 1 where any of them does. The bisection runs on the charge.
+# Close to the latest hiding start, S1 has pulled X part of the way down before the pulse, and the
+# keeper nfet completes the discharge once CLKD rises, so the 1 is stored at any width. An earlier
+# start ends the pulse sooner in the S2 window. The worst start lies between, 21 to 28 ps after the
+# edge at tt. The loss is not monotonic in the start: a charge can lose the 1 at two starts and keep
+# it at a start 2 ps between them, so the start is scanned, not bisected.
+#
+# The charge is raised 4 times a step until a coarse start loses the 1, and halved until the coarse
+# starts that lose are neighbours. Each trial charge of the bisection is then struck at the fine
+# starts around the worst start, which moves to the middle of the starts that lost, so the window
+# follows the loss as it narrows. The kept charge is struck at every coarse start as well, and a
+# loss there moves the window and resumes the bisection. Gives the row of the kept charge with the
+# narrowest pulse over its starts, the losing row of the lost charge at the worst start, and the row
+# of the kept charge at that start.
 proc errormap::filter_edge {latest_ps first_ps q_fc vdd} {
     variable log_resolution
     variable charge_ceiling
     variable searched {}
+    set floor [expr {max($first_ps, -10.0)}]
+    set coarse [errormap::coarse_starts $latest_ps $floor]
+    set bounds [list $floor [lindex $coarse 0]]
+
+    # Bracket the charge with the coarse starts
+    # The charge of the sizing pulse is taken as kept here, and is checked with the window below.
     set low [expr {log($q_fc)}]
-    set outcome [list errormap::loses $latest_ps $first_ps $vdd]
-    if {[{*}$outcome $low]} {
-        set high $low
-        set low 0.0
-    } else {
-        set high [expr {$low + log(2.0)}]
-        while {![{*}$outcome $high]} {
-            set high [expr {$high + log(2.0)}]
-            if {exp($high) > $charge_ceiling} {error "no charge up to $charge_ceiling fC gives a 1-to-0 error"}
+    set high $low
+    set lost {}
+    while {$lost eq ""} {
+        set low $high
+        set high [expr {$high + log(4.0)}]
+        if {exp($high) > $charge_ceiling} {error "no charge up to $charge_ceiling fC gives a 1-to-0 error"}
+        set lost [errormap::losses $high $coarse $vdd]
+    }
+
+    # Halve the bracket until the coarse starts that lose the 1 are neighbours and some keep it
+    while {![errormap::gathered $lost $coarse] && $high - $low > $log_resolution} {
+        set middle [expr {($low + $high) / 2.0}]
+        set found [errormap::losses $middle $coarse $vdd]
+        if {$found eq ""} {
+            set low $middle
+        } else {
+            set high $middle
+            set lost $found
         }
     }
-    set found [errormap::bisect $outcome $low $high $log_resolution]
-    if {$found eq ""} {error "the outcome did not change between [errormap::charge $low] and [errormap::charge $high] fC"}
-    return [list [errormap::row [list charge [lindex $found 0]]] [errormap::row [list charge [lindex $found 1]]]]
+    set worst [errormap::middle $lost]
+
+    while {1} {
+        # Lower the kept charge until the window around the worst start keeps the 1
+        set step [expr {4 * $log_resolution}]
+        while {[set found [errormap::window $low $worst $bounds $vdd]] ne ""} {
+            set high $low
+            set worst [errormap::middle $found]
+            set low [expr {$low - $step}]
+            set step [expr {2 * $step}]
+            if {$low < 0} {error "a pulse of 1 fC loses the 1 at a start of $worst ps"}
+        }
+
+        # Bisect the charge in the window around the worst start
+        while {$high - $low > $log_resolution} {
+            set middle [expr {($low + $high) / 2.0}]
+            set lost [errormap::window $middle $worst $bounds $vdd]
+            if {$lost eq ""} {
+                set low $middle
+            } else {
+                set high $middle
+                set worst [errormap::middle $lost]
+            }
+        }
+
+        # Check the kept charge around the worst start and at every coarse start
+        set lost [concat [errormap::window $low $worst $bounds $vdd] [errormap::losses $low $coarse $vdd]]
+        if {$lost eq ""} break
+        set worst [errormap::middle [errormap::window $low [errormap::middle $lost] $bounds $vdd]]
+    }
+
+    # Take the narrowest pulse of the kept charge over its starts
+    set kept {}
+    dict for {key struck} $searched {
+        lassign $key kind log_q
+        if {$kind ne "filter" || [errormap::charge $log_q] ne [errormap::charge $low]} continue
+        foreach row $struck {
+            if {$kept eq "" || [dict get $row pulse_ps] < [dict get $kept pulse_ps]} {set kept $row}
+        }
+    }
+    set lost_row [errormap::losing [errormap::strike_rows $high $worst $vdd]]
+    set kept_row [lindex [errormap::strike_rows $low $worst $vdd] end]
+    return [list $kept $lost_row $kept_row]
 }
 
-# Tell whether a pulse loses the stored 1 from any start of the hidden range
-proc errormap::loses {latest_ps first_ps vdd log_q} {
-    set q_fc [errormap::charge $log_q]
-    set floor [expr {max($first_ps, -10.0)}]
-    for {set start [expr {$latest_ps - 5}]} {1} {set start [expr {$start - 10}]} {
-        set row [errormap::aim 1 $q_fc [format %.1f $start] $vdd]
-        if {[dict get $row error] || $start - 10 < $floor} break
+# Give the coarse starts of the filter edge
+# They lie 10 ps apart from 5 ps before the latest hiding start down to the floor.
+proc errormap::coarse_starts {latest_ps floor_ps} {
+    variable coarse_step
+    set starts [list [format %.1f [expr {$latest_ps - 5}]]]
+    while {[lindex $starts end] - $coarse_step >= $floor_ps} {
+        lappend starts [format %.1f [expr {[lindex $starts end] - $coarse_step}]]
     }
-    errormap::tried [list charge $log_q] $row
-    return [dict get $row error]
+    return $starts
+}
+
+# Strike a charge at a start and give every row that the aim simulated
+# The aim may take more than one run to land, and a loss at any of them counts.
+proc errormap::strike_rows {log_q start_ps vdd} {
+    variable rows
+    variable searched
+    set key [list filter $log_q $start_ps]
+    if {![dict exists $searched $key]} {
+        set before [llength $rows]
+        errormap::aim 1 [errormap::charge $log_q] $start_ps $vdd
+        dict set searched $key [lrange $rows $before end]
+    }
+    return [dict get $searched $key]
+}
+
+# Give the first row that lost the 1, or nothing
+proc errormap::losing {struck} {
+    foreach row $struck {
+        if {[dict get $row error]} {return $row}
+    }
+    return {}
+}
+
+# Strike a charge at starts and give those that lost the 1
+proc errormap::losses {log_q starts vdd} {
+    set lost {}
+    foreach start $starts {
+        if {[errormap::losing [errormap::strike_rows $log_q $start $vdd]] ne ""} {lappend lost $start}
+    }
+    return $lost
+}
+
+# Strike a charge at the fine starts around the worst start
+# Starts stay within the bounds. Gives the losing starts in order.
+proc errormap::window {log_q worst_ps bounds vdd} {
+    variable fine_step
+    variable fine_reach
+    lassign $bounds floor top
+    set reach [expr {int(round($fine_reach / $fine_step))}]
+    set starts {}
+    for {set k -$reach} {$k <= $reach} {incr k} {
+        set start [expr {$worst_ps + $k * $fine_step}]
+        if {$start >= $floor && $start <= $top} {lappend starts [format %.1f $start]}
+    }
+    if {$starts eq ""} {error "no fine start around $worst_ps ps lies between $floor and $top ps"}
+    return [errormap::losses $log_q $starts $vdd]
+}
+
+# Tell whether the losing starts are neighbours among the coarse starts and some start keeps the 1
+proc errormap::gathered {lost coarse} {
+    set places [lsort -integer [lmap start $lost {lsearch -exact $coarse $start}]]
+    if {[llength $lost] == [llength $coarse]} {return 0}
+    return [expr {[lindex $places end] - [lindex $places 0] == [llength $places] - 1}]
+}
+
+# Pick the losing start nearest the middle of the losing starts
+proc errormap::middle {lost} {
+    set lost [lsort -real $lost]
+    set centre [expr {([lindex $lost 0] + [lindex $lost end]) / 2.0}]
+    set picked [lindex $lost 0]
+    foreach start $lost {
+        if {abs($start - $centre) < abs($picked - $centre)} {set picked $start}
+    }
+    return $picked
+}
+
+# Give the starts of the narrow cases across the S1 window
+# A pulse starts 10 ps before the edge, in the middle of the window, and 20 ps before the window
+# closes. Each start lies before the close, and a pulse wider than 10 ps from the first start ends
+# after the edge, so every pulse overlaps the window.
+proc errormap::across {window1_ps} {
+    variable narrow_lead
+    variable narrow_margin
+    if {![string is double -strict $window1_ps] || $window1_ps <= $narrow_margin} {
+        error "the S1 window of $window1_ps ps leaves no start $narrow_margin ps before it closes"
+    }
+    return [list [format %.1f [expr {-$narrow_lead}]] [format %.1f [expr {$window1_ps / 2.0}]] \
+        [format %.1f [expr {$window1_ps - $narrow_margin}]]]
+}
+
+# Place 1-to-0 pulses narrower than the separation across the S1 window
+# The charge of each fraction of the separation is sized once with the strike 50 ps before the
+# edge, since the width hardly depends on the start, and the pulse is then struck at each start.
+# A placed pulse as wide as the separation is sized again at its own start. Gives the placed rows,
+# marked as aimed points.
+proc errormap::narrow {separation_ps window1_ps fractions vdd} {
+    variable searched {}
+    if {![string is double -strict $separation_ps] || $separation_ps <= 0} {error "the separation must be a positive width: '$separation_ps'"}
+    if {$fractions eq ""} {error "no fraction of the separation to place"}
+    set starts [errormap::across $window1_ps]
+    set placed {}
+    foreach fraction [lsort -real $fractions] {
+        if {$fraction <= 0 || $fraction >= 1} {error "a fraction of the separation must lie between 0 and 1: '$fraction'"}
+        set target [expr {$fraction * $separation_ps}]
+        set q_fc [dict get [errormap::charge_for errormap::wider $target -50 $vdd] q_fc]
+        foreach start $starts {
+            set row [errormap::aim 1 $q_fc $start $vdd]
+            if {[dict get $row pulse_ps] >= $separation_ps} {
+                set row [errormap::charge_for errormap::wider_from $target $start $vdd]
+            }
+            if {!([dict get $row pulse_ps] < $separation_ps)} {
+                error "the pulse of $fraction of the separation from $start ps is [dict get $row pulse_ps] ps, not narrower than $separation_ps ps"
+            }
+            if {![errormap::overlaps $row $window1_ps]} {
+                error "the pulse of $fraction of the separation aimed at $start ps starts at [dict get $row start_ps] ps and misses the S1 window"
+            }
+            lappend placed [errormap::promote $row]
+        }
+    }
+    return $placed
 }
 
 # Find the latest start after the edge of a 0-to-1 pulse that is stored
@@ -753,8 +981,8 @@ proc errormap::overlaps {row window_ps} {
 }
 
 # Count the figures of a DSFF map
-# Errors are counted over every point at D, searches included. The cases count grid points, and
-# the hidden cases aimed points too, so that neither rests on search steps.
+# Errors are counted over every point at D, searches included. The cases count grid and aimed
+# points, so that neither rests on search steps.
 proc errormap::counts {rows separation_ps tau_max_ps window1_ps} {
     set counts [dict create errors_1to0_narrow 0 errors_1to0_tau_max 0 cases_narrow 0 cases_hidden 0 errors_0to1 0]
     foreach row $rows {
@@ -768,7 +996,7 @@ proc errormap::counts {rows separation_ps tau_max_ps window1_ps} {
         }
         if {$pulse < $separation_ps && $error} {dict incr counts errors_1to0_narrow}
         if {$pulse < $tau_max_ps && $error} {dict incr counts errors_1to0_tau_max}
-        if {$kind eq "grid" && $pulse < $separation_ps && [errormap::overlaps $row $window1_ps]} {
+        if {$kind ne "search" && $pulse < $separation_ps && [errormap::overlaps $row $window1_ps]} {
             dict incr counts cases_narrow
         }
         if {$kind ne "search" && $pulse > 0 && $pulse < $tau_max_ps && [dict get $row hidden] eq "1"} {

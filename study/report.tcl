@@ -234,7 +234,8 @@ proc report::text {target maps commit tau_ps tau_max_ps} {
     if {$rows eq ""} {
         lappend lines "The searches run in the bench dsff_set under ``make``, and this run has none." ""
     } else {
-        lappend lines "filter_edge_ps is the widest 1-to-0 pulse at D that still stores the 1 from every start, 10 ps apart, between the edge and the latest start that hides D from S1.\
+        lappend lines "filter_edge_ps is the widest 1-to-0 pulse at D that still stores the 1 from every start searched, taken as the narrowest pulse of the largest charge that kept it.\
+            The starts lie 10 ps apart between the edge and the latest start that hides D from S1, and 2 ps apart within 4 ps of the start where the 1 is first lost.\
             exposure_0to1_ps is the latest start after the edge at which a 0-to-1 pulse of 100 fC at D is stored.\
             separation_ps is the delay from CLK to CLKD at half swing.\
             A figure is not found where its search found no boundary." ""

@@ -52,11 +52,19 @@ proc run {task} {
                 }
                 if {[dict get $task filter]} {
                     lassign [errormap::filter_edge [dict get $row start_ps] [dict get $late first] \
-                        [dict get $row q_fc] $vdd] kept lost
+                        [dict get $row q_fc] $vdd] kept lost at_worst
                     dict set result filter_edge_ps [dict get $kept pulse_ps]
                     dict set result filter_lost_ps [dict get $lost pulse_ps]
+                    dict set result filter_start_ps [dict get $lost start_ps]
+                    dict set result filter_kept $at_worst
+                    dict set result filter_lost $lost
                 }
             }
+        }
+        narrow {
+            set placed [errormap::narrow [dict get $task separation_ps] [dict get $task window1_ps] \
+                [dict get $task fractions] $vdd]
+            dict set result narrow $placed
         }
         exposure {
             set found [errormap::exposure [dict get $task q_fc] $vdd]

@@ -187,6 +187,18 @@ test errormap-count-window-edge {a pulse ending 1 ps after the edge is} -body {
     dict get [errormap::counts [list [row start_ps -149.0]] 233 200 239] cases_narrow
 } -result 1
 
+test errormap-count-aimed-under {an aimed pulse 1 ps under the separation is a case} -body {
+    dict get [errormap::counts [list [row pulse_ps 232.0 kind aimed]] 233 200 239] cases_narrow
+} -result 1
+
+test errormap-count-aimed-over {an aimed pulse 1 ps over it is not} -body {
+    dict get [errormap::counts [list [row pulse_ps 234.0 kind aimed]] 233 200 239] cases_narrow
+} -result 0
+
+test errormap-count-cases-search {a search step is not a case} -body {
+    dict get [errormap::counts [list [row pulse_ps 150.0 kind search]] 233 200 239] cases_narrow
+} -result 0
+
 test errormap-count-hidden-kinds {hidden grid and aimed points count, search steps do not} -body {
     set rows [list [row hidden 1] [row hidden 1 kind aimed] [row hidden 1 kind search] [row hidden 1 pulse_ps 0.0 start_ps ""]]
     dict get [errormap::counts $rows 233 200 239] cases_hidden
@@ -282,15 +294,19 @@ test errormap-bisect-same {ends with the same outcome give nothing} -body {
 } -result {}
 
 # Searches on a model of the flip-flop
-# The pulse at D starts 10 ps after the strike and is 100 ln(q / 10 fC) ps wide. A pulse hides D
-# from S1 from a start of -40 ps to 70 ps if it is 130 ps wide or more, a hidden 1 is lost when
-# the pulse ends after 450 ps, and a 0-to-1 pulse is stored when it starts before 430 ps. With
-# early_loss set, a hidden 1 is lost only by pulses wider than 300 ps that start before 10 ps.
+# The pulse at D starts 10 ps after the strike and is 100 ln(q / 10 fC) ps wide, plus slope ps
+# for each ps of start. A pulse hides D from S1 from a start of -40 ps to 70 ps if it is 130 ps
+# wide or more, a hidden 1 is lost when the pulse ends after 450 ps, and a 0-to-1 pulse is stored
+# when it starts before 430 ps. With early_loss set, a hidden 1 is lost only by pulses wider than
+# 300 ps that start before 10 ps, and with loss set, where that lambda of the start and the width
+# gives 1.
 proc model_point {stored q_fc t0_ps vdd kind} {
     set start [expr {$t0_ps + 10.0}]
-    set width [expr {$q_fc > 10 ? 100 * log($q_fc / 10.0) : 0.0}]
+    set width [expr {$q_fc > 10 ? 100 * log($q_fc / 10.0) + $::slope * $start : 0.0}]
     set hidden [expr {$width >= 130 && $start >= -40 && $start <= 70}]
-    if {$stored && $::early_loss} {
+    if {$stored && $::loss ne ""} {
+        set error [expr {$hidden && [apply $::loss $start $width]}]
+    } elseif {$stored && $::early_loss} {
         set error [expr {$hidden && $start < 10 && $width > 300}]
     } elseif {$stored} {
         set error [expr {$hidden && $start + $width > 450}]
@@ -304,6 +320,8 @@ proc model_point {stored q_fc t0_ps vdd kind} {
 }
 
 set early_loss 0
+set loss {}
+set slope 0
 
 proc with_model {script} {
     rename errormap::point real_point
@@ -350,7 +368,7 @@ test errormap-search-none {a target that never hides gives nothing} -body {
 test errormap-search-filter {the filter edge is the widest pulse that keeps the 1} -body {
     with_model {
         lassign [errormap::filter_edge 70 -40 71 1.8] kept lost
-        list [expr {[dict get $kept pulse_ps] <= 385 && [dict get $lost pulse_ps] > 385}] \
+        list [expr {[dict get $kept pulse_ps] <= 385 && [dict get $lost pulse_ps] >= 385}] \
             [expr {[dict get $lost pulse_ps] - [dict get $kept pulse_ps] < 2}]
     }
 } -result {1 1}
@@ -360,11 +378,129 @@ test errormap-search-filter-early {a loss only near the edge is found by the sca
     with_model {
         lassign [errormap::filter_edge 70 -40 71 1.8] kept lost
         set ::early_loss 0
-        list [expr {[dict get $kept pulse_ps] <= 300 && [dict get $lost pulse_ps] > 300}] [dict get $lost start_ps]
+        list [expr {[dict get $kept pulse_ps] <= 300 && [dict get $lost pulse_ps] > 300}] [expr {[dict get $lost start_ps] < 10}]
     }
 } -cleanup {
     set ::early_loss 0
-} -result {1 5.0}
+} -result {1 1}
+
+# Give the rows of one charge that a search simulated
+proc rows_of {q_fc} {
+    set found {}
+    foreach row $errormap::rows {
+        if {[dict get $row q_fc] eq $q_fc} {lappend found $row}
+    }
+    return $found
+}
+
+# The loss has its deepest point at a start of 20.6 ps. A pulse of 320 ps loses the 1 from starts
+# of 19 to 22 ps but keeps it at the coarse starts of 15 and 25 ps, where only pulses wider than
+# 344 ps lose it.
+test errormap-search-filter-between {a loss between two coarse starts that keep the 1 is found} -body {
+    set ::loss {{start width} {expr {$width > 300 + 10 * abs($start - 20.6)}}}
+    with_model {
+        lassign [errormap::filter_edge 70 -40 71 1.8] kept lost worst
+        set stored 1
+        foreach row [rows_of [dict get $kept q_fc]] {
+            if {[dict get $row error]} {set stored 0}
+        }
+        puts "    kept [dict get $kept pulse_ps] ps, lost [dict get $lost pulse_ps] ps from [dict get $lost start_ps] ps, [llength $errormap::rows] runs"
+        list [expr {[dict get $kept pulse_ps] < 310}] [expr {abs([dict get $lost start_ps] - 20.6) <= 1}] $stored \
+            [dict get $lost error] [dict get $worst error] [expr {[dict get $worst start_ps] == [dict get $lost start_ps]}]
+    }
+} -cleanup {
+    set ::loss {}
+} -result {1 1 1 1 0 1}
+
+test errormap-search-filter-two-apart {a charge that loses at starts 2 ps either side of one that keeps loses} -body {
+    set ::loss {{start width} {expr {$width > 300 + 10 * abs($start - 20.6) && round($start) != 21}}}
+    with_model {
+        lassign [errormap::filter_edge 70 -40 71 1.8] kept lost
+        list [expr {[dict get $kept pulse_ps] < 330}] [expr {round([dict get $lost start_ps]) != 21}]
+    }
+} -cleanup {
+    set ::loss {}
+} -result {1 1}
+
+test errormap-search-filter-narrowest-rising {the filter edge is the narrowest pulse of the kept charge, wider at later starts} -body {
+    set ::slope 0.05
+    with_model {
+        set kept [lindex [errormap::filter_edge 70 -40 71 1.8] 0]
+        set widths {}
+        foreach row [rows_of [dict get $kept q_fc]] {lappend widths [dict get $row pulse_ps]}
+        set widths [lsort -real $widths]
+        list [expr {[lindex $widths 0] < [lindex $widths end]}] [expr {[dict get $kept pulse_ps] == [lindex $widths 0]}]
+    }
+} -cleanup {
+    set ::slope 0
+} -result {1 1}
+
+test errormap-search-filter-narrowest-falling {the same with pulses narrower at later starts} -body {
+    set ::slope -0.05
+    with_model {
+        set kept [lindex [errormap::filter_edge 70 -40 71 1.8] 0]
+        set widths {}
+        foreach row [rows_of [dict get $kept q_fc]] {lappend widths [dict get $row pulse_ps]}
+        set widths [lsort -real $widths]
+        list [expr {[lindex $widths 0] < [lindex $widths end]}] [expr {[dict get $kept pulse_ps] == [lindex $widths 0]}]
+    }
+} -cleanup {
+    set ::slope 0
+} -result {1 1}
+
+# Narrow cases
+test errormap-narrow-across {the starts across the S1 window all lie before it closes} -body {
+    set starts [errormap::across 239]
+    list $starts [expr {[lindex $starts end] < 239}]
+} -result {{-10.0 119.5 219.0} 1}
+
+test errormap-narrow-short-window {an S1 window too short for the late start fails} -body {
+    errormap::across 15
+} -returnCodes error -match glob -result {*leaves no start*}
+
+test errormap-narrow-placed {each fraction of the separation is placed at three starts, narrower than it and overlapping the S1 window} -body {
+    with_model {
+        set placed [errormap::narrow 233 239 {0.5 0.75 0.95} 1.8]
+        set good 0
+        foreach row $placed {
+            if {[dict get $row pulse_ps] < 233 && [errormap::overlaps $row 239] && [dict get $row kind] eq "aimed" \
+                && [lsearch -exact $errormap::rows $row] >= 0} {incr good}
+        }
+        set widest [lindex [lsort -real [lmap row $placed {dict get $row pulse_ps}]] end]
+        list [llength $placed] $good [expr {$widest > 0.94 * 233}]
+    }
+} -result {9 9 1}
+
+test errormap-narrow-resized {a placed pulse as wide as the separation is sized again at its start} -body {
+    set ::slope 0.1
+    with_model {
+        set placed [errormap::narrow 233 239 {0.95} 1.8]
+        set widths [lmap row $placed {dict get $row pulse_ps}]
+        set charges [lsort -unique [lmap row $placed {dict get $row q_fc}]]
+        list [llength $placed] [expr {[lindex [lsort -real $widths] end] < 233}] [expr {[llength $charges] > 1}]
+    }
+} -cleanup {
+    set ::slope 0
+} -result {3 1 1}
+
+test errormap-narrow-fraction-one {a fraction of 1 is not narrower than the separation and fails} -body {
+    with_model {errormap::narrow 233 239 {0.5 1.0} 1.8}
+} -returnCodes error -match glob -result {*between 0 and 1*}
+
+test errormap-narrow-garbled {a garbled separation fails} -body {
+    with_model {errormap::narrow x 239 {0.5} 1.8}
+} -returnCodes error -match glob -result {*positive width*}
+
+test errormap-narrow-count {the aimed points bring a grid of fewer than 8 narrow cases up to the row} -body {
+    with_model {
+        set grid [list [row pulse_ps 150.0 start_ps 10.0] [row pulse_ps 200.0 start_ps -100.0] [row pulse_ps 220.0 start_ps 230.0] \
+            [row pulse_ps 240.0 start_ps 10.0] [row pulse_ps 150.0 start_ps 300.0]]
+        set before [dict get [errormap::counts $grid 233 200 239] cases_narrow]
+        errormap::narrow 233 239 {0.5 0.75 0.95} 1.8
+        set after [dict get [errormap::counts [concat $grid $errormap::rows] 233 200 239] cases_narrow]
+        list $before $after
+    }
+} -result {3 12}
 
 test errormap-search-exposure {the 0-to-1 exposure is the latest start that is stored} -body {
     with_model {
