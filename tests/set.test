@@ -99,7 +99,8 @@ foreach {name point} $points {
 }
 
 # Run the same points in a deck of their own
-proc separate_point {name stored q_fc} {
+# strike_ps counts from the measured edge at 2.5 ns.
+proc separate_point {name stored q_fc {strike_ps 0}} {
     global scratch header extracted
     set first [expr {$stored ? "1.8" : "0"}]
     set second [expr {$stored ? "0" : "1.8"}]
@@ -107,7 +108,7 @@ proc separate_point {name stored q_fc} {
     set to [expr {$stored ? "0" : "d"}]
     set output [run_case point.spice separate_$name [list @HEADER@ $header @DSFF@ [file join $extracted gs_dsff_1.spice] \
         @INVERTER@ [file join $extracted gs_inv_1.spice] @A_FIRST@ $first @A_STORED@ $second \
-        @FROM@ $from @TO@ $to @CHARGE@ ${q_fc}f @STRIKE_TIME@ 2.5n \
+        @FROM@ $from @TO@ $to @CHARGE@ ${q_fc}f @STRIKE_TIME@ [expr {2500 + $strike_ps}]p \
         @ENTER@ [expr {$stored ? "fall" : "rise"}] @LEAVE@ [expr {$stored ? "rise" : "fall"}]]]
     return [dict create width [printed $output point_width] q [printed $output point_q]]
 }
@@ -141,6 +142,29 @@ test set-point-error-0to1 {the same for a 0-to-1 point, which is stored} -body {
     puts "    Q before the next edge: bench [dict get $engine zero q_v] V, separate deck [format %.4f $q] V"
     list [expr {abs([dict get $engine zero q_v] - $q) < 0.05}] [dict get $engine zero error] [expr {$q > 0.18}]
 } -result {1 1 1}
+
+# Strike the filter edge of the bench in a deck of its own
+# These are the charges of filter_edge_ps from signoff sim of dsff_set at tt on this release, both
+# struck 21.6 ps after the edge, so that the pulse at D starts at the worst start of the search,
+# 23.2 ps after it.
+set filter_edge {kept 1479.314 lost 1483.325 t0_ps 21.6}
+foreach {name factor} {kept 1.0 lost 1.0 below 0.98 above 1.02} {
+    set charge [dict get $filter_edge [expr {$name in {kept below} ? "kept" : "lost"}]]
+    set charge [format %.3f [expr {$factor * $charge}]]
+    puts "  separate deck filter edge $name: $charge fC at [dict get $filter_edge t0_ps] ps"
+    set filter($name) [separate_point filter_$name 1 $charge [dict get $filter_edge t0_ps]]
+}
+
+test set-filter-edge-separate {a separate deck stores the 1 with the kept charge of the filter edge and loses it with the lost charge} -body {
+    puts "    Q: [format %.4f [dict get $filter(kept) q]] V with the kept charge, [format %.4f [dict get $filter(lost) q]] V with the lost charge"
+    list [expr {[dict get $filter(kept) q] > 1.62}] [expr {[dict get $filter(lost) q] < 1.62}]
+} -result {1 1}
+
+test set-filter-edge-separate-bracket {it stores the 1 with 2% less than the kept charge and loses it with 2% more than the lost charge} -body {
+    puts "    Q: [format %.4f [dict get $filter(below) q]] V with 2% less, [format %.4f [dict get $filter(above) q]] V with 2% more"
+    puts "    widths: [format %.1f [dict get $filter(below) width]] ps and [format %.1f [dict get $filter(above) width]] ps"
+    list [expr {[dict get $filter(below) q] > 1.62}] [expr {[dict get $filter(above) q] < 1.62}]
+} -result {1 1}
 
 # Run one task file in a worker and give its output
 proc worker_run {name fields} {
@@ -202,9 +226,6 @@ proc planted_map {patch tasks} {
 
     set files {}
     foreach {label fields} $tasks {
-        if {[dict exists $fields separation_share]} {
-            dict set fields target_ps [expr {[dict get $fields separation_share] * [dict get $windows separation_ps]}]
-        }
         set folder [file join $scratch $name $label]
         file mkdir $folder
         set path [file join $folder task.txt]
@@ -214,23 +235,47 @@ proc planted_map {patch tasks} {
         close $handle
         lappend files $path
     }
-    set failed [errormap::pool $files 8 $say]
+    set failed [errormap::pool $files [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc] $say]
     if {$failed ne ""} {error "tasks of $name failed: $failed"}
 
     set rows {}
-    foreach path $files {lappend rows {*}[errormap::read_csv [file join [file dirname $path] rows.csv]]}
+    set runs 0
+    foreach path $files {
+        lappend rows {*}[errormap::read_csv [file join [file dirname $path] rows.csv]]
+        set handle [open [file join [file dirname $path] result.txt]]
+        incr runs [dict get [read $handle] runs]
+        close $handle
+    }
+    puts "    $name: [expr {$runs + 1}] ngspice runs"
     return [list $windows $rows]
 }
 
-# Give the grid of stored 1s as task fields
-proc grid_tasks {} {
-    set tasks {}
-    foreach q_fc {0 20 40 60 80 100} {
-        set points {}
-        for {set k 0} {$k < 16} {incr k} {lappend points [list 1 $q_fc [expr {-875 + 125 * $k}]]}
-        lappend tasks grid$q_fc [dict create kind grid points $points]
+# Give the grid points of stored 1s near the edge as a task
+# Only the strike times from -reach to reach ps of the bench's grid are taken.
+proc grid_task {reach} {
+    set points {}
+    foreach q_fc {20 40 60 80 100} {
+        for {set k 0} {$k < 16} {incr k} {
+            set t0_ps [expr {-875 + 125 * $k}]
+            if {abs($t0_ps) <= $reach} {lappend points [list 1 $q_fc $t0_ps]}
+        }
     }
-    return $tasks
+    return [list grid [dict create kind grid points $points]]
+}
+
+# Check that the grid points left out could not have counted
+# A pulse from a strike at the first time left out before the edge ends before it if its delay and
+# width add up to less than that time, and one from the first time left out after the edge starts
+# after the S1 window has closed.
+proc left_out {result reach widest_ps} {
+    lassign $result windows rows
+    set first [expr {$reach + 125}]
+    set delay 0
+    foreach row $rows {
+        if {[dict get $row start_ps] ne ""} {set delay [expr {max($delay, [dict get $row start_ps] - [dict get $row t0_ps])}]}
+    }
+    puts "    longest delay from strike to pulse [format %.1f $delay] ps, widest counted pulse $widest_ps ps, S1 window [dict get $windows window1_ps] ps"
+    return [expr {$delay + $widest_ps < $first && [dict get $windows window1_ps] < $first}]
 }
 
 # Count a planted map
@@ -241,30 +286,35 @@ proc planted_counts {result} {
     return [errormap::counts $rows $separation 200 [dict get $windows window1_ps]]
 }
 
+# A pulse of 40 fC struck at the edge hides D from S1 at tt, so with S2 cut off it loses the 1.
 test set-planted-s2-cut {with S2 cut off, a pulse narrower than the separation that hides D from S1 loses the 1} -body {
-    set counts [planted_counts [planted_map dsff_s2_cut.patch \
-        [list aimed [dict create kind aimed separation_share 0.95 step_ps 30 filter 0]]]]
+    set counts [planted_counts [planted_map dsff_s2_cut.patch [list grid [dict create kind grid points {{1 40 0}}]]]]
     puts "    $counts"
     list [expr {[dict get $counts errors_1to0_narrow] > [bench::limit $root dsff_no_1to0_within_separation max]}] \
         [expr {[dict get $counts errors_1to0_tau_max] > [bench::limit $root dsff_no_1to0_within_tau_max max]}]
 } -result {1 1}
 
+# The copy's separation is about 100 ps, so only strikes 125 ps either side of the edge can give a
+# narrow case, and the test checks that the others could not.
 test set-planted-short-chain-cases {with ID2 shortened, the grid holds fewer narrow cases than the row asks} -body {
-    set counts [planted_counts [planted_map dsff_short_chain.patch [grid_tasks]]]
+    set result [planted_map dsff_short_chain.patch [grid_task 125]]
+    set counts [planted_counts $result]
     puts "    $counts"
-    expr {[dict get $counts cases_narrow] < [bench::limit $root dsff_set_cases min]}
-} -result 1
+    list [expr {[dict get $counts cases_narrow] < [bench::limit $root dsff_set_cases min]}] \
+        [left_out $result 125 [dict get [lindex $result 0] separation_ps]]
+} -result {1 1}
 
 test set-planted-long-window {with a longer S1 window, no pulse under tau_max_ps hides D from S1 at tt} -body {
-    set tasks [list {*}[grid_tasks] tau [dict create kind aimed target_ps 196 early_ps 120 widest_ps 190 step_ps 10 filter 0]]
-    set counts [planted_counts [planted_map dsff_long_s1_window.patch $tasks]]
+    set tasks [list {*}[grid_task 250] tau [dict create kind aimed target_ps 196 early_ps 120 widest_ps 190 step_ps 10 filter 0]]
+    set result [planted_map dsff_long_s1_window.patch $tasks]
+    set counts [planted_counts $result]
     puts "    $counts"
-    expr {[dict get $counts cases_hidden] < [bench::limit $root dsff_set_hidden min]}
-} -result 1
+    list [expr {[dict get $counts cases_hidden] < [bench::limit $root dsff_set_hidden min]}] [left_out $result 250 200]
+} -result {1 1}
 
 test set-planted-mild-chain {a separation of about 150 ps loses a 1 under a pulse narrower than tau_max_ps at tt} -body {
     set counts [planted_counts [planted_map dsff_short_chain_mild.patch \
-        [list tau [dict create kind aimed target_ps 196 early_ps 120 widest_ps 190 step_ps 10 filter 0]]]]
+        [list tau [dict create kind aimed target_ps 196 step_ps 10 filter 0]]]]
     puts "    $counts"
     expr {[dict get $counts errors_1to0_tau_max] > 0}
 } -result 1
