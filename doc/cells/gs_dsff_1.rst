@@ -205,28 +205,39 @@ The bench ``dsff_set`` drives D from gs_inv_1 and injects the collected-charge c
 
 Each point is a transient with a 2 ns clock of 50% duty. The first edge stores the opposite value, D takes the stored value as CLK falls, and the strike falls within one period around the second edge. Q is read 50 ps before the third edge, since after a pulse that hides D from S1, Q can fall and recover late in the high phase. Before the grid, the bench checks with no strike that the cell stores 1, 0 and 1 at this period, and measures the separation and the S1 window for its own counts. The grid is 6 charges (0 to 100 fC) by 16 strike times (every 125 ps from 875 ps before the edge) for each stored value.
 
-Searches add aimed points. The charge of a pulse just under tau_max_ps (196 ps) is found by bisection, the starts of that pulse are scanned in 10 ps steps for those that hide D from S1 (X still above half swing when CLKB falls), and the latest hiding start is bisected to 1 ps. A pulse of about 0.6 times tau_max_ps is placed at its earliest hiding start in the same way. Where no start hides it, the target is widened in 10 ps steps, and at tt the narrowest pulse that hid was 130 ps. A pulse of 0.95 times the separation is placed at its latest hiding start. The filter edge is the widest 1-to-0 pulse that still stores the 1, by bisection on the charge. Each trial charge is struck at starts 10 ps apart, from just before the latest hiding start down to the edge, because near the latest hiding start X is left at about half swing and the keeper nfet completes the discharge once CLKD rises. The worst start lies near the edge, where S1 sees no D at all. The 0-to-1 exposure is the latest start after the edge at which a 100 fC pulse is still stored, by bisection.
+Searches add aimed points. The charge of a pulse just under tau_max_ps (196 ps) is found by bisection, the starts of that pulse are scanned in 10 ps steps for those that hide D from S1 (X still above half swing when CLKB falls), and the latest hiding start is bisected to 1 ps. A pulse of about 0.6 times tau_max_ps is placed at its earliest hiding start in the same way. Where no start hides it, the target is widened in 10 ps steps, and at tt the narrowest pulse that hid was 130 ps. A pulse of 0.95 times the separation is placed at its latest hiding start. The 0-to-1 exposure is the latest start after the edge at which a 100 fC pulse is still stored, by bisection.
+
+Pulses of 0.5, 0.75 and 0.95 times the separation are placed across the S1 window. Each starts 10 ps before the edge, in the middle of the window, and 20 ps before the window closes, so that every one overlaps the window. The charge of each fraction is found once by bisection on the width with the strike 50 ps before the edge, since the width changes by only a few ps with the start. A placed pulse that comes out as wide as the separation is sized again at its own start, and the bench fails if a placed pulse is still not narrower than the separation or misses the window. At tt the nine pulses are 116.8 to 224.1 ps wide, and at ss 194.4 to 371.4 ps. They count in cases_narrow with the grid and the other aimed points, so that the row no longer rests on where the grid lands.
+
+The filter edge is the widest 1-to-0 pulse that still stores the 1. Near the latest hiding start, S1 has pulled X part of the way down before the pulse, and the keeper nfet completes the discharge once CLKD rises, so the 1 is stored at any width. An earlier start ends the pulse sooner in the S2 window. The worst start lies between the two. Within 2% of the kept charge, the starts that lose the 1 lie 21 to 28 ps after the edge at tt and 53 to 61 ps after it at ss. The loss is not monotonic in the start. At tt, 1491.4 fC loses the 1 from starts of 21.3 and 23.2 ps and keeps it from 25.2 ps, so the start is scanned rather than bisected.
+
+The search strikes coarse starts 10 ps apart, from 5 ps before the latest hiding start down to the edge, and raises the charge 4 times a step until one of them loses the 1. The bracket is halved until the coarse starts that lose are neighbours. A bisection on the charge then strikes each trial charge at five starts 2 ps apart around the worst start, and the worst start moves to the middle of the starts that lost, so that the window follows the loss as it narrows. Finally the kept charge is struck at every coarse start too, and a loss there would move the window and resume the bisection. filter_edge_ps is the narrowest pulse of the kept charge over all the starts at which it was struck, and filter_start_ps is the start at which the lost charge, within 0.5% of the kept one, lost the 1. The 1 is therefore stored from every coarse start and from every start within 4 ps of the worst start, 2 ps apart. A loss confined to less than 2 ps of start, or one more than 4 ps from the worst start that falls between two coarse starts, would not be seen.
 
 ===========================  ========  ========  ===========================================
 figure                       tt        ss        row
 ===========================  ========  ========  ===========================================
 errors_1to0_narrow           0         0         at most 0
 errors_1to0_tau_max          0         0         at most 0
-cases_narrow                 9         26        at least 8
-cases_hidden                 3         0         at least 2, open at ss
+cases_narrow                 21        36        at least 8
+cases_hidden                 4         0         at least 2, open at ss
 errors_0to1                  14        27        reported
-filter_edge_ps               401.4     559.6
+filter_edge_ps               399.8     559.2
+filter_start_ps              23.2      56.9
 exposure_0to1_ps             434.2     750.5
 separation_ps (this bench)   234.3     389.1
 ===========================  ========  ========  ===========================================
 
-These figures come from ``signoff sim signoff/gatedsampling.toml dsff_set sdff_set dfxtp_set`` under ``make`` at each corner, on the extracted netlists of this release. The bench writes every point, grid, aimed and search alike, to ``errormap.csv`` in its run folder. Errors are counted over every point at D, while the case counts take grid and aimed points only.
+These figures come from ``signoff sim signoff/gatedsampling.toml dsff_set --corner tt`` and ``--corner ss`` on the extracted netlists of this release, each run on three cores with ``taskset -c 0-2``. The bench writes every point, grid, aimed and search alike, to ``errormap.csv`` in its run folder. Errors are counted over every point at D, while the case counts take grid and aimed points only. At tt, cases_narrow holds 9 grid points, the 9 narrow pulses and the three pulses of the tau_max_ps and separation searches. At ss it holds 26 grid points, the 9 narrow pulses and the pulse of the separation search. The narrow pulse of 0.75 times the separation that starts before the edge at tt hides D from S1 and adds one to cases_hidden.
 
-The filter reaches well past the separation, by 167 ps at tt and 171 ps at ss, because S2 still stores the 1 for a pulse that ends early enough in the S2 window. That margin is wider than window 2 less both holds (57 ps and 119 ps), since the worst pulse starts at the edge, where S1 never sees D, so no S1 hold is spent. At ss the S1 window of 423 ps leaves D high for longer than the S1 hold around any pulse under tau_max_ps, so no such pulse hides D from S1. S1 then filters them alone, cases_hidden is 0, and the row stays open in ``signoff/pending``. Scans at ss found no hiding pulse of 260 ps, while pulses of 290 ps hide. The same grid at tt gives 3 errors under tau_max_ps for gs_sdff_1 (``sdff_set``) and 3 for sky130_fd_sc_hd__dfxtp_1 (``dfxtp_set``). The SET study in ``doc/study/set.rst`` gives the maps.
+The filter reaches well past the separation, by 166 ps at tt and 170 ps at ss, because S2 still stores the 1 for a pulse that ends early enough in the S2 window. That margin is wider than window 2 less both holds (57 ps and 119 ps), since at the worst start S1 has barely begun to pull X down, so little of the S1 hold is spent. At ss the kept charge is 13.4 pC, and the losing pulses there do not hide D from S1 by the bench's own measure. In a scratch run of the bench's deck with the lost charge, not kept, D falls to about −25 V and CLKB falls about 60 ps after the edge instead of at the close of the S1 window. The figure at ss is therefore set by that swing of D rather than by S2. At ss the S1 window of 423 ps leaves D high for longer than the S1 hold around any pulse under tau_max_ps, so no such pulse hides D from S1. S1 then filters them alone, cases_hidden is 0, and the row stays open in ``signoff/pending``. Scans at ss found no hiding pulse of 260 ps, while pulses of 290 ps hide. The same grid at tt gives 3 errors under tau_max_ps for gs_sdff_1 (``sdff_set``) and 3 for sky130_fd_sc_hd__dfxtp_1 (``dfxtp_set``), from ``signoff sim signoff/gatedsampling.toml dsff_set sdff_set dfxtp_set`` under ``make``. The SET study in ``doc/study/set.rst`` gives the maps.
 
-The bench took 625 runs at tt and 606 at ss, most of them in the searches. It splits them over the machine's cores, one ngspice process in pipe mode and one run folder a worker, each worker running up to 32 grid points or one search.
+The bench took 582 runs at tt and 578 at ss. The grid takes 198 of them and the check one. The search of the pulse under tau_max_ps took 148 at tt and 76 at ss, the pulse of 0.95 times the separation 54 and 74, the narrow pulses 38 and 44, the filter edge 129 and 171, and the exposure 14 at both. Of the filter edge's runs, 54 at tt and 78 at ss find the latest hiding start of the pulse as wide as the S1 window that the search starts from. The bench splits the runs over the cores that it may use, one ngspice process in pipe mode and one run folder a worker, each worker running up to 32 grid points or one search. It takes as many workers as ``nproc`` counts, so ``taskset`` limits them.
 
-``tests/errormap.test`` checks the pulse measurement, the counts 1 ps either side of each limit, the map files, and the searches on a model of the cell. ``tests/set.test`` integrates the strike current in ngspice (60 fC within 1%, with its peak at t0 plus tau/2), and repeats one point of each polarity in a separate deck that ngspice's own measures read (the pulse within 2 ps, Q within 50 mV, and the same outcome). It also runs the bench's tasks on three planted copies at tt. With S2 cut off, errors_1to0_narrow is 32 and errors_1to0_tau_max 2. With the tied nfet of ID2 removed, cases_narrow falls to 0. With the tied nfet of the S1 closing chain at L = 2.0 um (``dsff_long_s1_window.patch``), the S1 window grows to 297 ps and cases_hidden falls to 0. A fourth copy, with a separation of 152.7 ps, is expected to lose a 1 and does not, and that test is a listed miss.
+``tests/errormap.test`` checks the pulse measurement, the counts 1 ps either side of each limit, the map files, and the searches on a model of the cell. On the model, a loss that lies between two coarse starts that keep the 1 is found, a charge that keeps the 1 at a start 2 ps between two that lose it is taken as lost, and filter_edge_ps is the narrowest pulse of the kept charge with pulses widening and narrowing with the start. The narrow pulses are placed narrower than the separation and across the S1 window, a placed pulse as wide as the separation is sized again, and a fraction of 1 or a garbled separation fails. A grid with 3 narrow cases reaches 12 with the aimed points.
+
+``tests/set.test`` integrates the strike current in ngspice (60 fC within 1%, with its peak at t0 plus tau/2), and repeats one point of each polarity in a separate deck that ngspice's own measures read (the pulse within 2 ps, Q within 50 mV, and the same outcome). It strikes the filter edge of the tt run, 1479.314 fC kept and 1483.325 fC lost, both 21.6 ps after the edge, in the same separate deck. That deck steps by 0.5 ps, and it loses the 1 with both charges, so the test is a listed miss. The bench steps by 10 ps, which moves the edge up by about 0.5% in charge, or 0.4 ps in width. In scratch runs of the bench's own deck at this start, not kept, the edge lies between 1472 and 1475 fC with a 0.5 ps step and between 1470 and 1475 fC with a 5 ps step, while a 5 ps step costs about a fifth more time a run. With 2% less than the kept charge the separate deck stores the 1, and with 2% more than the lost charge it loses it.
+
+The same file runs the bench's tasks on planted copies at tt, each on the fewest points that show its case. With S2 cut off, one pulse of 40 fC struck at the edge hides D from S1 and loses the 1, so errors_1to0_narrow and errors_1to0_tau_max are both 1. With the tied nfet of ID2 removed, the separation falls to 103.8 ps, and the grid points within 125 ps of the edge hold no narrow case. The test checks that no other grid point could hold one, from the longest delay from strike to pulse (28.0 ps) and the S1 window (246.0 ps). On that copy the row ``dsff_set_cases`` now rests on the aimed points alone. With the tied nfet of the S1 closing chain at L = 2.0 um (``dsff_long_s1_window.patch``), the S1 window grows to 297 ps and cases_hidden falls to 0, over the search of the pulse under tau_max_ps and the grid points within 250 ps of the edge. A fourth copy, with a separation of 152.7 ps, is expected to lose a 1 under the latest hiding pulse under tau_max_ps and does not, and that test is a listed miss.
 
 Faults
 ------
@@ -246,7 +257,7 @@ dsff_short_chain_set          the same patch                        not by dsff_
 
 The figures in the last column come from the fault runs of the sign-off run of this release. Without the keeper nfet, X still stays low through the 10 us of ``dsff_x_low`` (2.2% of VDD at ss), because the two off precharge pfets in series leak less into X than the off samplers leak out. That fault stays open in ``signoff/pending``, and the strike row shows what the keeper nfet is for.
 
-Without its tied nfet, ID2 gives a separation of 101.3 ps at tt and 144.0 ps at ss, but the filter edge of that copy is still 270.2 ps and 454.4 ps, so no pulse under tau_max_ps loses the 1 and the SET row cannot catch the patch. These figures come from the fault runs of the sign-off run. A patch with a separation of 152.7 ps at tt (tied nfet at L = 0.39 um) filters up to 316.6 ps in ``signoff sim`` of ``dsff_set`` on a drawn copy. The SET row catches a broken S2 instead, which ``tests/set.test`` shows with S2 cut off.
+Without its tied nfet, ID2 gives a separation of 101.3 ps at tt and 144.0 ps at ss, but the filter edge of that copy is still 270.2 ps and 454.4 ps, so no pulse under tau_max_ps loses the 1 and the SET row cannot catch the patch. These figures come from the fault runs of the sign-off run, with the earlier filter-edge search that struck starts 10 ps apart. ``signoff sim`` of ``dsff_set`` at tt on a drawn copy, with the search of this release, gives a separation of 103.8 ps and a filter edge of 269.2 ps, lost from a start 21.7 ps after the edge. A patch with a separation of 152.7 ps at tt (tied nfet at L = 0.39 um) filters up to 315.0 ps in the same run on its drawn copy, lost from a start 24.2 ps after the edge. Both copies reach cases_narrow 9 from the aimed narrow pulses alone. The SET row catches a broken S2 instead, which ``tests/set.test`` shows with S2 cut off.
 
 Layout
 ------
