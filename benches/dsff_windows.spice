@@ -1,12 +1,13 @@
-gs_dsff_1 separation, windows, hold, captures and contention
+gs_dsff_1 separation, windows, holds, captures and contention
 
 * Supply, clock and data
-* CLK crosses half swing at 1.02 ns and falls at 2.56 ns. D starts at drise and stays high until
-* dfall, both measured from the CLK edge. dlevel = 0 holds D low.
-.param dlevel=0 drise=-600p dfall=400p
+* CLK rises at edge, crosses half swing 20 ps later and falls 1.54 ns after edge. D starts at drise
+* and stays high until dfall, both measured from the CLK edge. dlevel = 0 holds D low. With first = 1,
+* a first CLK pulse from 100 ps to 800 ps stores the level stored, which D keeps until dset.
+.param dlevel=0 drise=-600p dfall=400p edge=1n first=0 stored=0 dset=100p
 Vdd vdd 0 {vdd}
-Vclk clk 0 pulse(0 {vdd} 1n 40p 40p 1.5n 5n)
-Vd d 0 pwl(0 0 {1.0n+drise} 0 {1.04n+drise} {dlevel*vdd} {1.0n+dfall} {dlevel*vdd} {1.04n+dfall} 0)
+Vclk clk 0 pwl(0 0 100p 0 140p {first*vdd} 800p {first*vdd} 840p 0 {edge} 0 {edge+40p} {vdd} {edge+1.54n} {vdd} {edge+1.58n} 0)
+Vd d 0 pwl(0 {stored*vdd} {dset} {stored*vdd} {dset+40p} 0 {edge+drise} 0 {edge+drise+40p} {dlevel*vdd} {edge+dfall} {dlevel*vdd} {edge+dfall+40p} 0)
 
 * Flip-flop with an inverter load
 Xdut clk d q vdd 0 vdd 0 gs_dsff_1
@@ -26,10 +27,18 @@ let high = 0
 let low_ok = 0
 let low_end = 0
 let high_end = 0
-let hold1_found = 0
+let start_ok = 0
+let hold_zero = 0
+let hold_one = 0
+let hold2_zero = 0
+let hold2_one = 0
+let found_zero = 0
+let found_one = 0
+let found2_zero = 0
+let found2_one = 0
 
 * Measure separation and windows with D held low
-* The same run is the lower end of both captures and of the S2 hold below, so it must store a 0.
+* The same run is the lower end of both captures, so it must store a 0.
 tran 1p 3n
 let half = v(vdd)[0] / 2
 meas tran q_low find v(q) at=2.9n
@@ -55,7 +64,7 @@ let const.low_ok = q_low lt half
 let const.runs = 1
 setplot const
 if low_ok eq 0
-  echo "D held low stored a 1, so no capture or hold below can be trusted"
+  echo "D held low stored a 1, so no capture below can be trusted"
 end
 
 * Write a cycle with D held at 1 for the contention script
@@ -101,95 +110,198 @@ echo "s2_capture = $&s2_capture"
 let const.runs = const.runs + 1
 setplot const
 
-* Bisect on the D-high time that S1 alone turns into a 1
-* D falls at least 20 ps before CLKD rises, so S2 never sees it high. Both ends are simulated, D
-* falling at the edge must store a 0 and D falling at the upper end a 1.
-alterparam drise = -600p
-alterparam dfall = 0
-reset
-tran 1p 3n
-meas tran q_end find v(q) at=2.9n
-let const.low_end = q_end lt v(vdd)[0] / 2
-let const.runs = const.runs + 1
-setplot const
-let high = separation - 20e-12
-alterparam dfall = $&high
-reset
-tran 1p 3n
-meas tran q_end find v(q) at=2.9n
-let const.high_end = q_end gt v(vdd)[0] / 2
-let const.runs = const.runs + 1
-setplot const
-let bracketed = low_end * high_end
-if bracketed
-  while high - low > 1e-12
+* Move the edge under test behind a first edge for the holds
+* The first edge stores a 0 or a 1. A run below counts only if it reaches the read of Q and Q still
+* holds the stored level at the edge under test. The pass is Q = 1 after the cycle from either
+* start. From a stored 1 the cell evaluates again: a D that falls too early leaves X high, the
+* second stage pulls Y low and Q falls to 0, so Q = 1 shows that the D-high time was enough.
+* These runs take steps of at most 0.99 ps. With 1 ps steps the time points can fall a few ulps
+* short of CLK's falling breakpoint, and ngspice then stops with a time step too small.
+alterparam first = 1
+alterparam edge = 1.8n
+alterparam dset = 0.8n
+foreach start 0 1
+  alterparam stored = $start
+
+  * Bisect on the D-high time that S1 alone turns into a 1
+  * D falls at least 20 ps before CLKD rises, so S2 never sees it high. Both ends are simulated,
+  * D falling at the edge must store a 0 and D falling at the upper end a 1.
+  let const.start_ok = 1
+  let low = 0
+  let high = separation - 20e-12
+  alterparam dlevel = 1
+  alterparam drise = -600p
+  alterparam dfall = 0
+  reset
+  tran 1p 3.8n 0 0.99p
+  meas tran q_start find v(q) at=1.8n
+  meas tran q_end find v(q) at=3.7n
+  let half = v(vdd)[0] / 2
+  let const.start_ok = const.start_ok * (time[length(time) - 1] ge 3.7e-9)
+  let const.start_ok = const.start_ok * ((q_start gt half) eq $start)
+  let const.low_end = q_end lt half
+  let const.runs = const.runs + 1
+  setplot const
+  alterparam dfall = $&high
+  reset
+  tran 1p 3.8n 0 0.99p
+  meas tran q_start find v(q) at=1.8n
+  meas tran q_end find v(q) at=3.7n
+  let half = v(vdd)[0] / 2
+  let const.start_ok = const.start_ok * (time[length(time) - 1] ge 3.7e-9)
+  let const.start_ok = const.start_ok * ((q_start gt half) eq $start)
+  let const.high_end = q_end gt half
+  let const.runs = const.runs + 1
+  setplot const
+  let found = low_end * high_end * start_ok
+  while (high - low > 1e-12) and found
     let middle = (low + high) / 2
     alterparam dfall = $&middle
     reset
-    tran 1p 3n
-    meas tran q_end find v(q) at=2.9n
+    tran 1p 3.8n 0 0.99p
+    meas tran q_start find v(q) at=1.8n
+    meas tran q_end find v(q) at=3.7n
+    let half = v(vdd)[0] / 2
+    let const.start_ok = const.start_ok * (time[length(time) - 1] ge 3.7e-9)
+    let const.start_ok = const.start_ok * ((q_start gt half) eq $start)
     let const.runs = const.runs + 1
-    if q_end gt v(vdd)[0] / 2
+    if q_end gt half
       let const.high = const.middle
     else
       let const.low = const.middle
     end
     setplot const
+    let found = found * start_ok
   end
-  let hold1_found = 1
-  let hold_ps = high * 1e12
-  let window_minus_hold_ps = window1 * 1e12 - hold_ps
-  echo "hold_ps = $&hold_ps"
-  echo "window_minus_hold_ps = $&window_minus_hold_ps"
-else
-  echo "no hold: D falling at the edge stored a 1, or D falling 20 ps before CLKD rose stored a 0"
-end
+  if $start eq 0
+    let hold_zero = high
+    let found_zero = found
+  else
+    let hold_one = high
+    let found_one = found
+  end
 
-* Bisect on the D-high time that S2 alone turns into a 1
-* D rises 20 ps after the S1 window has closed, inside the S2 window, as it does when a pulse
-* that hid D from S1 ends. The lower end, D never high, is the first run with D held low.
-let hold1 = high
-let s2_rise = window1 + 20e-12
-let low = 0
-let high = separation + window2 - s2_rise
-alterparam drise = $&s2_rise
-let s2_fall = s2_rise + high
-alterparam dfall = $&s2_fall
-reset
-tran 1p 3n
-meas tran q_end find v(q) at=2.9n
-let const.high_end = q_end gt v(vdd)[0] / 2
-let const.runs = const.runs + 1
-setplot const
-let bracketed = low_ok * high_end
-if bracketed
-  while high - low > 1e-12
+  * Bisect on the D-high time that S2 alone turns into a 1
+  * D rises 20 ps after the S1 window has closed, inside the S2 window, as it does when a pulse
+  * that hid D from S1 ends. D never high must store a 0, and D high to the close of the S2
+  * window a 1.
+  let const.start_ok = 1
+  let s2_rise = window1 + 20e-12
+  let low = 0
+  let high = separation + window2 - s2_rise
+  let s2_fall = s2_rise + high
+  alterparam dlevel = 0
+  alterparam drise = $&s2_rise
+  alterparam dfall = $&s2_fall
+  reset
+  tran 1p 3.8n 0 0.99p
+  meas tran q_start find v(q) at=1.8n
+  meas tran q_end find v(q) at=3.7n
+  let half = v(vdd)[0] / 2
+  let const.start_ok = const.start_ok * (time[length(time) - 1] ge 3.7e-9)
+  let const.start_ok = const.start_ok * ((q_start gt half) eq $start)
+  let const.low_end = q_end lt half
+  let const.runs = const.runs + 1
+  setplot const
+  alterparam dlevel = 1
+  reset
+  tran 1p 3.8n 0 0.99p
+  meas tran q_start find v(q) at=1.8n
+  meas tran q_end find v(q) at=3.7n
+  let half = v(vdd)[0] / 2
+  let const.start_ok = const.start_ok * (time[length(time) - 1] ge 3.7e-9)
+  let const.start_ok = const.start_ok * ((q_start gt half) eq $start)
+  let const.high_end = q_end gt half
+  let const.runs = const.runs + 1
+  setplot const
+  let found = low_end * high_end * start_ok
+  while (high - low > 1e-12) and found
     let middle = (low + high) / 2
     let s2_fall = s2_rise + middle
     alterparam dfall = $&s2_fall
     reset
-    tran 1p 3n
-    meas tran q_end find v(q) at=2.9n
+    tran 1p 3.8n 0 0.99p
+    meas tran q_start find v(q) at=1.8n
+    meas tran q_end find v(q) at=3.7n
+    let half = v(vdd)[0] / 2
+    let const.start_ok = const.start_ok * (time[length(time) - 1] ge 3.7e-9)
+    let const.start_ok = const.start_ok * ((q_start gt half) eq $start)
     let const.runs = const.runs + 1
-    if q_end gt v(vdd)[0] / 2
+    if q_end gt half
       let const.high = const.middle
     else
       let const.low = const.middle
     end
     setplot const
+    let found = found * start_ok
   end
-  let hold2_ps = high * 1e12
-  echo "hold2_ps = $&hold2_ps"
-
-  * Print the ratio only where both holds were measured
-  if hold1_found
-    let window2_over_holds = window2 / (hold1 + high)
-    echo "window2_over_holds = $&window2_over_holds"
+  if $start eq 0
+    let hold2_zero = high
+    let found2_zero = found
   else
-    echo "no window2_over_holds: the S1 hold was not measured"
+    let hold2_one = high
+    let found2_one = found
   end
+end
+
+* Print the S1 hold from each start and the longer of the two
+if found_zero
+  let hold_from_zero_ps = hold_zero * 1e12
+  echo "hold_from_zero_ps = $&hold_from_zero_ps"
 else
-  echo "no S2 hold: D held low stored a 1, or D high to the close of the S2 window stored no 1"
+  echo "no S1 hold from a stored 0: the first edge stored no 0, a run stopped early, D falling at the edge stored a 1, or D falling at the upper end stored a 0"
+end
+if found_one
+  let hold_from_one_ps = hold_one * 1e12
+  echo "hold_from_one_ps = $&hold_from_one_ps"
+else
+  echo "no S1 hold from a stored 1: the first edge stored no 1, a run stopped early, D falling at the edge stored a 1, or D falling at the upper end stored a 0"
+end
+let hold1_found = found_zero * found_one
+if hold1_found
+  let hold1 = hold_zero
+  if hold_one gt hold1
+    let hold1 = hold_one
+  end
+  let hold_ps = hold1 * 1e12
+  let window_minus_hold_ps = window1 * 1e12 - hold_ps
+  echo "hold_ps = $&hold_ps"
+  echo "window_minus_hold_ps = $&window_minus_hold_ps"
+else
+  echo "no hold: the S1 hold was not measured from both stored levels"
+end
+
+* Print the S2 hold from each start and the longer of the two
+if found2_zero
+  let hold2_from_zero_ps = hold2_zero * 1e12
+  echo "hold2_from_zero_ps = $&hold2_from_zero_ps"
+else
+  echo "no S2 hold from a stored 0: the first edge stored no 0, a run stopped early, D never high stored a 1, or D high to the close of the S2 window stored a 0"
+end
+if found2_one
+  let hold2_from_one_ps = hold2_one * 1e12
+  echo "hold2_from_one_ps = $&hold2_from_one_ps"
+else
+  echo "no S2 hold from a stored 1: the first edge stored no 1, a run stopped early, D never high stored a 1, or D high to the close of the S2 window stored a 0"
+end
+let hold2_found = found2_zero * found2_one
+if hold2_found
+  let hold2 = hold2_zero
+  if hold2_one gt hold2
+    let hold2 = hold2_one
+  end
+  let hold2_ps = hold2 * 1e12
+  echo "hold2_ps = $&hold2_ps"
+else
+  echo "no S2 hold: the S2 hold was not measured from both stored levels"
+end
+
+* Print the ratio only where both holds were measured
+if hold1_found * hold2_found
+  let window2_over_holds = window2 / (hold1 + hold2)
+  echo "window2_over_holds = $&window2_over_holds"
+else
+  echo "no window2_over_holds: the S1 or the S2 hold was not measured"
 end
 echo "ngspice runs: $&runs"
 .endc

@@ -1,11 +1,13 @@
 gs_sdff_1 sampling window and hold
 
 * Supply, clock and data
-* CLK crosses half swing at 1.02 ns. D rises well before the edge and falls dfall after it.
-.param dlevel=0 dfall=400p
+* CLK rises at edge, crosses half swing 20 ps later and falls 1.54 ns after edge. D rises 600 ps
+* before the edge and falls dfall after it. dlevel = 0 holds D low. With first = 1, a first CLK
+* pulse from 100 ps to 800 ps stores the level stored, which D keeps until dset.
+.param dlevel=0 dfall=400p edge=1n first=0 stored=0 dset=100p
 Vdd vdd 0 {vdd}
-Vclk clk 0 pulse(0 {vdd} 1n 40p 40p 1.5n 4n)
-Vd d 0 pwl(0 0 0.4n 0 0.44n {dlevel*vdd} {1.0n+dfall} {dlevel*vdd} {1.04n+dfall} 0)
+Vclk clk 0 pwl(0 0 100p 0 140p {first*vdd} 800p {first*vdd} 840p 0 {edge} 0 {edge+40p} {vdd} {edge+1.54n} {vdd} {edge+1.58n} 0)
+Vd d 0 pwl(0 {stored*vdd} {dset} {stored*vdd} {dset+40p} 0 {edge-600p} 0 {edge-560p} {dlevel*vdd} {edge+dfall} {dlevel*vdd} {edge+dfall+40p} 0)
 
 * Flip-flop with an inverter load
 Xdut clk d q vdd 0 vdd 0 gs_sdff_1
@@ -23,36 +25,67 @@ let half = tran1.half
 let window_ps = tran1.window_s * 1e12
 echo "window_ps = $&window_ps"
 
-* Simulate both ends of the bracket
-* D falling at the edge must store a 0, and D falling 400 ps after it a 1.
+* Move the edge under test behind a first edge for the hold
+* The first edge stores a 0 or a 1. A run below counts only if it reaches the read of Q and Q still
+* holds the stored level at the edge under test. The pass is Q = 1 after the cycle from either
+* start. From a stored 1 the cell evaluates again: a D that falls too early leaves X high, the
+* second stage pulls Y low and Q falls to 0, so Q = 1 shows that the D-high time was enough.
+* These runs take steps of at most 0.99 ps. With 1 ps steps the time points can fall a few ulps
+* short of CLK's falling breakpoint, and ngspice then stops with a time step too small.
+let runs = 1
 let low = 0
-let high = 400e-12
-let runs = 3
+let high = 0
 let low_end = 0
 let high_end = 0
+let start_ok = 0
+let hold_zero = 0
+let hold_one = 0
+let found_zero = 0
+let found_one = 0
+alterparam first = 1
+alterparam edge = 1.8n
+alterparam dset = 0.8n
 alterparam dlevel = 1
-alterparam dfall = 0
-reset
-tran 1p 3n
-meas tran q_end find v(q) at=2.9n
-let const.low_end = q_end lt const.half
-setplot const
-alterparam dfall = $&high
-reset
-tran 1p 3n
-meas tran q_end find v(q) at=2.9n
-let const.high_end = q_end gt const.half
-setplot const
-let bracketed = low_end * high_end
+foreach start 0 1
+  alterparam stored = $start
 
-* Bisect on the time D stays high after the edge
-if bracketed
-  while high - low > 1e-12
+  * Simulate both ends of the bracket
+  * D falling at the edge must store a 0, and D falling 400 ps after it a 1.
+  let const.start_ok = 1
+  let low = 0
+  let high = 400e-12
+  alterparam dfall = 0
+  reset
+  tran 1p 3.8n 0 0.99p
+  meas tran q_start find v(q) at=1.8n
+  meas tran q_end find v(q) at=3.7n
+  let const.start_ok = const.start_ok * (time[length(time) - 1] ge 3.7e-9)
+  let const.start_ok = const.start_ok * ((q_start gt const.half) eq $start)
+  let const.low_end = q_end lt const.half
+  let const.runs = const.runs + 1
+  setplot const
+  alterparam dfall = $&high
+  reset
+  tran 1p 3.8n 0 0.99p
+  meas tran q_start find v(q) at=1.8n
+  meas tran q_end find v(q) at=3.7n
+  let const.start_ok = const.start_ok * (time[length(time) - 1] ge 3.7e-9)
+  let const.start_ok = const.start_ok * ((q_start gt const.half) eq $start)
+  let const.high_end = q_end gt const.half
+  let const.runs = const.runs + 1
+  setplot const
+  let found = low_end * high_end * start_ok
+
+  * Bisect on the time D stays high after the edge
+  while (high - low > 1e-12) and found
     let middle = (low + high) / 2
     alterparam dfall = $&middle
     reset
-    tran 1p 3n
-    meas tran q_end find v(q) at=2.9n
+    tran 1p 3.8n 0 0.99p
+    meas tran q_start find v(q) at=1.8n
+    meas tran q_end find v(q) at=3.7n
+    let const.start_ok = const.start_ok * (time[length(time) - 1] ge 3.7e-9)
+    let const.start_ok = const.start_ok * ((q_start gt const.half) eq $start)
     let const.runs = const.runs + 1
     if q_end > const.half
       let const.high = const.middle
@@ -60,13 +93,41 @@ if bracketed
       let const.low = const.middle
     end
     setplot const
+    let found = found * start_ok
   end
-  let hold_ps = high * 1e12
+  if $start eq 0
+    let hold_zero = high
+    let found_zero = found
+  else
+    let hold_one = high
+    let found_one = found
+  end
+end
+
+* Print the hold from each start and the longer of the two
+if found_zero
+  let hold_from_zero_ps = hold_zero * 1e12
+  echo "hold_from_zero_ps = $&hold_from_zero_ps"
+else
+  echo "no hold from a stored 0: the first edge stored no 0, a run stopped early, D falling at the edge stored a 1, or D falling 400 ps after it stored a 0"
+end
+if found_one
+  let hold_from_one_ps = hold_one * 1e12
+  echo "hold_from_one_ps = $&hold_from_one_ps"
+else
+  echo "no hold from a stored 1: the first edge stored no 1, a run stopped early, D falling at the edge stored a 1, or D falling 400 ps after it stored a 0"
+end
+if found_zero * found_one
+  let hold = hold_zero
+  if hold_one gt hold
+    let hold = hold_one
+  end
+  let hold_ps = hold * 1e12
   let window_minus_hold_ps = window_ps - hold_ps
   echo "hold_ps = $&hold_ps"
   echo "window_minus_hold_ps = $&window_minus_hold_ps"
 else
-  echo "no hold: D falling at the edge stored a 1, or D falling 400 ps after it stored a 0"
+  echo "no hold: the hold was not measured from both stored levels"
 end
 echo "ngspice runs: $&runs"
 .endc

@@ -46,6 +46,7 @@ proc clock_line {high_ps} {
 set edge_clock [clock_line 1540]
 set edge_data "Vd d 0 pwl(0 0 {1.0n+drise} 0 {1.04n+drise} {dlevel*vdd} {1.0n+dfall} {dlevel*vdd} {1.04n+dfall} 0)"
 set stopped_clock "Vclk clk 0 pwl(0 0 1n 0 1.04n {vdd})"
+set hold_clock "Vclk clk 0 pwl(0 0 100p 0 140p {vdd} 800p {vdd} 840p 0 1.8n 0 1.84n {vdd} 3.34n {vdd} 3.38n 0)"
 set keeper_data "Vd d 0 pwl(0 {(1-high)*vdd} 2.6n {(1-high)*vdd} 2.64n {high*vdd})"
 set defaults [dict create @DLEVEL@ 0 @DRISE@ -600p @DFALL@ 400p @HIGH@ 1 @CHARGE@ 0 \
     @CLOCK@ $edge_clock @DATA@ $edge_data @TRAN@ "1p 3n" @EXTRACTED@ $extracted]
@@ -83,6 +84,20 @@ proc stored {wave} {
     return [expr {$q > 0.9}]
 }
 
+# Run a hold case of the bench's own stimulus, with a first edge that stores level
+# D keeps level until 0.8 ns, and the edge under test is at 1.8 ns.
+proc hold_case {name level drise dfall} {
+    global hold_clock
+    set data "Vd d 0 pwl(0 {$level*vdd} 0.8n {$level*vdd} 0.84n 0 {1.8n+drise} 0 {1.84n+drise} {dlevel*vdd} {1.8n+dfall} {dlevel*vdd} {1.84n+dfall} 0)"
+    set wave [raw_case $name [dict create @DLEVEL@ 1 @DRISE@ [picoseconds $drise] @DFALL@ [picoseconds $dfall] \
+        @CLOCK@ $hold_clock @DATA@ $data @TRAN@ "1p 3.8n 0 0.99p"]]
+    set start [waveform::at $wave v(q) 1.8e-9]
+    set q [waveform::at $wave v(q) 3.7e-9]
+    puts [format "    Q at 1.8 ns: %.3f V, at 3.7 ns: %.3f V" $start $q]
+    if {($start > 0.9) != $level} {error "the first edge did not store a $level"}
+    return [expr {$q > 0.9}]
+}
+
 # Run the D-low case once for the three edge tests
 proc held_low {} {
     global held_low_wave
@@ -111,6 +126,8 @@ set window2 [dict get $windows window2_ps]
 set clock_high [dict get $windows set_clock_high_ps]
 set hold [dict get $windows hold_ps]
 set hold2 [dict get $windows hold2_ps]
+set hold_start [expr {[dict get $windows hold_from_one_ps] > [dict get $windows hold_from_zero_ps]}]
+set hold2_start [expr {[dict get $windows hold2_from_one_ps] > [dict get $windows hold2_from_zero_ps]}]
 set s2_rise [expr {$window1 + 20}]
 set s2_close [expr {$separation + $window2}]
 
@@ -141,26 +158,27 @@ test dsff-window2-raw {the S2 window from the raw waveform matches the bench wit
     expr {abs($raw - $window2) <= 1.0}
 } -result 1
 
+# Start each hold case from the level that gives the longer hold
 test dsff-hold-above {D falling 2 ps past the bench's hold stores a 1} -body {
-    puts [format "    D falls %.2f ps after the edge, hold %s ps" [expr {$hold + 2}] $hold]
-    stored [raw_case hold_above [dict create @DLEVEL@ 1 @DFALL@ [picoseconds [expr {$hold + 2}]]]]
+    puts [format "    stored %d, D falls %.2f ps after the edge, hold %s ps" $hold_start [expr {$hold + 2}] $hold]
+    hold_case hold_above $hold_start -600 [expr {$hold + 2}]
 } -result 1
 
 test dsff-hold-below {D falling 2 ps short of the bench's hold stores a 0} -body {
-    puts [format "    D falls %.2f ps after the edge, hold %s ps" [expr {$hold - 2}] $hold]
-    stored [raw_case hold_below [dict create @DLEVEL@ 1 @DFALL@ [picoseconds [expr {$hold - 2}]]]]
+    puts [format "    stored %d, D falls %.2f ps after the edge, hold %s ps" $hold_start [expr {$hold - 2}] $hold]
+    hold_case hold_below $hold_start -600 [expr {$hold - 2}]
 } -result 0
 
 test dsff-hold2-above {D high 2 ps past the bench's S2 hold stores a 1} -body {
     set fall [expr {$s2_rise + $hold2 + 2}]
-    puts [format "    D high from %.2f ps to %.2f ps after the edge, hold2 %s ps" $s2_rise $fall $hold2]
-    stored [raw_case hold2_above [dict create @DLEVEL@ 1 @DRISE@ [picoseconds $s2_rise] @DFALL@ [picoseconds $fall]]]
+    puts [format "    stored %d, D high from %.2f ps to %.2f ps after the edge, hold2 %s ps" $hold2_start $s2_rise $fall $hold2]
+    hold_case hold2_above $hold2_start $s2_rise $fall
 } -result 1
 
 test dsff-hold2-below {D high 2 ps short of the bench's S2 hold stores a 0} -body {
     set fall [expr {$s2_rise + $hold2 - 2}]
-    puts [format "    D high from %.2f ps to %.2f ps after the edge, hold2 %s ps" $s2_rise $fall $hold2]
-    stored [raw_case hold2_below [dict create @DLEVEL@ 1 @DRISE@ [picoseconds $s2_rise] @DFALL@ [picoseconds $fall]]]
+    puts [format "    stored %d, D high from %.2f ps to %.2f ps after the edge, hold2 %s ps" $hold2_start $s2_rise $fall $hold2]
+    hold_case hold2_below $hold2_start $s2_rise $fall
 } -result 0
 
 # End the pulse as the bench does, at the S1 window's close or 20 ps before CLKD rises
@@ -204,17 +222,20 @@ test dsff-contention-rewired {a precharge gated by CLK gives contention past the
     expr {$bench > $limit && abs($bench - $raw) <= 2.0}
 } -result 1
 
+set hold_names {hold_from_zero_ps hold_from_one_ps hold_ps window_minus_hold_ps \
+    hold2_from_zero_ps hold2_from_one_ps hold2_ps window2_over_holds}
+
 test dsff-windows-q-high {with Q held high the bench reports no capture and prints no hold} -body {
     set figures [planted_figures dsff_q_tied_high.patch dsff_windows]
-    set printed [lmap name {hold_ps window_minus_hold_ps hold2_ps window2_over_holds} {dict exists $figures $name}]
+    set printed [lmap name $hold_names {dict exists $figures $name}]
     list [dict get $figures s1_capture] [dict get $figures s2_capture] $printed
-} -result {0 0 {0 0 0 0}}
+} -result {0 0 {0 0 0 0 0 0 0 0}}
 
 test dsff-windows-s1-cut {with S1 held off the bench prints the S2 hold but no S1 hold and no ratio} -body {
     set figures [planted_figures dsff_s1_cut.patch dsff_windows]
-    set printed [lmap name {hold_ps window_minus_hold_ps hold2_ps window2_over_holds} {dict exists $figures $name}]
+    set printed [lmap name $hold_names {dict exists $figures $name}]
     list [dict get $figures s1_capture] [dict get $figures s2_capture] $printed
-} -result {0 1 {0 0 1 0}}
+} -result {0 1 {0 0 0 0 1 1 1 0}}
 
 test dsff-x-high-raw {X after half the critical charge matches the bench within 1% of VDD} -body {
     set charge [format %.4ff [expr {[dict get $keeper critical_fc] / 2}]]
@@ -358,9 +379,9 @@ proc fall_bracket {name low high} {
 }
 
 # Find the hold again from a stored 0
-# The bench's hold_ps starts from the operating point, where Q is 1, and falls several picoseconds
-# short of the hold from a stored 0. The wide sweep starts as the bench's own bracket does, from D
-# falling at the edge to D falling 20 ps before CLKD rises.
+# The sweep holds CLK high for 2 ns and reads Q as CLK falls, unlike the bench, so it finds its own
+# hold rather than take hold_from_zero_ps. The wide sweep starts as the bench's own bracket does,
+# from D falling at the edge to D falling 20 ps before CLKD rises.
 test dsff-hold-one-transition {D falling within 4 ps of the hold moves Q at most once while CLK is high} -body {
     lassign [fall_bracket hold_wide 0 [expr {$separation - 20}]] low high
     lassign [fall_bracket hold_narrow $low $high] low high

@@ -53,6 +53,7 @@ proc raw_case {name values {corner tt}} {
 set edge_clock "Vclk clk 0 pulse(0 {vdd} 1n 40p 40p 1.5n 4n)"
 set edge_data "Vd d 0 pwl(0 0 0.4n 0 0.44n {dlevel*vdd} {1.0n+dfall} {dlevel*vdd} {1.04n+dfall} 0)"
 set stopped_clock "Vclk clk 0 pwl(0 0 1n 0 1.04n {vdd})"
+set hold_clock "Vclk clk 0 pwl(0 0 100p 0 140p {vdd} 800p {vdd} 840p 0 1.8n 0 1.84n {vdd} 3.34n {vdd} 3.38n 0)"
 set keeper_data "Vd d 0 pwl(0 {(1-high)*vdd} 1.6n {(1-high)*vdd} 1.64n {high*vdd})"
 
 # Extract the cells once
@@ -63,6 +64,8 @@ foreach cell {gs_sdff_1 gs_inv_1} {
 }
 
 set windows [bench_figures sdff_windows tt]
+set hold [dict get $windows hold_ps]
+set hold_start [expr {[dict get $windows hold_from_one_ps] > [dict get $windows hold_from_zero_ps]}]
 set keeper [bench_figures sdff_keeper tt]
 set keeper_slow [bench_figures sdff_keeper ss]
 
@@ -77,19 +80,28 @@ test sdff-window-raw {the window from the raw waveform matches the bench within 
     expr {abs($raw - $bench) <= 1.0}
 } -result 1
 
+# Run a hold case of the bench's own stimulus, with a first edge that stores level
+# D keeps level until 0.8 ns, and the edge under test is at 1.8 ns.
+proc hold_case {name level dfall} {
+    global hold_clock
+    set data "Vd d 0 pwl(0 {$level*vdd} 0.8n {$level*vdd} 0.84n 0 1.2n 0 1.24n {dlevel*vdd} {1.8n+dfall} {dlevel*vdd} {1.84n+dfall} 0)"
+    set wave [raw_case $name [dict create @DLEVEL@ 1 @DFALL@ [format %.3fp $dfall] @HIGH@ 1 @CHARGE@ 0 \
+        @CLOCK@ $hold_clock @DATA@ $data @TRAN@ "1p 3.8n 0 0.99p"]]
+    set start [waveform::at $wave v(q) 1.8e-9]
+    set q [waveform::at $wave v(q) 3.7e-9]
+    puts [format "    stored %d, D falls %.2f ps after the edge: Q at 1.8 ns %.3f V, at 3.7 ns %.3f V" $level $dfall $start $q]
+    if {($start > 0.9) != $level} {error "the first edge did not store a $level"}
+    return [expr {$q > 0.9}]
+}
+
+# Start each hold case from the level that gives the longer hold
 test sdff-hold-above {D held 2 ps past the bench's hold stores a 1} -body {
-    set fall [format %.3fp [expr {[dict get $windows hold_ps] + 2}]]
-    set wave [raw_case hold_above [dict create @DLEVEL@ 1 @DFALL@ $fall @HIGH@ 1 @CHARGE@ 0 \
-        @CLOCK@ $edge_clock @DATA@ $edge_data @TRAN@ "1p 3n"]]
-    expr {[waveform::at $wave v(q) 2.9e-9] > 0.9}
+    hold_case hold_above $hold_start [expr {$hold + 2}]
 } -result 1
 
 test sdff-hold-below {D held 2 ps short of the bench's hold stores a 0} -body {
-    set fall [format %.3fp [expr {[dict get $windows hold_ps] - 2}]]
-    set wave [raw_case hold_below [dict create @DLEVEL@ 1 @DFALL@ $fall @HIGH@ 1 @CHARGE@ 0 \
-        @CLOCK@ $edge_clock @DATA@ $edge_data @TRAN@ "1p 3n"]]
-    expr {[waveform::at $wave v(q) 2.9e-9] < 0.9}
-} -result 1
+    hold_case hold_below $hold_start [expr {$hold - 2}]
+} -result 0
 
 test sdff-x-high-raw {X after half the critical charge matches the bench within 1% of VDD} -body {
     set charge [format %.4ff [expr {[dict get $keeper critical_fc] / 2}]]
@@ -115,8 +127,8 @@ test sdff-windows-q-high {with Q held high the bench prints no hold} -body {
     set patch [file join $root tests faults sdff_q_tied_high.patch]
     set copy [bench::planted $root [file join $scratch sdff_q_tied_high] $patch]
     set figures [bench::figures $copy sdff_windows tt [file join $copy build sim] --schematic]
-    lmap name {window_ps hold_ps window_minus_hold_ps} {dict exists $figures $name}
-} -result {1 0 0}
+    lmap name {window_ps hold_from_zero_ps hold_from_one_ps hold_ps window_minus_hold_ps} {dict exists $figures $name}
+} -result {1 0 0 0 0}
 
 # Simulate one flip-flop for each D fall time in a single deck
 # A first edge with D low stores a 0, so Q is low at the edge under test whatever the operating
@@ -181,7 +193,6 @@ proc fall_sweep {name falls} {
 }
 
 test sdff-hold-one-transition {D falling within 4 ps of the bench's hold moves Q at most once while CLK is high} -body {
-    set hold [dict get $windows hold_ps]
     set centre [expr {round($hold * 10) / 10.0}]
     set falls {}
     for {set step -8} {$step <= 8} {incr step} {
