@@ -50,3 +50,30 @@ proc bench::limit {root row bound} {
     }
     error "the specification has no $bound for row $row"
 }
+
+# Run a bench deck on model cells with plain ngspice
+# The supply and the cells go after the title line, where signoff puts the kit and the netlists.
+# A deck that stops before it prints its run count fails, and lines of its own figures are read as
+# signoff reads them.
+proc bench::model_figures {project bench cells folder} {
+    file mkdir $folder
+    set handle [open [file join $project benches $bench.spice]]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set deck [file join $folder $bench.spice]
+    set handle [open $deck w]
+    puts $handle [join [linsert $lines 1 ".param vdd=1.8" ".include [file normalize $cells]"] "\n"]
+    close $handle
+
+    puts "  ngspice $bench on [file tail $folder]"
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b $deck 2>@1} output
+    cd $here
+    if {![regexp -line {^ngspice runs: \d+$} $output]} {error "$bench on [file tail $folder] stopped early:\n$output"}
+    set figures [dict create]
+    foreach {-> name value} [regexp -all -line -inline {^(\w+) = ([-+0-9.e]+)$} $output] {
+        dict set figures $name $value
+    }
+    return $figures
+}
