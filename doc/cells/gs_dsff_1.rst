@@ -127,7 +127,7 @@ The sizes were chosen by extracting drawn copies and running the benches of this
 Figures
 -------
 
-The figures below come from the whole sign-off run of this release (``signoff run signoff/gatedsampling.toml``, ``spec/values.csv`` and each bench's log), on the extracted netlist.
+The figures below come from the whole sign-off run of this release (``signoff run signoff/gatedsampling.toml``, ``spec/values.csv`` and each bench's log), on the extracted netlist. The figures of ``dsff_windows``, from separation_ps to set_clock_high_ps, come from ``signoff sim signoff/gatedsampling.toml dsff_windows`` at each corner, on the extracted netlist, with the holds measured from both stored levels.
 
 ====================================  ========  ========  ===============================
 figure                                tt        ss        row
@@ -135,11 +135,16 @@ figure                                tt        ss        row
 separation_ps                         233.4     389.1     at least 200
 clkd_fall_ps                          93.4      139.0
 window1_ps                            238.9     418.3
-hold_ps                               88.4      154.3
-window_minus_hold_ps                  150.5     264.0     at least 0
+hold_from_zero_ps                     97.5      155.0
+hold_from_one_ps                      89.2      110.3
+hold_ps                               97.5      155.0
+window_minus_hold_ps                  141.3     263.3     at least 0
 window2_ps                            276.2     485.2
-hold2_ps                              131.2     212.0
-window2_over_holds                    1.26      1.32      at least 1.15 (project row)
+hold2_from_zero_ps                    164.5     251.2
+hold2_from_one_ps                     123.4     185.6
+hold2_ps                              164.5     251.2
+window2_over_holds                    1.05      1.19      at least 1.15 (project row),
+                                                          missed at tt
 s1_capture, s2_capture                1, 1      1, 1      at least 1
 contention_ps                         0         0         at most 1
 set_clock_high_ps                     509.5     874.3     reported
@@ -147,6 +152,8 @@ x_high_restored_pct                   91.0      84.8      at least 80
 x_low_max_pct                         0.03      0.04      at most 20
 x_low_restored_pct                    2.26      7.31      at most 20 (project row)
 ====================================  ========  ========  ===============================
+
+window2_over_holds misses its row at tt, because both holds are longer from a stored 0 than from a stored 1, the S2 hold most of all. After a stored 1 the nodes of both sampler stacks were discharged with X and sit near 0 V. When CLK rises, X shares its charge with the S1 stack and is at about 1.63 V when S2 opens. After a stored 0 the stack nodes sit near 1 V, and X stays at about 1.9 V, lifted above VPWR by the rising CLK. S2 then needs D high for 164.5 ps at tt to discharge X past the point where the second stage raises Y, against 123.4 ps from a stored 1, and window 2 covers the longer holds only 1.05 times.
 
 The bench ``flop_compare`` sets the cell beside gs_sdff_1 and the kit's sky130_fd_sc_hd__dfxtp_1, all three extracted, with a 400 MHz clock of 50% duty, 40 ps edges (10 to 90%) on CLK and D, and each Q loaded by gs_inv_1 and 2 fF. CLK-to-Q runs from CLK to Q at half swing. The energy a cycle is taken with D held at 0, from the cell's own supply plus C·V² of the charge that the CLK pin draws.
 
@@ -169,7 +176,7 @@ dsff_min_clock_low_ps                 394       596       at most 600 (tt), 800 
 
 The energy row is open. The cell's supply energy is 113.0 fJ a cycle at tt, against 35.8 fJ for gs_sdff_1, because the delayed clock CLKD, the S2 closing chain and the S2 closing signal switch every cycle as a second clock tree. Re-sizing brought the ratio down from 2.74, which ``flop_compare`` gave at tt on the first drawn cells. In a trial on a drawn copy with narrower ID2 and precharge pfets, run with a scratch deck of the same definition and not kept, the ratio reached 2.33 only by giving up about 100 ps of the CLK-low margin at ss. Reaching 2.0 needs a change of the circuit, such as one closing chain serving both samplers.
 
-The bench ``dsff_windows`` takes 24 to 26 ngspice runs a corner. One run with D low gives the separation, the falling delay of CLKD and both windows, and it must store a 0, since it is the lower end of both captures and of the S2 hold. The captures are single runs, with D high only up to the close of the S1 window (and 20 ps before CLKD rises, if that is sooner) for S1, and only from 20 ps after the S1 window to the close of the S2 window for S2. A capture counts only when the D-low run stored a 0. The S1 hold is bisected with D falling before CLKD rises, so that S2 never sees it, and the S2 hold is bisected with D rising after the S1 window. Both ends of each bracket are simulated before the bisection starts, and a hold whose bracket does not hold a 0 at its lower end and a 1 at its upper end is not printed. window2_over_holds is printed only when both holds were measured.
+The bench ``dsff_windows`` takes 44 ngspice runs at tt and 48 at ss. One run with D low gives the separation, the falling delay of CLKD and both windows, and it must store a 0, since it is the lower end of both captures. The captures are single runs, with D high only up to the close of the S1 window (and 20 ps before CLKD rises, if that is sooner) for S1, and only from 20 ps after the S1 window to the close of the S2 window for S2. A capture counts only when the D-low run stored a 0. Each hold is found twice, once after a first edge has stored a 0 and once after it has stored a 1, and hold_ps and hold2_ps are each the longer of their two. A run counts only if Q still holds the stored level at the edge under test. From a stored 1 the cell evaluates again, so a D that falls too early leaves X high, the second stage pulls Y low and Q falls to 0. Q = 1 after the cycle is therefore the pass from either start. The S1 hold is bisected with D falling before CLKD rises, so that S2 never sees it, and the S2 hold is bisected with D rising after the S1 window. Both ends of each bracket are simulated before the bisection starts. The lower end of the S1 hold is D falling at the edge, and that of the S2 hold is D never high. A hold whose bracket does not hold a 0 at its lower end and a 1 at its upper end is not printed. hold_ps and hold2_ps are printed only when both of their holds were measured, and window2_over_holds only when both were printed.
 
 The contention comes from one cycle with D held at 1. The bench writes every waveform of that cycle, and the script ``benches/contention.tcl`` reads the netlist that was simulated. It traces every transistor path from X to VPWR and from X to VGND, and integrates the time during which at least one path of each kind has all its gates past half swing in the conducting sense. The keeper transistors, gated by XB, are left out because they are sized to lose every fight. Since the paths come from the simulated netlist and not from the net names of the design, a precharge transistor wired to the wrong clock is seen.
 
@@ -180,7 +187,7 @@ The bench ``flop_compare`` takes 13 ngspice runs a corner. One run holds the com
 Tests
 -----
 
-``tests/dsff.test`` repeats one point of each figure in a separate deck, ``tests/cases/dsff_raw.spice``, and measures it from the written waveform. Each timing figure agrees with the bench within 1 ps, and each hold is bracketed 2 ps either side. The same file holds two tests of the clock-high. With CLK high for exactly set_clock_high_ps and D high only for the S2 hold plus 10 ps before the S2 window closes, the 1 is stored (dsff-late-s2-capture). With CLK high for 0.9 times set_clock_high_ps, a D seen only by S2 is still stored, because S2 goes on sampling until CLKD falls, so the test dsff-r2-short-clock, which expects the 1 to be lost, is a listed miss.
+``tests/dsff.test`` repeats one point of each figure in a separate deck, ``tests/cases/dsff_raw.spice``, and measures it from the written waveform. Each timing figure agrees with the bench within 1 ps, and each hold is bracketed 2 ps either side, after the bench's first edge has stored the level that gives the longer hold. The same file holds two tests of the clock-high. With CLK high for exactly set_clock_high_ps and D high only for the S2 hold plus 10 ps before the S2 window closes, the 1 is stored (dsff-late-s2-capture). With CLK high for 0.9 times set_clock_high_ps, a D seen only by S2 is still stored, because S2 goes on sampling until CLKD falls, so the test dsff-r2-short-clock, which expects the 1 to be lost, is a listed miss.
 
 Three tests plant a bug in the schematic of a copy of the project and run ``dsff_windows`` on that schematic with ``signoff sim --schematic``.
 
@@ -195,6 +202,8 @@ dsff-windows-q-high        Q held at VPWR                          s1_capture an
 dsff-windows-s1-cut        S1's D transistors gated by VGND        s1_capture 0, the S2 hold printed, no S1 hold and
                                                                    no ratio
 =========================  ======================================  ==================================================
+
+``tests/windows.test`` runs ``dsff_windows`` with plain ngspice on a model cell whose holds from a stored 0 and a stored 1 are set apart by 30 ps, in both orders, with the operating point at the level of the shorter hold. It expects the longer of each pair as hold_ps and hold2_ps, and window_minus_hold_ps and window2_over_holds taken from them. On a model whose first edge stores nothing, it expects no hold from that start and none of the four figures that need both.
 
 The test dsff-hold-one-transition starts from a stored 0 and lets D fall in 0.5 ps steps across the hold, and expects Q to cross half swing at most once while CLK is high. It passes. ``tests/flop_compare.test`` checks the bench's own arithmetic and its bisections on recorded logs, compares dfxtp_1's CLK-to-Q, CLK pin and energy a cycle with the kit's Liberty at the same slew and load, and runs the bench on two planted copies. With the landed schematics put back, CLK-to-Q and energy fail their rows, while the shortest CLK-low of those schematics without wiring stays at 560 ps, inside its row, so that test is a listed miss. A drawn copy whose CLK precharge pfet is narrowed to 0.42 um and lengthened to 0.3 um needs 940 ps of CLK-low at tt, past its row (flop-compare-weak-precharge).
 
@@ -222,7 +231,7 @@ separation_ps (this bench)   234.3     389.1
 
 These figures come from ``signoff sim signoff/gatedsampling.toml dsff_set sdff_set dfxtp_set`` under ``make`` at each corner, on the extracted netlists of this release. The bench writes every point, grid, aimed and search alike, to ``errormap.csv`` in its run folder. Errors are counted over every point at D, while the case counts take grid and aimed points only.
 
-The filter reaches well past the separation, by 167 ps at tt and 171 ps at ss, because S2 still stores the 1 for a pulse that ends early enough in the S2 window. That margin is wider than window 2 less both holds (57 ps and 119 ps), since the worst pulse starts at the edge, where S1 never sees D, so no S1 hold is spent. At ss the S1 window of 423 ps leaves D high for longer than the S1 hold around any pulse under tau_max_ps, so no such pulse hides D from S1. S1 then filters them alone, cases_hidden is 0, and the row stays open in ``signoff/pending``. Scans at ss found no hiding pulse of 260 ps, while pulses of 290 ps hide. The same grid at tt gives 3 errors under tau_max_ps for gs_sdff_1 (``sdff_set``) and 3 for sky130_fd_sc_hd__dfxtp_1 (``dfxtp_set``). The SET study in ``doc/study/set.rst`` gives the maps.
+The filter reaches well past the separation, by 167 ps at tt and 171 ps at ss, because S2 still stores the 1 for a pulse that ends early enough in the S2 window. That margin is wider than window 2 less both holds (14 ps and 79 ps), since the worst pulse starts at the edge, where S1 never sees D, so no S1 hold is spent. At ss the S1 window of 423 ps leaves D high for longer than the S1 hold around any pulse under tau_max_ps, so no such pulse hides D from S1. S1 then filters them alone, cases_hidden is 0, and the row stays open in ``signoff/pending``. Scans at ss found no hiding pulse of 260 ps, while pulses of 290 ps hide. The same grid at tt gives 3 errors under tau_max_ps for gs_sdff_1 (``sdff_set``) and 3 for sky130_fd_sc_hd__dfxtp_1 (``dfxtp_set``). The SET study in ``doc/study/set.rst`` gives the maps.
 
 The bench took 625 runs at tt and 606 at ss, most of them in the searches. It splits them over the machine's cores, one ngspice process in pipe mode and one run folder a worker, each worker running up to 32 grid points or one search.
 
