@@ -193,7 +193,8 @@ test set-point-no-driver {a point that ngspice cannot simulate fails the job} -b
 
 # Build a planted copy and extract its cells
 proc planted_cells {patch} {
-    global root scratch
+    global root scratch planted
+    if {[info exists planted($patch)]} {return $planted($patch)}
     set name [file rootname $patch]
     set copy [bench::planted $root [file join $scratch $name] [file join $root tests faults $patch]]
     puts "  make cells in the copy"
@@ -202,7 +203,8 @@ proc planted_cells {patch} {
     puts "  signoff extract gs_dsff_1 gs_inv_1 from the copy"
     bench::signoff $copy extract [file join $copy signoff gatedsampling.toml] gs_dsff_1 gs_inv_1 \
         --out [file join $scratch ${name}_extract] --to $folder
-    return [list [file join $folder gs_dsff_1.spice] [file join $folder gs_inv_1.spice]]
+    set planted($patch) [list [file join $folder gs_dsff_1.spice] [file join $folder gs_inv_1.spice]]
+    return $planted($patch)
 }
 
 # Run some of the bench's tasks on a planted copy at tt
@@ -311,6 +313,13 @@ test set-planted-long-window {with a longer S1 window, no pulse under tau_max_ps
     puts "    $counts"
     list [expr {[dict get $counts cases_hidden] < [bench::limit $root dsff_set_hidden min]}] [left_out $result 250 200]
 } -result {1 1}
+
+test set-planted-short-chain {with ID2 at a separation of about 100 ps, a 1 is lost under a pulse narrower than tau_max_ps at tt} -body {
+    set counts [planted_counts [planted_map dsff_short_chain.patch \
+        [list tau [dict create kind aimed target_ps 196 step_ps 10 filter 0]]]]
+    puts "    $counts"
+    expr {[dict get $counts errors_1to0_tau_max] > 0}
+} -result 1
 
 test set-planted-mild-chain {a separation of about 150 ps loses a 1 under a pulse narrower than tau_max_ps at tt} -body {
     set counts [planted_counts [planted_map dsff_short_chain_mild.patch \
