@@ -25,6 +25,10 @@ write_log [file join $logs spec deck tt post.log] "a post script that quotes a c
 write_log [file join $logs spec command tt command.log] "\[dsff_set\] running 9 jobs\nerrors_1to0_narrow = 0\nruns = 12\n"
 write_log [file join $logs faults short run spec command tt command.log] "runs = 5\n"
 
+# Write a deck of two transients
+set deck [file join $scratch two.spice]
+write_log $deck "two transients\nV1 a 0 pulse(0 1 1n 1n 1n 1n 4n)\nR1 a b 1k\nC1 b 0 1p\n.control\nset num_threads=1\ntran 10p 5n\ntran 10p 5n\necho tally-check\n.endc\n.end\n"
+
 test phase-tally {a tally file's counts are summed and blank lines skipped} -body {
     phase::tally [file join $cases tally.txt]
 } -result 7
@@ -52,13 +56,35 @@ test phase-logged-garbled {a garbled run count of a bench command fails} -body {
 
 # Run the tally in front of ngspice on a deck of two transients
 test phase-ngspice-tally {ngspice behind the tally counts each transient and keeps its output} -body {
-    set deck [file join $scratch two.spice]
-    write_log $deck "two transients\nV1 a 0 pulse(0 1 1n 1n 1n 1n 4n)\nR1 a b 1k\nC1 b 0 1p\n.control\nset num_threads=1\ntran 10p 5n\ntran 10p 5n\necho tally-check\n.endc\n.end\n"
     set tally [file join $scratch two.tally]
     set output [exec env NGSPICE_TALLY=$tally [file join $root tests tally ngspice] -b $deck 2>@1]
     puts "    tally [phase::tally $tally]"
     list [phase::tally $tally] [regexp -line {^tally-check$} $output]
 } -result {2 1}
+
+# Drive ngspice in pipe mode as the error-map workers do
+# A line held back would leave the reader waiting for ever, so the wait is cut off after 60 s.
+test phase-ngspice-pipe {ngspice behind the tally answers a command in pipe mode while its input is open} -body {
+    set tally [file join $scratch pipe.tally]
+    set channel [open |[list env NGSPICE_TALLY=$tally [file join $root tests tally ngspice] -p $deck 2>@1] r+]
+    fconfigure $channel -buffering line -blocking 0
+    puts $channel "echo @@ready"
+    set ::answer ""
+    fileevent $channel readable [list apply {{channel} {
+        while {[gets $channel line] >= 0} {
+            if {$line eq "@@ready"} {set ::answer ready}
+        }
+        if {[eof $channel]} {set ::answer ended}
+    }} $channel]
+    set guard [after 60000 {set ::answer "no answer"}]
+    vwait ::answer
+    after cancel $guard
+    puts $channel quit
+    fconfigure $channel -blocking 1
+    catch {close $channel}
+    puts "    pipe mode: $::answer, tally [phase::tally $tally]"
+    list $::answer [phase::tally $tally]
+} -result {ready 2}
 
 test phase-ngspice-status {ngspice behind the tally keeps its exit status} -body {
     set tally [file join $scratch missing.tally]
@@ -78,7 +104,6 @@ test phase-run {a phase counts its transients and keeps the command's exit statu
     unset -nocomplain env(NGSPICE_TALLY)
     if {$had} {array set env $tally}
 } -body {
-    set deck [file join $scratch two.spice]
     set status [phase::run unit "" [list sh -c "ngspice -b $deck > /dev/null; exit 3"]]
     set handle [open [file join $phase::folder unit.txt]]
     set line [read $handle]
