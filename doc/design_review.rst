@@ -29,7 +29,7 @@ Findings of the first review
      - A shortened delay chain also shrinks the measured separation, so the SET grid caught it only when a t0 point fell into a narrow band.
      - high
      - dsff_set adds aimed pulses just under tau_max_ps and at 0.95 times the separation, and the short-chain fault is split into one entry against the SET row and one against the separation row.
-     - In part. dsff_set places a pulse of 196 ps and one of 0.95 times the separation at their latest hiding starts, and one of about 0.6 times tau_max_ps at its earliest, each by bisection on the charge and the start. The short-chain patch is entered twice. dsff_short_chain_separation is caught by dsff_separation. dsff_short_chain_set is not caught by dsff_no_1to0_within_tau_max, because S2 alone filters pulses wider than tau_max_ps even with ID2 at its shortest (see D1, pending ``gatedsampling:faults:dsff_short_chain_set``).
+     - In part. dsff_set places a pulse of 196 ps and one of 0.95 times the separation at their latest hiding starts, and one of about 0.6 times tau_max_ps at its earliest, each by bisection on the charge and the start. The short-chain patch is the fault dsff_short_chain_separation, which dsff_separation catches. Against dsff_no_1to0_within_tau_max the same patch cannot be caught, because S2 alone filters pulses wider than tau_max_ps even with ID2 at its shortest (see D1). That case is the project test set-planted-short-chain at tt on the aimed pulse under tau_max_ps, a listed miss, in place of a fault entry that re-ran dsff_set at both corners.
    * - R4
      - About 8,700 transients were planned for CI, well past 60 minutes on two cores.
      - high
@@ -85,7 +85,7 @@ These cases were found by reading the plan. Where a case concerns a part that is
    * - C3
      - A pulse that starts just before S1's hold ends one hold after CLKD rises, so S2 needs a window of about twice the hold, more than the 1.15 times the hold that the sizing rule gives. A wider window then lets the latency search find captures later than hold plus separation.
      - The S2 window is sized for S1's hold plus S2's own discharge time, with 15% margin at both corners. dsff_latency searches only pulses up to the separation in width.
-     - Fixed for the window. The bench dsff_windows measures the S2 hold, and the project's row dsff_window2_covers_holds holds window 2 to at least 1.15 times the sum of both holds (1.38 at tt, 1.18 at ss). The bounded latency search waits for dsff_latency (``todo:case_s2_window_and_latency``).
+     - Fixed for the window. The bench dsff_windows measures the S2 hold, and the project's row dsff_window2_covers_holds holds window 2 to at least 1.15 times the sum of both holds. With every hold taken from a stored 0 as well as a stored 1 (P15) it reads 1.05 at tt and 1.19 at ss, and the row is open at tt (pending ``gatedsampling:spec:dsff_window2_covers_holds``). The bounded latency search waits for dsff_latency (``todo:case_s2_window_and_latency``).
 
 Findings of the second review
 -----------------------------
@@ -105,7 +105,7 @@ A second review read the plan, the specification and the first drawn gs_dsff_1 b
      - S2 still stores a 1 when D rises late in its window, so the widest filtered 1-to-0 pulse is about the separation plus the margin W2 − h1 − h2, not the separation. A short-chain patch that trims ID2 by less than that margin leaves every aimed pulse under tau_max_ps filtered, and the fault is never caught.
      - high
      - The short-chain patch for the SET row shortens ID2 by more than the window margin at both corners. dsff_set prints filter_edge_ps and exposure_0to1_ps, and the study report states the filter edge beside the separation.
-     - In part. dsff_set prints filter_edge_ps (401.4 ps at tt, 559.6 ps at ss) and exposure_0to1_ps, and the study report gives the widest filtered pulse of each flip-flop. The margin beyond the separation is 167 ps at tt and 171 ps at ss, wider than W2 − h1 − h2 (57 ps and 119 ps), since the worst pulse starts at the edge, where S1 never sees D. With the tied nfet of ID2 removed the separation is 103.8 ps at tt, yet the filter edge is still 270.2 ps, so no patch of ID2 alone brings it under tau_max_ps and the fault stays open (pending ``gatedsampling:faults:dsff_short_chain_set``).
+     - In part. dsff_set prints filter_edge_ps (399.8 ps at tt, 559.2 ps at ss) and exposure_0to1_ps, and the study report gives the widest pulse of a filtered charge for each flip-flop. The margin beyond the separation is 166 ps at tt and 170 ps at ss, wider than W2 − h1 − h2 (14 ps and 79 ps with the holds of P15), since at the worst start, about 23 ps after the edge at tt, S1 has barely begun to pull X down. With the tied nfet of ID2 removed the separation is 103.8 ps at tt, yet the filter edge of that copy is still 269.2 ps, so no patch of ID2 alone brings it under tau_max_ps. The project test set-planted-short-chain keeps that case as a listed miss.
    * - D2
      - The aimed pulse at 0.95 times the separation is wider than tau_max_ps at both corners, so it never counts as a hidden case under tau_max_ps, and dsff_set_hidden would rest on where grid points fall.
      - medium
@@ -141,7 +141,7 @@ A probe ran the landed benches, build and tests on copies with faults written in
      - repair
      - test
    * - P1
-     - contention_ps was formed from CLKD alone, low for the precharge and high for S2, so it was 0 whatever drove the precharge. On the schematic with the precharge pfet gated by CLK, the old bench still read 0 ps at tt, where the new one reads 265 ps (the test dsff-contention-rewired, run against both benches).
+     - contention_ps was formed from CLKD alone, low for the precharge and high for S2, so it was 0 whatever drove the precharge. On the schematic with the precharge pfet gated by CLK, the old bench still read 0 ps at tt, where the new one read 265 ps on the cell of that time (the test dsff-contention-rewired, run against both benches). On the re-sized cell, whose CLKD falls sooner after CLK, the same copy reads 54 ps.
      - ``benches/contention.tcl`` traces the paths from X to both rails in the simulated netlist and integrates the time that both conduct, judged by their own gates.
      - dsff-contention-rewired in ``tests/dsff.test``, and the cases of ``tests/contention.test`` on a small cell
    * - P2
@@ -176,6 +176,48 @@ A probe ran the landed benches, build and tests on copies with faults written in
      - A layout cut in half built a LEF without its signal pins.
      - The finished LEF's pins are compared with the schematic's ports.
      - build-half-layout in ``tests/build.test`` and the pin tests in ``tests/finish.test``
+
+Repairs after a probe of the SET benches
+----------------------------------------
+
+A probe of the SET benches and the comparison bench reproduced the figures of the documents at tt and then looked for measurements that could read short, pass on a missing input or rest on where a grid point lands. Each case was mended at its cause and has a test that fails on the old code and passes on the new.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - case
+     - what passed
+     - repair
+     - test
+   * - P10
+     - flop_compare found the shortest CLK-low of gs_dsff_1 with CLK high for 1.25 ns and read Q 2.4 ns after the edge. At its figure of 394 ps at tt the 0 after a 1 arrived 1.2 ns after the edge, finished by the keeper, and with CLK high for as long as it was low the 0 was lost.
+     - Every CLK-low trial runs on a 50% clock of its own CLK-low, must have stored its first value, and reads Q before the next rising edge. Both ends of each bisection are still simulated. The figure is now 417 ps at tt, set by the precharge, and 660 ps at ss, set by S2 alone.
+     - flop-sim-clock-low-stored and flop-sim-clock-low-lost, a deck of their own at tt that stores the 0 at the bench's figure and loses it 4 ps below, and the first-edge cases of ``tests/flop_compare.test``
+   * - P11
+     - The SET report called a width filtered wherever its point did not err, so a charge that erred near a window and not far from it gave a widest filtered pulse just under the narrowest error.
+     - A charge is filtered only where it erred at no strike time of the grid, and the page gives the widest pulse of such a charge.
+     - report-filtered-jitter and the other report-filtered cases in ``tests/study.test``
+   * - P12
+     - ``benches/contention.tcl`` printed 0 ps and exited 0 when it found no path on X, as with a renamed X or an X split into pieces by an RC extraction.
+     - The script fails with no figure when X, XB or a rail is missing, when a piece of X is joined to it by no resistor, or when either path list is empty, and it traces pieces joined by resistors as one net. The crowbar charge of CLKD's fall is printed beside contention_ps as crowbar_fc (from VPWR to VGND at the same time) and crowbar_at_node_fc (at X).
+     - contention-no-pullup, contention-no-pulldown, contention-no-node, contention-loose-piece and the crowbar cases in ``tests/contention.test``, and dsff-crowbar-raw, a second simulation of the schematic with 0 V sources in both paths
+   * - P13
+     - filter_edge_ps struck each trial charge at starts 10 ps apart, so the kept charge lost the 1 at starts between them, and the kept width was read at the last start tried rather than the narrowest.
+     - Each trial charge is struck at starts 2 ps apart around the worst start, which follows the losses, and the kept charge is also struck at every coarse start. The figure is the narrowest pulse of the kept charge over all its starts, and the worst start is printed as filter_start_ps (23.2 ps after the edge at tt).
+     - errormap-search-filter-between, errormap-search-filter-two-apart and the two errormap-search-filter-narrowest cases in ``tests/errormap.test``, and set-filter-edge-separate-bracket in ``tests/set.test``
+   * - P14
+     - cases_narrow met its row at tt only because two grid charges landed just under the separation, and a separation under about 226 ps dropped it below the row.
+     - dsff_set places pulses of 0.5, 0.75 and 0.95 times the separation at three starts across the S1 window, each narrower than the measured separation, and counts them with the grid.
+     - errormap-narrow-count and the other errormap-narrow cases, and errormap-count-aimed-under
+   * - P15
+     - Both window benches measured their holds from the operating point, which leaves Q at 1. From a stored 0 the S1 hold of gs_dsff_1 is 97.5 ps at tt against 88.4 ps, and its S2 hold 164.5 ps against 131.2 ps.
+     - A first clock edge stores a known 0 or 1, each hold is bisected from both, and the longer is printed as hold_ps or hold2_ps. A start that did not store its value prints no hold. window2_over_holds now misses its row at tt (pending ``gatedsampling:spec:dsff_window2_covers_holds``).
+     - ``tests/windows.test``, which runs both benches on model cells whose holds from the two starts differ in both orders, and the raw hold checks of ``tests/dsff.test`` and ``tests/sdff.test``, which now start from a stored 0
+   * - P16
+     - ``make test`` ran the project's tests before ``signoff run``, and CI took 74.5 CPU-minutes on a loaded machine before Liberty, the block and the skewed chains.
+     - The tests run beside ``signoff run`` under ``make -j``, each phase prints its ngspice runs, wall time and CPU time, the planted copies of ``tests/set.test`` run only the points that show their case, and the short-chain case against the tau_max count is a project test at tt in place of a fault entry that re-ran dsff_set at both corners.
+     - ``tests/phase.test``, and the CI time stated in each closing note
 
 Review of the re-sized flip-flops
 ---------------------------------

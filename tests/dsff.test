@@ -492,11 +492,11 @@ proc fall_bracket {name low high} {
 
 # Find the hold again from a stored 0
 # The sweep holds CLK high for 2 ns and reads Q as CLK falls, unlike the bench, so it finds its own
-# hold rather than take hold_from_zero_ps. The wide sweep starts as the bench's own bracket does,
-# from D falling at the edge to D falling 20 ps before CLKD rises.
+# hold, starting from 8 ps either side of the bench's hold_from_zero_ps. A hold outside that span
+# fails the bracket.
 test dsff-hold-one-transition {D falling within 4 ps of the hold moves Q at most once while CLK is high} -body {
-    lassign [fall_bracket hold_wide 0 [expr {$separation - 20}]] low high
-    lassign [fall_bracket hold_narrow $low $high] low high
+    set from_zero [dict get $windows hold_from_zero_ps]
+    lassign [fall_bracket hold_narrow [expr {$from_zero - 8}] [expr {$from_zero + 8}]] low high
     set centre [expr {round(($low + $high) * 5) / 10.0}]
     set falls {}
     for {set step -8} {$step <= 8} {incr step} {

@@ -278,12 +278,11 @@ dsff_s2_cut                   both S2 stacks drain into their own   dsff_s2_capt
                               net
 dsff_short_chain_separation   ID2's tied nfet removed, XMD2P        dsff_separation (101.3 ps at tt)
                               widened to 0.96 um
-dsff_short_chain_set          the same patch                        not by dsff_no_1to0_within_tau_max, see below
 ============================  ====================================  =============================================
 
 The figures in the last column come from the fault runs of the sign-off run of this release. Without the keeper nfet, X still stays low through the 10 us of ``dsff_x_low`` (2.2% of VDD at ss), because the two off precharge pfets in series leak less into X than the off samplers leak out. That fault stays open in ``signoff/pending``, and the strike row shows what the keeper nfet is for.
 
-Without its tied nfet, ID2 gives a separation of 101.3 ps at tt and 144.0 ps at ss, but the filter edge of that copy is still 270.2 ps and 454.4 ps, so no pulse under tau_max_ps loses the 1 and the SET row cannot catch the patch. These figures come from the fault runs of the sign-off run, with the earlier filter-edge search that struck starts 10 ps apart. ``signoff sim`` of ``dsff_set`` at tt on a drawn copy, with the search of this release, gives a separation of 103.8 ps and a filter edge of 269.2 ps, lost from a start 21.7 ps after the edge. A patch with a separation of 152.7 ps at tt (tied nfet at L = 0.39 um) filters up to 315.0 ps in the same run on its drawn copy, lost from a start 24.2 ps after the edge. Both copies reach cases_narrow 9 from the aimed narrow pulses alone. The SET row catches a broken S2 instead, which ``tests/set.test`` shows with S2 cut off.
+Without its tied nfet, ID2 gives a separation of 101.3 ps at tt and 144.0 ps at ss, but S2 still filters far wider pulses, so no pulse under tau_max_ps loses the 1 and the SET row cannot catch the patch. That case is kept as the project test set-planted-short-chain at tt, on the aimed pulse just under tau_max_ps, and is a listed miss. ``signoff sim`` of ``dsff_set`` at tt on a drawn copy gives a separation of 103.8 ps and a filter edge of 269.2 ps, lost from a start 21.7 ps after the edge. A patch with a separation of 152.7 ps at tt (tied nfet at L = 0.39 um) filters up to 315.0 ps in the same run on its drawn copy, lost from a start 24.2 ps after the edge. Both copies reach cases_narrow 9 from the aimed narrow pulses alone. The SET row catches a broken S2 instead, which ``tests/set.test`` shows with S2 cut off.
 
 Layout
 ------
