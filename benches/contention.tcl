@@ -1,10 +1,4 @@
-# Pull-up and pull-down overlap on a dynamic node, and the crowbar charge through it
-#
-# As a bench's post script it prints contention_ps, crowbar_fc and crowbar_at_node_fc from the
-# waveform contention.txt that the deck wrote, and fails, printing none of them, when the node has
-# no pull-up or no pull-down path. With "saves" first it prints the channel currents that the
-# crowbar charge needs, named as ngspice names them in the netlist given, for the deck's save
-# command.
+# Contention and crowbar charge on a dynamic node
 
 source [file join [file dirname [file normalize [info script]]] waveform.tcl]
 
