@@ -296,6 +296,17 @@ proc contention::overlap_ps {traced wave vdd} {
 # The pull-up group is every pull-up path (on gs_dsff_1, the precharge), and the pull-down group is
 # every pull-down path that passes a transistor gated by the sampler's gate net (CLKD for S2). The
 # result is a dict of the two groups' paths and of the other pull-down paths.
+# Tell whether a pull-down path of the node passes a transistor gated by the sampler's gate net
+proc contention::sampled {traced sampler} {
+    set owner [dict get $traced owner]
+    foreach path [dict get $traced down] {
+        foreach gate [contention::gates $path] {
+            if {[dict get $owner $gate] eq $sampler} {return 1}
+        }
+    }
+    return 0
+}
+
 proc contention::groups {traced sampler} {
     set owner [dict get $traced owner]
     set chosen {}
@@ -466,7 +477,9 @@ proc contention::charge {deck name node keeper sampler netlist data} {
 proc contention::saves {deck name node keeper sampler netlist} {
     set traced [contention::trace $deck $name $node $keeper $netlist]
     set instance [dict get $traced instance]
-    set chosen [contention::groups $traced [contention::sampler $traced $sampler]]
+    set sampler [contention::sampler $traced $sampler]
+    if {![contention::sampled $traced $sampler]} {return {}}
+    set chosen [contention::groups $traced $sampler]
     set names {}
     foreach path [concat [dict get $chosen up] [dict get $chosen down]] {
         foreach step $path {
@@ -509,12 +522,24 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts "contention: [dict get $traced counts]"
         set wave [waveform::read [file join $env(SIGNOFF_DIR) contention.txt]]
         set overlap [contention::overlap_ps $traced $wave $env(SIGNOFF_VDD)]
-        set charge [contention::crowbar $traced $wave [contention::sampler $traced $sampler]]
+        set sampler [contention::sampler $traced $sampler]
+        set charge {}
+        if {[contention::sampled $traced $sampler]} {
+            set charge [contention::crowbar $traced $wave $sampler]
+        }
     } message]} {
         puts stderr "contention: $message"
         exit 1
     }
     puts [format "contention_ps = %.3f" $overlap]
-    puts [format "crowbar_fc = %.4g" [expr {[dict get $charge crowbar] * 1e15}]]
-    puts [format "crowbar_at_node_fc = %.4g" [expr {[dict get $charge at_node] * 1e15}]]
+
+    # Leave out the crowbar charge of a node that the sampler does not pull down
+    # A cell whose sampler no longer reaches the node, such as one with S2 cut off, still gives the
+    # contention of its other paths, and no crowbar charge passes through the sampler.
+    if {$charge eq ""} {
+        puts "contention: no crowbar charge, since no pull-down path on $node passes a transistor gated by $sampler"
+    } else {
+        puts [format "crowbar_fc = %.4g" [expr {[dict get $charge crowbar] * 1e15}]]
+        puts [format "crowbar_at_node_fc = %.4g" [expr {[dict get $charge at_node] * 1e15}]]
+    }
 }

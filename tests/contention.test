@@ -185,6 +185,10 @@ test contention-script-figures {the script prints the contention and both crowba
     run_script script_figures crowbar.spice Xcrow CK
 } -result {0 {contention_ps crowbar_fc crowbar_at_node_fc} {}}
 
+test contention-script-no-sampler-path {the script prints the contention alone and exits 0 when the sampler gates no pull-down on X} -body {
+    run_script script_no_sampler_path crowbar.spice Xcrow P
+} -result {0 contention_ps {}}
+
 # Write a crowbar waveform of the crowbar cell
 # Each row gives the time in ps, the levels of NP, X and M in V, and the channel currents of XPR,
 # XPX, XSC and XSD in uA. A current left out as "-" drops its vector.
