@@ -196,7 +196,7 @@ A probe of the SET benches and the comparison bench reproduced the figures of th
      - flop-sim-clock-low-stored and flop-sim-clock-low-lost, a deck of their own at tt that stores the 0 at the bench's figure and loses it 4 ps below, and the first-edge cases of ``tests/flop_compare.test``
    * - P11
      - The SET report called a width filtered wherever its point did not err, so a charge that erred near a window and not far from it gave a widest filtered pulse just under the narrowest error.
-     - A charge is filtered only where it erred at no strike time of the grid, and the page gives the widest pulse of such a charge.
+     - A charge is filtered only where it erred at no strike time of the grid, and the page gives the widest pulse of such a charge. In ``make study`` at ba929c2 that figure moved from 87.6 ps to 0.0 ps for gs_sdff_1 at ss, since every charge that gave a pulse erred at some strike time, and from 137.0 ps to 120.7 ps for sky130_fd_sc_hd__dfxtp_1 at tt. The other rows and the narrowest errors did not move.
      - report-filtered-jitter and the other report-filtered cases in ``tests/study.test``
    * - P12
      - ``benches/contention.tcl`` printed 0 ps and exited 0 when it found no path on X, as with a renamed X or an X split into pieces by an RC extraction.
