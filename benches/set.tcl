@@ -13,14 +13,20 @@ namespace eval setbench {
     for {set k 0} {$k < 16} {incr k} {lappend times [expr {-875 + 125 * $k}]}
     variable job_points 32
 
+    # Points a job of dsff_sweep
+    # Its 16 points go to three workers, which with their reference runs and the check make 20 runs.
+    variable sweep_job_points 6
+
     # Fractions of the separation placed across the S1 window
     variable narrow_fractions {0.5 0.75 0.95}
 
     # Flip-flop and stored values of each bench
+    # dsff_sweep strikes at the grid's largest charge only.
     variable benches {
-        dsff_set {cell gs_dsff_1 stored {1 0} aimed 1}
-        sdff_set {cell gs_sdff_1 stored {1} aimed 0}
-        dfxtp_set {cell sky130_fd_sc_hd__dfxtp_1 stored {1} aimed 0}
+        dsff_set {cell gs_dsff_1 stored {1 0} aimed 1 sweep 0}
+        sdff_set {cell gs_sdff_1 stored {1} aimed 0 sweep 0}
+        dfxtp_set {cell sky130_fd_sc_hd__dfxtp_1 stored {1} aimed 0 sweep 0}
+        dsff_sweep {cell gs_dsff_1 stored {1} aimed 0 sweep 1}
     }
 }
 
@@ -48,10 +54,8 @@ proc setbench::task {folder name fields} {
 }
 
 # Split the grid into jobs
-proc setbench::grid_jobs {stored_values} {
-    variable charges
+proc setbench::grid_jobs {stored_values charges job_points} {
     variable times
-    variable job_points
     set jobs {}
     foreach stored $stored_values {
         set points {}
@@ -75,12 +79,50 @@ proc setbench::result {folder} {
     return $result
 }
 
+# Give the figures of dsff_sweep
+# rows are the sweep's points and windows the check's result. The widest pulse is taken over the
+# stored 1s at the charge q_fc, wherever they lie against the clock. Fails where a row is garbled,
+# a pulse did not end, no point at q_fc gave a pulse, or the check measured no separation. Gives
+# the figures and the row of the widest pulse.
+proc setbench::sweep_figures {rows q_fc windows} {
+    set widest {}
+    foreach row $rows {
+        if {[catch {dict size $row}]} {error "a point of the sweep is garbled: $row"}
+        foreach column $errormap::columns {
+            if {![dict exists $row $column]} {error "a point of the sweep is garbled: it has no $column"}
+        }
+        errormap::validate $row "a point of the sweep"
+        if {![dict get $row ended]} {
+            error "the pulse at D of [dict get $row q_fc] fC at [dict get $row t0_ps] ps did not end"
+        }
+        if {[dict get $row node] ne "D" || [dict get $row stored] != 1 || [dict get $row q_fc] != $q_fc} continue
+        if {$widest eq "" || [dict get $row pulse_ps] > [dict get $widest pulse_ps]} {set widest $row}
+    }
+    if {$widest eq ""} {error "the sweep has no point of a stored 1 at $q_fc fC"}
+    if {[dict get $widest pulse_ps] <= 0} {error "no strike of $q_fc fC gave a pulse at D"}
+
+    if {![dict exists $windows separation_ps]} {error "the check measured no separation"}
+    set separation [dict get $windows separation_ps]
+    if {![string is double -strict $separation] || [regexp -nocase {nan|inf} $separation] || $separation <= 0} {
+        error "the check's separation is garbled: '$separation'"
+    }
+    set widest_ps [dict get $widest pulse_ps]
+    set figures [dict create widest_pulse_ps $widest_ps separation_ps $separation \
+        separation_margin_ps [format %.1f [expr {$separation - $widest_ps}]]]
+    return [list $figures $widest]
+}
+
 # Run the bench
 proc setbench::main {bench} {
     variable benches
     variable narrow_fractions
+    variable charges
+    variable job_points
+    variable sweep_job_points
     if {![dict exists $benches $bench]} {error "unknown SET bench $bench"}
     set cell [dict get $benches $bench cell]
+    set sweep [dict get $benches $bench sweep]
+    set struck [expr {$sweep ? [lrange $charges end end] : $charges}]
     set folder [setbench::setting SIGNOFF_DIR]
     set corner [setbench::setting SIGNOFF_CORNER]
     set vdd [setbench::setting SIGNOFF_VDD]
@@ -104,7 +146,8 @@ proc setbench::main {bench} {
     # Write the grid jobs and the searches
     set tasks {}
     set number 0
-    foreach job [setbench::grid_jobs [dict get $benches $bench stored]] {
+    foreach job [setbench::grid_jobs [dict get $benches $bench stored] $struck \
+        [expr {$sweep ? $sweep_job_points : $job_points}]] {
         lassign $job stored points
         set polarity [expr {$stored ? "nfet" : "pfet"}]
         lappend tasks [setbench::task $folder grid[incr number] [dict merge $common \
@@ -187,6 +230,10 @@ proc setbench::main {bench} {
                 {*}$say "no $name: the search found no boundary"
             }
         }
+    } elseif {$sweep} {
+        lassign [setbench::sweep_figures $rows [lindex $struck end] $windows] figures widest
+        {*}$say "widest pulse: [dict get $widest pulse_ps] ps from [dict get $widest start_ps] ps,\
+            [dict get $widest q_fc] fC struck at [dict get $widest t0_ps] ps, error [dict get $widest error]"
     } else {
         set counts [errormap::counts $rows 0 $tau_max 0]
         dict set figures errors_1to0_tau_max [dict get $counts errors_1to0_tau_max]

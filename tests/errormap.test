@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. benches waveform.tcl]
 source [file join $here .. study errormap.tcl]
+source [file join $here .. benches set.tcl]
 set scratch [file join $here .. build tests errormap_[pid]]
 file mkdir $scratch
 
@@ -264,6 +265,83 @@ test errormap-csv-error {an error flag other than 0 or 1 fails} -body {
 test errormap-csv-start {a pulse with no start fails} -body {
     errormap::read_csv [map_file start.csv [list $header [string map {29.9 {}} $good]]]
 } -returnCodes error -match glob -result {*no start*}
+
+# Figures of dsff_sweep
+# Points of a stored 1 at 100 fC, with the check's separation
+proc sweep {pulses {separation 234.3}} {
+    set rows {}
+    set t0_ps -875
+    foreach pulse $pulses {
+        lappend rows [row q_fc 100 t0_ps $t0_ps pulse_ps $pulse start_ps [expr {$pulse > 0 ? $t0_ps + 20 : ""}]]
+        incr t0_ps 125
+    }
+    lindex [setbench::sweep_figures $rows 100 [dict create separation_ps $separation window1_ps 246.0]] 0
+}
+
+test sweep-widest-last {the widest pulse is picked when it comes last} -body {
+    dict get [sweep {0.0 120.0 244.0 244.1}] widest_pulse_ps
+} -result 244.1
+
+test sweep-widest-first {and when it comes first} -body {
+    dict get [sweep {244.1 244.0 120.0 0.0}] widest_pulse_ps
+} -result 244.1
+
+test sweep-margin-under {a separation 0.1 ps under the widest pulse gives a margin of -0.1 ps} -body {
+    sweep {120.0 244.1} 244.0
+} -result {widest_pulse_ps 244.1 separation_ps 244.0 separation_margin_ps -0.1}
+
+test sweep-margin-over {a separation 0.1 ps over it gives 0.1 ps} -body {
+    dict get [sweep {120.0 244.0} 244.1] separation_margin_ps
+} -result 0.1
+
+test sweep-other-points {pulses of other charges and of a stored 0 are left out} -body {
+    set rows [list [row q_fc 100 pulse_ps 240.0] [row q_fc 80 pulse_ps 250.0] \
+        [row q_fc 100 stored 0 polarity pfet pulse_ps 260.0]]
+    dict get [lindex [setbench::sweep_figures $rows 100 {separation_ps 234.3}] 0] widest_pulse_ps
+} -result 240.0
+
+test sweep-widest-row {the row of the widest pulse comes with the figures} -body {
+    set rows [list [row q_fc 100 t0_ps 875 pulse_ps 245.9] [row q_fc 100 t0_ps 0 pulse_ps 240.0]]
+    dict get [lindex [setbench::sweep_figures $rows 100 {separation_ps 234.3}] 1] t0_ps
+} -result 875
+
+test sweep-no-separation {a check with no separation fails} -body {
+    setbench::sweep_figures [list [row q_fc 100 pulse_ps 240.0]] 100 {window1_ps 246.0}
+} -returnCodes error -match glob -result {*no separation*}
+
+test sweep-garbled-separation {a garbled separation fails} -body {
+    sweep {240.0} nan
+} -returnCodes error -match glob -result {*separation is garbled*}
+
+test sweep-garbled-pulse {a garbled pulse fails} -body {
+    setbench::sweep_figures [list [row q_fc 100 pulse_ps 240.0] [row q_fc 100 pulse_ps 2x0.0]] 100 {separation_ps 234.3}
+} -returnCodes error -match glob -result {*garbled pulse_ps*}
+
+test sweep-garbled-field {a point with a field missing fails} -body {
+    setbench::sweep_figures [list [dict remove [row q_fc 100] ended]] 100 {separation_ps 234.3}
+} -returnCodes error -match glob -result {*garbled: it has no ended*}
+
+test sweep-garbled-list {a point that is not a row fails} -body {
+    setbench::sweep_figures [list [row q_fc 100] {pulse_ps}] 100 {separation_ps 234.3}
+} -returnCodes error -match glob -result {*garbled*}
+
+test sweep-not-ended {a pulse that did not end fails} -body {
+    setbench::sweep_figures [list [row q_fc 100 pulse_ps 240.0] [row q_fc 100 pulse_ps 300.0 ended 0]] 100 {separation_ps 234.3}
+} -returnCodes error -match glob -result {*did not end*}
+
+test sweep-no-pulse {no pulse at any point fails rather than giving a widest pulse of 0} -body {
+    sweep {0.0 0.0 0.0}
+} -returnCodes error -match glob -result {*no strike of 100 fC gave a pulse*}
+
+test sweep-no-point {a sweep with no point at 100 fC fails} -body {
+    setbench::sweep_figures [list [row q_fc 80 pulse_ps 240.0]] 100 {separation_ps 234.3}
+} -returnCodes error -match glob -result {*no point of a stored 1 at 100 fC*}
+
+test sweep-jobs {the sweep's 16 points of 100 fC go to three jobs} -body {
+    set jobs [setbench::grid_jobs {1} [lrange $setbench::charges end end] $setbench::sweep_job_points]
+    list [llength $jobs] [lmap job $jobs {llength [lindex $job 1]}] [lsort -unique [lmap job $jobs {lindex $job 0}]] \
+        [lsort -unique [concat {*}[lmap job $jobs {lmap point [lindex $job 1] {lindex $point 1}}]]]
+} -result {3 {6 6 4} 1 100}
 
 # Bisection
 proc above {limit calls value} {
