@@ -259,6 +259,8 @@ The filter reaches well past the separation, by 166 ps at tt and 170 ps at ss, b
 
 The bench took 582 runs at tt and 578 at ss. The grid takes 198 of them and the check one. The search of the pulse under tau_max_ps took 148 at tt and 76 at ss, the pulse of 0.95 times the separation 54 and 74, the narrow pulses 38 and 44, the filter edge 129 and 171, and the exposure 14 at both. Of the filter edge's runs, 54 at tt and 78 at ss find the latest hiding start of the pulse as wide as the S1 window that the search starts from. The bench splits the runs over the cores that it may use, one ngspice process in pipe mode and one run folder a worker, each worker running up to 32 grid points or one search. It takes as many workers as ``nproc`` counts, so ``taskset`` limits them.
 
+The bench ``dsff_sweep`` runs the same engine on one row of that grid: a stored 1 struck at the driver's nfet drain with the grid's largest charge, 100 fC, at each of the 16 strike times. It prints widest_pulse_ps, the widest 1-to-0 pulse at D over those points wherever it lies against the clock, separation_ps from its own check, and separation_margin_ps, the separation less the widest pulse, which the row ``dsff_separation_covers_sweep`` holds at 0 or more. It fails rather than print a figure where no point gives a pulse, a pulse does not end, or the check measures no separation. Its 16 points go to three workers, so it takes 20 runs a corner, and it writes ``errormap.csv`` like ``dsff_set``. ``taskset -c 5-7 signoff sim signoff/gatedsampling.toml dsff_sweep --corner tt`` and ``--corner ss`` gave a widest pulse of 244.8 ps at tt and 288.9 ps at ss against a separation of 234.3 ps and 389.1 ps, so margins of −10.5 ps (the row is missed at tt) and 100.2 ps, in about 10 s each. At both corners the widest pulse is the one struck 750 ps after the edge, which lies across CLK's falling edge.
+
 ``tests/errormap.test`` checks the pulse measurement, the counts 1 ps either side of each limit, the map files, and the searches on a model of the cell. On the model, a loss that lies between two coarse starts that keep the 1 is found, a charge that keeps the 1 at a start 2 ps between two that lose it is taken as lost, and filter_edge_ps is the narrowest pulse of the kept charge with pulses widening and narrowing with the start. The narrow pulses are placed narrower than the separation and across the S1 window, a placed pulse as wide as the separation is sized again, and a fraction of 1 or a garbled separation fails. A grid with 3 narrow cases reaches 12 with the aimed points.
 
 ``tests/set.test`` integrates the strike current in ngspice (60 fC within 1%, with its peak at t0 plus tau/2), and repeats one point of each polarity in a separate deck that ngspice's own measures read (the pulse within 2 ps, Q within 50 mV, and the same outcome). It strikes the filter edge of the tt run, 1479.314 fC kept and 1483.325 fC lost, both 21.6 ps after the edge, in the same separate deck. That deck steps by 0.5 ps, and it loses the 1 with both charges, so the test is a listed miss. The bench steps by 10 ps, which moves the edge up by about 0.5% in charge, or 0.4 ps in width. In scratch runs of the bench's own deck at this start, not kept, the edge lies between 1472 and 1475 fC with a 0.5 ps step and between 1470 and 1475 fC with a 5 ps step, while a 5 ps step costs about a fifth more time a run. With 2% less than the kept charge the separate deck stores the 1, and with 2% more than the lost charge it loses it.
