@@ -186,44 +186,34 @@ foreach start 0 1
     let hold_one = high
     let found_one = found
   end
+end
 
-  * Bisect on the D-high time that S2 alone turns into a 1
-  * D rises 20 ps after the S1 window has closed, inside the S2 window, as it does when a pulse
-  * that hid D from S1 ends. D never high must store a 0, and D high to the close of the S2
-  * window a 1.
-  let const.start_ok = 1
-  let s2_rise = window1 + 20e-12
-  let low = 0
-  let high = separation + window2 - s2_rise
-  let s2_fall = s2_rise + high
-  alterparam dlevel = 0
-  alterparam drise = $&s2_rise
-  alterparam dfall = $&s2_fall
-  reset
-  tran 1p 3.8n 0 0.99p
-  meas tran q_start find v(q) at=1.8n
-  meas tran q_end find v(q) at=3.7n
-  let half = v(vdd)[0] / 2
-  let const.start_ok = const.start_ok * (time[length(time) - 1] ge 3.7e-9)
-  let const.start_ok = const.start_ok * ((q_start gt half) eq $start)
-  let const.low_end = q_end lt half
-  let const.runs = const.runs + 1
-  setplot const
-  alterparam dlevel = 1
-  reset
-  tran 1p 3.8n 0 0.99p
-  meas tran q_start find v(q) at=1.8n
-  meas tran q_end find v(q) at=3.7n
-  let half = v(vdd)[0] / 2
-  let const.start_ok = const.start_ok * (time[length(time) - 1] ge 3.7e-9)
-  let const.start_ok = const.start_ok * ((q_start gt half) eq $start)
-  let const.high_end = q_end gt half
-  let const.runs = const.runs + 1
-  setplot const
-  let found = low_end * high_end * start_ok
-  while (high - low > 1e-12) and found
-    let middle = (low + high) / 2
-    let s2_fall = s2_rise + middle
+* Take the longer S1 hold
+let hold1_found = found_zero * found_one
+let hold1 = hold_zero
+if hold_one gt hold1
+  let hold1 = hold_one
+end
+
+* Raise D for the S2 holds where the latest hiding pulse ends
+* A 1-to-0 pulse narrower than the separation that hides D from S1 ends about one S1 hold after
+* CLKD rises, so D rises at separation + hold1. The S2 holds are bisected only when the S2 window
+* stays open for at least D's 40 ps ramp after that, since a shorter high time garbles D's PWL.
+let s2_rise = separation + hold1
+let s2_room = separation + window2 - s2_rise
+let s2_placed = hold1_found * (s2_room gt 40e-12)
+if s2_placed
+  foreach start 0 1
+    alterparam stored = $start
+
+    * Bisect on the D-high time that S2 alone turns into a 1
+    * D never high must store a 0, and D high to the close of the S2 window a 1.
+    let const.start_ok = 1
+    let low = 0
+    let high = s2_room
+    let s2_fall = s2_rise + high
+    alterparam dlevel = 0
+    alterparam drise = $&s2_rise
     alterparam dfall = $&s2_fall
     reset
     tran 1p 3.8n 0 0.99p
@@ -232,21 +222,48 @@ foreach start 0 1
     let half = v(vdd)[0] / 2
     let const.start_ok = const.start_ok * (time[length(time) - 1] ge 3.7e-9)
     let const.start_ok = const.start_ok * ((q_start gt half) eq $start)
+    let const.low_end = q_end lt half
     let const.runs = const.runs + 1
-    if q_end gt half
-      let const.high = const.middle
-    else
-      let const.low = const.middle
-    end
     setplot const
-    let found = found * start_ok
-  end
-  if $start eq 0
-    let hold2_zero = high
-    let found2_zero = found
-  else
-    let hold2_one = high
-    let found2_one = found
+    alterparam dlevel = 1
+    reset
+    tran 1p 3.8n 0 0.99p
+    meas tran q_start find v(q) at=1.8n
+    meas tran q_end find v(q) at=3.7n
+    let half = v(vdd)[0] / 2
+    let const.start_ok = const.start_ok * (time[length(time) - 1] ge 3.7e-9)
+    let const.start_ok = const.start_ok * ((q_start gt half) eq $start)
+    let const.high_end = q_end gt half
+    let const.runs = const.runs + 1
+    setplot const
+    let found = low_end * high_end * start_ok
+    while (high - low > 1e-12) and found
+      let middle = (low + high) / 2
+      let s2_fall = s2_rise + middle
+      alterparam dfall = $&s2_fall
+      reset
+      tran 1p 3.8n 0 0.99p
+      meas tran q_start find v(q) at=1.8n
+      meas tran q_end find v(q) at=3.7n
+      let half = v(vdd)[0] / 2
+      let const.start_ok = const.start_ok * (time[length(time) - 1] ge 3.7e-9)
+      let const.start_ok = const.start_ok * ((q_start gt half) eq $start)
+      let const.runs = const.runs + 1
+      if q_end gt half
+        let const.high = const.middle
+      else
+        let const.low = const.middle
+      end
+      setplot const
+      let found = found * start_ok
+    end
+    if $start eq 0
+      let hold2_zero = high
+      let found2_zero = found
+    else
+      let hold2_one = high
+      let found2_one = found
+    end
   end
 end
 
@@ -263,12 +280,7 @@ if found_one
 else
   echo "no S1 hold from a stored 1: the first edge stored no 1, a run stopped early, D falling at the edge stored a 1, or D falling at the upper end stored a 0"
 end
-let hold1_found = found_zero * found_one
 if hold1_found
-  let hold1 = hold_zero
-  if hold_one gt hold1
-    let hold1 = hold_one
-  end
   let hold_ps = hold1 * 1e12
   let window_minus_hold_ps = window1 * 1e12 - hold_ps
   echo "hold_ps = $&hold_ps"
@@ -277,32 +289,42 @@ else
   echo "no hold: the S1 hold was not measured from both stored levels"
 end
 
-* Print the S2 hold from each start and the longer of the two
-if found2_zero
-  let hold2_from_zero_ps = hold2_zero * 1e12
-  echo "hold2_from_zero_ps = $&hold2_from_zero_ps"
+* Print D's rise, the S2 hold from each start and the longer of the two
+if hold1_found eq 0
+  echo "no S2 hold: without the S1 hold from both stored levels, D has no rise time for the S2 holds"
 else
-  echo "no S2 hold from a stored 0: the first edge stored no 0, a run stopped early, D never high stored a 1, or D high to the close of the S2 window stored a 0"
-end
-if found2_one
-  let hold2_from_one_ps = hold2_one * 1e12
-  echo "hold2_from_one_ps = $&hold2_from_one_ps"
-else
-  echo "no S2 hold from a stored 1: the first edge stored no 1, a run stopped early, D never high stored a 1, or D high to the close of the S2 window stored a 0"
-end
-let hold2_found = found2_zero * found2_one
-if hold2_found
-  let hold2 = hold2_zero
-  if hold2_one gt hold2
-    let hold2 = hold2_one
+  let hold2_rise_ps = s2_rise * 1e12
+  echo "hold2_rise_ps = $&hold2_rise_ps"
+  if s2_placed eq 0
+    echo "no S2 hold: the S2 window closes less than 40 ps after D rises"
+  else
+    if found2_zero
+      let hold2_from_zero_ps = hold2_zero * 1e12
+      echo "hold2_from_zero_ps = $&hold2_from_zero_ps"
+    else
+      echo "no S2 hold from a stored 0: the first edge stored no 0, a run stopped early, D never high stored a 1, or D high to the close of the S2 window stored a 0"
+    end
+    if found2_one
+      let hold2_from_one_ps = hold2_one * 1e12
+      echo "hold2_from_one_ps = $&hold2_from_one_ps"
+    else
+      echo "no S2 hold from a stored 1: the first edge stored no 1, a run stopped early, D never high stored a 1, or D high to the close of the S2 window stored a 0"
+    end
+    if found2_zero * found2_one
+      let hold2 = hold2_zero
+      if hold2_one gt hold2
+        let hold2 = hold2_one
+      end
+      let hold2_ps = hold2 * 1e12
+      echo "hold2_ps = $&hold2_ps"
+    else
+      echo "no S2 hold: the S2 hold was not measured from both stored levels"
+    end
   end
-  let hold2_ps = hold2 * 1e12
-  echo "hold2_ps = $&hold2_ps"
-else
-  echo "no S2 hold: the S2 hold was not measured from both stored levels"
 end
 
 * Print the ratio only where both holds were measured
+let hold2_found = found2_zero * found2_one
 if hold1_found * hold2_found
   let window2_over_holds = window2 / (hold1 + hold2)
   echo "window2_over_holds = $&window2_over_holds"

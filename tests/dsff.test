@@ -129,6 +129,7 @@ set hold2 [dict get $windows hold2_ps]
 set hold_start [expr {[dict get $windows hold_from_one_ps] > [dict get $windows hold_from_zero_ps]}]
 set hold2_start [expr {[dict get $windows hold2_from_one_ps] > [dict get $windows hold2_from_zero_ps]}]
 set s2_rise [expr {$window1 + 20}]
+set hold2_rise [expr {$separation + $hold}]
 set s2_close [expr {$separation + $window2}]
 
 test dsff-separation-raw {CLK to CLKD from the raw waveform matches the bench within 1 ps} -body {
@@ -169,16 +170,19 @@ test dsff-hold-below {D falling 2 ps short of the bench's hold stores a 0} -body
     hold_case hold_below $hold_start -600 [expr {$hold - 2}]
 } -result 0
 
-test dsff-hold2-above {D high 2 ps past the bench's S2 hold stores a 1} -body {
-    set fall [expr {$s2_rise + $hold2 + 2}]
-    puts [format "    stored %d, D high from %.2f ps to %.2f ps after the edge, hold2 %s ps" $hold2_start $s2_rise $fall $hold2]
-    hold_case hold2_above $hold2_start $s2_rise $fall
+# Raise D at the separation plus the S1 hold, where the bench bisects the S2 hold
+test dsff-hold2-above {D rising one S1 hold after CLKD and high 2 ps past the bench's S2 hold stores a 1} -body {
+    set fall [expr {$hold2_rise + $hold2 + 2}]
+    puts [format "    stored %d, D high from %.2f ps to %.2f ps after the edge, bench rise %s ps, hold2 %s ps" \
+        $hold2_start $hold2_rise $fall [dict get $windows hold2_rise_ps] $hold2]
+    hold_case hold2_above $hold2_start $hold2_rise $fall
 } -result 1
 
-test dsff-hold2-below {D high 2 ps short of the bench's S2 hold stores a 0} -body {
-    set fall [expr {$s2_rise + $hold2 - 2}]
-    puts [format "    stored %d, D high from %.2f ps to %.2f ps after the edge, hold2 %s ps" $hold2_start $s2_rise $fall $hold2]
-    hold_case hold2_below $hold2_start $s2_rise $fall
+test dsff-hold2-below {D rising one S1 hold after CLKD and high 2 ps short of the bench's S2 hold stores a 0} -body {
+    set fall [expr {$hold2_rise + $hold2 - 2}]
+    puts [format "    stored %d, D high from %.2f ps to %.2f ps after the edge, bench rise %s ps, hold2 %s ps" \
+        $hold2_start $hold2_rise $fall [dict get $windows hold2_rise_ps] $hold2]
+    hold_case hold2_below $hold2_start $hold2_rise $fall
 } -result 0
 
 # End the pulse as the bench does, at the S1 window's close or 20 ps before CLKD rises
@@ -334,20 +338,20 @@ test dsff-crowbar-raw {the crowbar charges match a schematic run with 0 V source
         [expr {$rail < 0.01 * $node && $bench_rail < 0.01 * $node}]
 } -result {1 1 1 1}
 
-set hold_names {hold_from_zero_ps hold_from_one_ps hold_ps window_minus_hold_ps \
+set hold_names {hold_from_zero_ps hold_from_one_ps hold_ps window_minus_hold_ps hold2_rise_ps \
     hold2_from_zero_ps hold2_from_one_ps hold2_ps window2_over_holds}
 
 test dsff-windows-q-high {with Q held high the bench reports no capture and prints no hold} -body {
     set figures [planted_figures dsff_q_tied_high.patch dsff_windows]
     set printed [lmap name $hold_names {dict exists $figures $name}]
     list [dict get $figures s1_capture] [dict get $figures s2_capture] $printed
-} -result {0 0 {0 0 0 0 0 0 0 0}}
+} -result {0 0 {0 0 0 0 0 0 0 0 0}}
 
-test dsff-windows-s1-cut {with S1 held off the bench prints the S2 hold but no S1 hold and no ratio} -body {
+test dsff-windows-s1-cut {with S1 held off the bench prints no S1 hold, and so no S2 hold and no ratio} -body {
     set figures [planted_figures dsff_s1_cut.patch dsff_windows]
     set printed [lmap name $hold_names {dict exists $figures $name}]
     list [dict get $figures s1_capture] [dict get $figures s2_capture] $printed
-} -result {0 1 {0 0 0 0 1 1 1 0}}
+} -result {0 1 {0 0 0 0 0 0 0 0 0}}
 
 test dsff-x-high-raw {X after half the critical charge matches the bench within 1% of VDD} -body {
     set charge [format %.4ff [expr {[dict get $keeper critical_fc] / 2}]]

@@ -14,14 +14,15 @@ set env(SPICE_USERINIT_DIR) $scratch
 
 # Run a bench on the model cells with the given holds
 # zero and one are the holds from a stored 0 and a stored 1 in ps, power_up is the level that Q takes
-# at the operating point, and with lost set the first edge stores nothing.
-proc model_run {bench name zero one power_up {lost 0}} {
+# at the operating point, with lost set the first edge stores nothing, and close is the time in ps
+# after the edge at which the S2 window of gs_dsff_1 closes.
+proc model_run {bench name zero one power_up {lost 0} {close 510}} {
     global root scratch
     set folder [file join $scratch $bench.$name]
     file mkdir $folder
     set handle [open [file join $root tests cases windows cells.spice]]
     set text [string map [list @HOLD_ZERO@ ${zero}p @HOLD_ONE@ ${one}p @POWER_UP@ $power_up \
-        @ARMED@ [expr {$lost ? "1n" : "0"}]] [read $handle]]
+        @ARMED@ [expr {$lost ? "1n" : "0"}] @S2_CLOSE@ ${close}p] [read $handle]]
     close $handle
     set cells [file join $folder cells.spice]
     set handle [open $cells w]
@@ -29,7 +30,7 @@ proc model_run {bench name zero one power_up {lost 0}} {
     close $handle
     set figures [bench::model_figures $root $bench $cells $folder]
     dict for {figure value} $figures {
-        if {[string match *hold* $figure]} {puts "    $figure = $value"}
+        if {[string match *hold* $figure] || $figure eq "separation_ps"} {puts "    $figure = $value"}
     }
     return $figures
 }
@@ -51,40 +52,72 @@ proc printed {figures names} {
 }
 
 # Check the arithmetic of the dsff_windows figures that use the holds
+# D rises for the S2 holds one S1 hold after CLKD, within 2 ps of the printed figures.
 proc dsff_arithmetic {figures} {
     set hold [dict get $figures hold_ps]
     set hold2 [dict get $figures hold2_ps]
+    set rise [expr {[dict get $figures separation_ps] + $hold}]
     set margin [expr {[dict get $figures window1_ps] - $hold}]
     set ratio [expr {[dict get $figures window2_ps] / ($hold + $hold2)}]
-    list [expr {abs([dict get $figures window_minus_hold_ps] - $margin) < 0.01}] \
+    list [expr {abs([dict get $figures hold2_rise_ps] - $rise) <= 2.0}] \
+        [expr {abs([dict get $figures window_minus_hold_ps] - $margin) < 0.01}] \
         [expr {abs([dict get $figures window2_over_holds] - $ratio) < 1e-4}]
 }
 
 # Start the operating point at the level with the shorter hold, so that a bench that measures from
 # it reads the shorter hold
-test windows-dsff-zero-longer {with the longer holds from a stored 0, dsff_windows prints them} -body {
+test windows-dsff-zero-longer {with the longer holds from a stored 0, dsff_windows raises D after the longer S1 hold and prints them} -body {
     set figures [model_run dsff_windows zero_longer 120 90 1]
-    list [hold_misses $figures {hold_from_zero_ps 120 hold_from_one_ps 90 hold_ps 120 \
+    list [hold_misses $figures {hold_from_zero_ps 120 hold_from_one_ps 90 hold_ps 120 hold2_rise_ps 350 \
         hold2_from_zero_ps 120 hold2_from_one_ps 90 hold2_ps 120}] [dsff_arithmetic $figures]
-} -result {{} {1 1}}
+} -result {{} {1 1 1}}
 
-test windows-dsff-one-longer {with the longer holds from a stored 1, dsff_windows prints them} -body {
+test windows-dsff-one-longer {with the longer holds from a stored 1, dsff_windows raises D after the longer S1 hold and prints them} -body {
     set figures [model_run dsff_windows one_longer 100 130 0]
-    list [hold_misses $figures {hold_from_zero_ps 100 hold_from_one_ps 130 hold_ps 130 \
+    list [hold_misses $figures {hold_from_zero_ps 100 hold_from_one_ps 130 hold_ps 130 hold2_rise_ps 360 \
         hold2_from_zero_ps 100 hold2_from_one_ps 130 hold2_ps 130}] [dsff_arithmetic $figures]
-} -result {{} {1 1}}
+} -result {{} {1 1 1}}
 
-# Lose the first edge with Q at the other level, so that every run starts from the wrong level
-set dsff_holds {hold_from_zero_ps hold_from_one_ps hold_ps window_minus_hold_ps \
+# Leave the S2 window 143 ps after D rises, 6 ps more than the S2 hold of 137 ps
+test windows-dsff-s2-fits {an S2 hold 6 ps shorter than the S2 window left after D rises is printed} -body {
+    set figures [model_run dsff_windows s2_fits 137 100 1]
+    list [hold_misses $figures {hold_ps 137 hold2_rise_ps 367 hold2_from_zero_ps 137 hold2_from_one_ps 100 \
+        hold2_ps 137}] [dsff_arithmetic $figures]
+} -result {{} {1 1 1}}
+
+set dsff_holds {hold_from_zero_ps hold_from_one_ps hold_ps window_minus_hold_ps hold2_rise_ps \
     hold2_from_zero_ps hold2_from_one_ps hold2_ps window2_over_holds}
 
-test windows-dsff-no-zero {a first edge that stores no 0 leaves every hold from a stored 0 and both longer holds unprinted} -body {
-    printed [model_run dsff_windows no_zero 120 90 1 1] $dsff_holds
-} -result {0 1 0 0 0 1 0 0}
+# Leave the S2 window 137 ps after D rises, 6 ps less than the S2 hold of 143 ps
+test windows-dsff-s2-short-zero {an S2 hold from a stored 0 longer than the S2 window left after D rises is not found} -body {
+    set figures [model_run dsff_windows s2_short_zero 143 100 1]
+    list [hold_misses $figures {hold_ps 143 hold2_rise_ps 373 hold2_from_one_ps 100}] [printed $figures $dsff_holds]
+} -result {{} {1 1 1 1 1 0 1 0 0}}
 
-test windows-dsff-no-one {a first edge that stores no 1 leaves every hold from a stored 1 and both longer holds unprinted} -body {
+test windows-dsff-s2-short-one {an S2 hold from a stored 1 longer than the S2 window left after D rises is not found} -body {
+    set figures [model_run dsff_windows s2_short_one 100 143 0]
+    list [hold_misses $figures {hold_ps 143 hold2_rise_ps 373 hold2_from_zero_ps 100}] [printed $figures $dsff_holds]
+} -result {{} {1 1 1 1 1 1 0 0 0}}
+
+# Close the S2 window 35 ps after D rises, within D's 40 ps ramp
+test windows-dsff-s2-no-ramp {an S2 window that closes within D's ramp after it rises leaves every S2 hold and the ratio unprinted} -body {
+    set figures [model_run dsff_windows s2_no_ramp 120 90 1 0 385]
+    list [hold_misses $figures {hold_ps 120 hold2_rise_ps 350}] [printed $figures $dsff_holds]
+} -result {{} {1 1 1 1 1 0 0 0 0}}
+
+# Lose the first edge with Q at the other level, so that every run starts from the wrong level
+test windows-dsff-no-zero {a first edge that stores no 0 leaves the S1 hold from a stored 0 and every figure of the S2 holds unprinted} -body {
+    printed [model_run dsff_windows no_zero 120 90 1 1] $dsff_holds
+} -result {0 1 0 0 0 0 0 0 0}
+
+test windows-dsff-no-one {a first edge that stores no 1 leaves the S1 hold from a stored 1 and every figure of the S2 holds unprinted} -body {
     printed [model_run dsff_windows no_one 90 120 0 1] $dsff_holds
-} -result {1 0 0 0 1 0 0 0}
+} -result {1 0 0 0 0 0 0 0 0}
+
+# Set the S1 hold from a stored 0 5 ps past D falling 20 ps before CLKD rises
+test windows-dsff-s1-past-bracket {an S1 hold past its bracket leaves every figure of the S2 holds unprinted} -body {
+    printed [model_run dsff_windows s1_past_bracket 215 90 1] $dsff_holds
+} -result {0 1 0 0 0 0 0 0 0}
 
 test windows-sdff-zero-longer {with the longer hold from a stored 0, sdff_windows prints it} -body {
     set figures [model_run sdff_windows zero_longer 120 90 1]

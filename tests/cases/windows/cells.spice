@@ -24,11 +24,12 @@ Tline CLK VGND out VGND z0=1k td={delay}
 Rend out VGND 1k
 .ends
 
-* Model gs_dsff_1 with a 230 ps separation, a 240 ps S1 window and a 280 ps S2 window
+* Model gs_dsff_1 with a 230 ps separation, a 240 ps S1 window and an S2 window closing @S2_CLOSE@
+* after the edge
 .subckt gs_dsff_1 CLK D Q VPWR VGND VPB VNB
 Xclkd CLK clkd VGND clock_delay delay=230p
 Xclkw CLK clkw VGND clock_delay delay=240p
-Xclkdw CLK clkdw VGND clock_delay delay=510p
+Xclkdw CLK clkdw VGND clock_delay delay=@S2_CLOSE@
 Bclkb clkb VGND V = v(VPWR) - v(clkw)
 Bclkbd clkbd VGND V = v(VPWR) - v(clkdw)
 Xcount CLK D acc VGND hold_counter
