@@ -85,7 +85,7 @@ These cases were found by reading the plan. Where a case concerns a part that is
    * - C3
      - A pulse that starts just before S1's hold ends one hold after CLKD rises, so S2 needs a window of about twice the hold, more than the 1.15 times the hold that the sizing rule gives. A wider window then lets the latency search find captures later than hold plus separation.
      - The S2 window is sized for S1's hold plus S2's own discharge time, with 15% margin at both corners. dsff_latency searches only pulses up to the separation in width.
-     - Fixed for the window. The bench dsff_windows measures the S2 hold, and the project's row dsff_window2_covers_holds holds window 2 to at least 1.15 times the sum of both holds. With every hold taken from a stored 0 as well as a stored 1 (P15) it reads 1.05 at tt and 1.19 at ss, and the row is open at tt (pending ``gatedsampling:spec:dsff_window2_covers_holds``). The bounded latency search waits for dsff_latency (``todo:case_s2_window_and_latency``).
+     - Fixed for the window. The bench dsff_windows measures the S2 hold, and the project's row dsff_window2_covers_holds holds window 2 to at least 1.15 times the sum of both holds. With every hold taken from a stored 0 as well as a stored 1 (P15), and D rising for the S2 hold at the separation plus the S1 hold, it reads 1.14 at tt and 1.29 at ss, and the row is open at tt (pending ``gatedsampling:spec:dsff_window2_covers_holds``). The bounded latency search waits for dsff_latency (``todo:case_s2_window_and_latency``).
 
 Findings of the second review
 -----------------------------

@@ -120,7 +120,7 @@ XMLN/P         latch inverter                   0.55/0.96  0.15       drives YB 
 XMQN/P         output inverter                  0.55/0.96  0.15
 =============  ===============================  =========  =========  ===========================================
 
-The S2 window is held by a rule from the second review of the plan. A pulse as wide as the separation that starts just before the S1 hold has passed hides D from S1 and ends one S1 hold after CLKD rises. S2 then needs its own hold to discharge X, so window 2 must cover the S1 hold plus the S2 hold. The bench measures the S2 hold with D rising 20 ps after the S1 window has closed, and the project's row ``dsff_window2_covers_holds`` holds window 2 to at least 1.15 times the sum at both corners. A longer tied nfet in the S2 closing chain hardly lengthens window 2, because its channel first takes the charge of CLKDN. The S1 window was lengthened instead, to about the separation, which shortens the part of the S2 hold that waits for CLKD to rise.
+The S2 window is held by a rule from the second review of the plan. A pulse as wide as the separation that starts just before the S1 hold has passed hides D from S1 and ends one S1 hold after CLKD rises. S2 then needs its own hold to discharge X, so window 2 must cover the S1 hold plus the S2 hold. The bench measures the S2 hold with D rising at the separation plus the S1 hold, where the latest such pulse narrower than the separation ends, and the project's row ``dsff_window2_covers_holds`` holds window 2 to at least 1.15 times the sum at both corners. A longer tied nfet in the S2 closing chain hardly lengthens window 2, because its channel first takes the charge of CLKDN. The S1 window was lengthened instead, to about the separation. That shortened the S2 hold as the bench then measured it, with D rising 20 ps after the S1 window, but it no longer sets where D rises for the S2 hold.
 
 The sizes were chosen by extracting drawn copies and running the benches of this section on each. A single S2 stack left S2 unable to store a 1 in its window, and a 0.84 um keeper pfet, which would have raised x_high_restored_pct at ss to 93%, lengthened both holds until window 2 covered them only 1.13 times at tt. The review of these changes is kept in the design review, section "Review of the re-sized flip-flops".
 
@@ -140,10 +140,11 @@ hold_from_one_ps                      89.2      110.3
 hold_ps                               97.5      155.0
 window_minus_hold_ps                  141.3     263.3     at least 0
 window2_ps                            276.2     485.2
-hold2_from_zero_ps                    164.5     251.2
-hold2_from_one_ps                     123.4     185.6
-hold2_ps                              164.5     251.2
-window2_over_holds                    1.05      1.19      at least 1.15 (project row),
+hold2_rise_ps                         330.9     544.1
+hold2_from_zero_ps                    145.1     222.5
+hold2_from_one_ps                     101.2     154.8
+hold2_ps                              145.1     222.5
+window2_over_holds                    1.14      1.29      at least 1.15 (project row),
                                                           missed at tt
 s1_capture, s2_capture                1, 1      1, 1      at least 1
 contention_ps                         0         0         at most 1
@@ -155,9 +156,11 @@ x_low_max_pct                         0.03      0.04      at most 20
 x_low_restored_pct                    2.26      7.31      at most 20 (project row)
 ====================================  ========  ========  ===============================
 
+hold2_rise_ps, the S2 holds and window2_over_holds came after that run, with D rising at hold2_rise_ps for the S2 hold. Their values are from ``signoff sim signoff/gatedsampling.toml dsff_windows --corner tt --out build/sim_windows_tt`` and the same at ss (``--out build/sim_windows_ss``) on the extracted netlist, and every other figure of ``dsff_windows`` in those runs equals the table's.
+
 crowbar_fc and crowbar_at_node_fc came after that run. Their values are from ``signoff sim signoff/gatedsampling.toml dsff_windows --corner tt --out build/sim_case3_tt`` and the same at ss (``--out build/sim_case3_ss``) on the extracted netlist, and every other figure of ``dsff_windows`` in those runs equals the table's.
 
-window2_over_holds misses its row at tt, because both holds are longer from a stored 0 than from a stored 1, the S2 hold most of all. After a stored 1 the nodes of both sampler stacks were discharged with X and sit near 0 V. When CLK rises, X shares its charge with the S1 stack and is at about 1.63 V when S2 opens. After a stored 0 the stack nodes sit near 1 V, and X stays at about 1.9 V, lifted above VPWR by the rising CLK. S2 then needs D high for 164.5 ps at tt to discharge X past the point where the second stage raises Y, against 123.4 ps from a stored 1, and window 2 covers the longer holds only 1.05 times.
+window2_over_holds misses its row at tt, because both holds are longer from a stored 0 than from a stored 1, the S2 hold most of all. After a stored 1 the nodes of both sampler stacks were discharged with X and sit near 0 V. When CLK rises, X shares its charge with the S1 stack and is at about 1.63 V when S2 opens. After a stored 0 the stack nodes sit near 1 V, and X stays at about 1.9 V, lifted above VPWR by the rising CLK. S2 then needs D high for 145.1 ps at tt to discharge X past the point where the second stage raises Y, against 101.2 ps from a stored 1, and window 2 covers the longer holds only 1.14 times.
 
 The bench ``flop_compare`` sets the cell beside gs_sdff_1 and the kit's sky130_fd_sc_hd__dfxtp_1, all three extracted, with a 400 MHz clock of 50% duty, 40 ps edges (10 to 90%) on CLK and D, and each Q loaded by gs_inv_1 and 2 fF. CLK-to-Q runs from CLK to Q at half swing. The energy a cycle is taken with D held at 0, from the cell's own supply plus C·V² of the charge that the CLK pin draws. The four CLK-low rows come from ``signoff sim`` of flop_compare at d6ead60 at each corner, the first run with 50% trial clocks, and the other rows from the sign-off run.
 
@@ -180,7 +183,7 @@ dsff_min_clock_low_ps                 417       660       at most 600 (tt), 800 
 
 The energy row is open. The cell's supply energy is 113.0 fJ a cycle at tt, against 35.8 fJ for gs_sdff_1, because the delayed clock CLKD, the S2 closing chain and the S2 closing signal switch every cycle as a second clock tree. Re-sizing brought the ratio down from 2.74, which ``flop_compare`` gave at tt on the first drawn cells. In a trial on a drawn copy with narrower ID2 and precharge pfets, run with a scratch deck of the same definition and not kept, the ratio reached 2.33 only by giving up about 100 ps of the CLK-low margin at ss. Reaching 2.0 needs a change of the circuit, such as one closing chain serving both samplers.
 
-The bench ``dsff_windows`` takes 44 ngspice runs at tt and 48 at ss. One run with D low gives the separation, the falling delay of CLKD and both windows, and it must store a 0, since it is the lower end of both captures. The captures are single runs, with D high only up to the close of the S1 window (and 20 ps before CLKD rises, if that is sooner) for S1, and only from 20 ps after the S1 window to the close of the S2 window for S2. A capture counts only when the D-low run stored a 0. Each hold is found twice, once after a first edge has stored a 0 and once after it has stored a 1, and hold_ps and hold2_ps are each the longer of their two. A run counts only if Q still holds the stored level at the edge under test. From a stored 1 the cell evaluates again, so a D that falls too early leaves X high, the second stage pulls Y low and Q falls to 0. Q = 1 after the cycle is therefore the pass from either start. The S1 hold is bisected with D falling before CLKD rises, so that S2 never sees it, and the S2 hold is bisected with D rising after the S1 window. Both ends of each bracket are simulated before the bisection starts. The lower end of the S1 hold is D falling at the edge, and that of the S2 hold is D never high. A hold whose bracket does not hold a 0 at its lower end and a 1 at its upper end is not printed. hold_ps and hold2_ps are printed only when both of their holds were measured, and window2_over_holds only when both were printed.
+The bench ``dsff_windows`` takes 44 ngspice runs at tt and 48 at ss. One run with D low gives the separation, the falling delay of CLKD and both windows, and it must store a 0, since it is the lower end of both captures. The captures are single runs, with D high only up to the close of the S1 window (and 20 ps before CLKD rises, if that is sooner) for S1, and only from 20 ps after the S1 window to the close of the S2 window for S2. A capture counts only when the D-low run stored a 0. Each hold is found twice, once after a first edge has stored a 0 and once after it has stored a 1, and hold_ps and hold2_ps are each the longer of their two. A run counts only if Q still holds the stored level at the edge under test. From a stored 1 the cell evaluates again, so a D that falls too early leaves X high, the second stage pulls Y low and Q falls to 0. Q = 1 after the cycle is therefore the pass from either start. The S1 hold is bisected with D falling before CLKD rises, so that S2 never sees it. Both S1 holds are found first, and the S2 hold is then bisected with D rising at hold2_rise_ps, the separation plus hold_ps. Both ends of each bracket are simulated before the bisection starts. The lower end of the S1 hold is D falling at the edge, and that of the S2 hold is D never high. A hold whose bracket does not hold a 0 at its lower end and a 1 at its upper end is not printed. hold_ps and hold2_ps are printed only when both of their holds were measured, and window2_over_holds only when both were printed. Without hold_ps the S2 holds are not run, and they are also not run when the S2 window closes less than 40 ps, the ramp of D, after hold2_rise_ps.
 
 The contention comes from one cycle with D held at 1. The bench writes every waveform of that cycle, and the script ``benches/contention.tcl`` reads the netlist that was simulated. It traces every transistor path from X to VPWR and from X to VGND, and integrates the time during which at least one path of each kind has all its gates past half swing in the conducting sense. The keeper transistors, gated by XB, are left out because they are sized to lose every fight. Since the paths come from the simulated netlist and not from the net names of the design, a precharge transistor wired to the wrong clock is seen. Nets joined by resistors are one net, so the pieces that an RC extraction makes of X (``x__*``) and of the rails are traced as X and the rails. The script fails, and prints no figure, when X, XB or a rail is no net of the cell, when a net named ``x__*`` is joined to X by no resistor, when a path would pass more than six transistors, or when it finds no pull-up or no pull-down path on X, since each of these would otherwise read 0 ps and pass the row. Where no pull-down path on X passes a transistor gated by CLKD, as in a copy with S2 cut off, the script prints contention_ps alone, since no crowbar charge can pass through S2. It cannot tell a net that was renamed to X from X itself. With ``parasitics = "rc"`` (not the project's setting), in a trial run of the bench at tt from a scratch copy of the configuration that was not kept, the script found the same 2 pull-up and 4 pull-down paths and read contention_ps = 1.000 ps, at the row's limit: the wires delay the pieces of CLK so that XMPRC's gate is still below half swing for 1 ps while those of XMS1C and XMS1C2 are past it.
 
@@ -200,7 +203,7 @@ The bench ``flop_compare`` takes 13 ngspice runs a corner. One run holds the com
 Tests
 -----
 
-``tests/dsff.test`` repeats one point of each figure in a separate deck, ``tests/cases/dsff_raw.spice``, and measures it from the written waveform. Each timing figure agrees with the bench within 1 ps, and each hold is bracketed 2 ps either side, after the bench's first edge has stored the level that gives the longer hold. The same file holds two tests of the clock-high. With CLK high for exactly set_clock_high_ps and D high only for the S2 hold plus 10 ps before the S2 window closes, the 1 is stored (dsff-late-s2-capture). With CLK high for 0.9 times set_clock_high_ps, a D seen only by S2 is still stored, because S2 goes on sampling until CLKD falls, so the test dsff-r2-short-clock, which expects the 1 to be lost, is a listed miss.
+``tests/dsff.test`` repeats one point of each figure in a separate deck, ``tests/cases/dsff_raw.spice``, and measures it from the written waveform. Each timing figure agrees with the bench within 1 ps, and each hold is bracketed 2 ps either side, with D rising for the S2 hold at separation_ps plus hold_ps, after the bench's first edge has stored the level that gives the longer hold. The same file holds two tests of the clock-high. With CLK high for exactly set_clock_high_ps and D high only for the S2 hold plus 10 ps before the S2 window closes, the 1 is stored (dsff-late-s2-capture). With CLK high for 0.9 times set_clock_high_ps, a D seen only by S2 is still stored, because S2 goes on sampling until CLKD falls, so the test dsff-r2-short-clock, which expects the 1 to be lost, is a listed miss.
 
 The test dsff-crowbar-raw repeats the crowbar charges at tt in a deck of its own, ``tests/cases/dsff_crowbar.spice``, on the schematic with 0 V sources at both ends of the precharge and of S2, saving the channel currents of their nine transistors by their schematic names. Over the cycle, which starts and ends with X precharged, each end's channel current, with the direction that the nodes' levels give it, carries the charge of its source within 0.2% (0.819 fC against 0.818 fC from X into S2, where the size alone would give 2.594 fC). Formed again from those currents, the charge at X is 0.2051 fC with its largest current between CLK's fall and the end of CLKD's fall, and ``dsff_windows`` run on the same schematic gives 0.2051 fC (within 10% is required); the charge from rail to rail is 2.8e-7 fC in both, under 1% of the charge at X. On the schematic about half of the charge at X flows while CLK is high, as NP, pushed above VDD by CLK's rise, leaks into X through the off XMPRC while S2 holds X low, so the schematic's 0.2051 fC and the extracted 0.207 fC agree by chance; the test compares each simulation with the bench on the same netlist. The test adds a run of the bench on the schematic at tt (22 transient runs in one ngspice) and the deck's one run, about 50 s of CPU.
 
@@ -216,11 +219,10 @@ dsff-contention-rewired    precharge pfets XMPRD and XMPRD2        contention_ps
                                                                    run of the same schematic
 dsff-windows-q-high        Q held at VPWR                          s1_capture and s2_capture 0, no hold and no ratio
                                                                    printed
-dsff-windows-s1-cut        S1's D transistors gated by VGND        s1_capture 0, the S2 hold printed, no S1 hold and
-                                                                   no ratio
+dsff-windows-s1-cut        S1's D transistors gated by VGND        s1_capture 0, no hold and no ratio printed
 =========================  ======================================  ==================================================
 
-``tests/windows.test`` runs ``dsff_windows`` with plain ngspice on a model cell whose holds from a stored 0 and a stored 1 are set apart by 30 ps, in both orders, with the operating point at the level of the shorter hold. It expects the longer of each pair as hold_ps and hold2_ps, and window_minus_hold_ps and window2_over_holds taken from them. On a model whose first edge stores nothing, it expects no hold from that start and none of the four figures that need both.
+``tests/windows.test`` runs ``dsff_windows`` with plain ngspice on a model cell whose holds from a stored 0 and a stored 1 are set apart by 30 ps, in both orders, with the operating point at the level of the shorter hold. It expects the longer of each pair as hold_ps and hold2_ps, hold2_rise_ps within 2 ps of separation_ps plus hold_ps, and window_minus_hold_ps and window2_over_holds taken from them. An S2 hold 6 ps shorter than the S2 window left after hold2_rise_ps is found. One 6 ps longer, from either stored level, is not, since D high to the close of the window then stores a 0. On a model whose first edge stores nothing, and on one whose S1 hold from a stored 0 is 5 ps past its bracket, it expects no S1 hold from that start and no figure of the S2 holds. A model whose S2 window closes 35 ps after hold2_rise_ps prints hold2_rise_ps and no S2 hold.
 
 The test dsff-hold-one-transition starts from a stored 0 and lets D fall in 0.5 ps steps across the hold, and expects Q to cross half swing at most once while CLK is high. It passes. ``tests/flop_compare.test`` checks the bench's own arithmetic and its bisections on recorded logs, compares dfxtp_1's CLK-to-Q, CLK pin and energy a cycle with the kit's Liberty at the same slew and load, and runs the bench on two planted copies. With the landed schematics put back, CLK-to-Q and energy fail their rows, while the shortest CLK-low of those schematics without wiring stays at 566 ps, inside its row, so that test is a listed miss. A drawn copy whose CLK precharge pfet is narrowed to 0.42 um and lengthened to 0.3 um needs 954 ps of CLK-low at tt, past its row (flop-compare-weak-precharge). The tests flop-sim-clock-low-stored and flop-sim-clock-low-lost repeat the shortest CLK-low at tt in a deck of their own, ``tests/cases/flop_compare/clock_low.spice``, with a 50% clock built from a pulse source and 1 ps steps. The 0 after a 1 is stored at the bench's dsff_min_clock_low_ps and lost 4 ps below it, which covers the bisection's 2 ps and the 1 ps by which this deck has found the edge below the bench's.
 
