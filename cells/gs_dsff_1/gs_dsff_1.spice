@@ -2,10 +2,11 @@
 
 .subckt gs_dsff_1 CLK D Q VPWR VGND VPB VNB
 
-* Delay the clock for the S1 closing path, slowly on the closing edge only
-XMA1T AT1 VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
-XMA1N CLKN CLK AT1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMA1P CLKN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* Delay the clock for the S1 closing path, as in gs_sdff_1
+* XMA2P is narrower than gs_sdff_1's 0.64 um, because the S1 hold is longer on this cell's larger X
+* and a plain copy leaves the window less its hold short of gs_sdff_1's at ss.
+XMA1N CLKN CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMA1P CLKN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
 XMA2N CLKW CLKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMA2P CLKW CLKN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
@@ -19,18 +20,20 @@ XMBP2 VPWR X CLKB VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * The first stage pulls down through a long nfet whose gate is tied to VPWR, which delays the
 * rising edge of CLKD without a long gate on CLK. The falling edge is not delayed, so the series
 * precharge starts soon after CLK falls.
-XMD1T DT1 VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
+XMD1T DT1 VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.4
 XMD1N DN1 CLK DT1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMD1P DN1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
 XMD2N CLKD DN1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMD2P CLKD DN1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
 
 * Delay CLKD for the S2 closing path, slowly on the closing edge only
+* CLKDN falls slowly through the tied nfet, so the threshold of the second stage sets the close of
+* the S2 window. Its gates are 0.18 um long, which lengthens the window by about 23 ps at tt.
 XME1T ET1 VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
 XME1N CLKDN CLKD ET1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XME1P CLKDN CLKD VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XME2N CLKDW CLKDN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XME2P CLKDW CLKDN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XME2N CLKDW CLKDN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XME2P CLKDW CLKDN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.18
 
 * Close the S2 window unless X has fallen
 XMFN1 VGND CLKDW NBD VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

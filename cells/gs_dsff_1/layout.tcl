@@ -13,8 +13,7 @@ set clock_track [lindex $tracks 6]
 set local_track [lindex $tracks 7]
 
 # Describe the strips from left to right
-set a1_columns [list [gs::column $sizes CLK XMA1N XMA1P high] [gs::column $sizes VPWR XMA1T - high] \
-                    [gs::column $sizes CLKN XMA2N XMA2P low]]
+set a1_columns [list [gs::column $sizes CLK XMA1N XMA1P high] [gs::column $sizes CLKN XMA2N XMA2P low]]
 set b1_columns [list [gs::column $sizes CLKW XMBN1 XMBP1 high] [gs::column $sizes X XMBN2 XMBP2 low]]
 set c1_columns [list [gs::column $sizes D XMS1D - low] [gs::column $sizes CLKB XMS1S - high] \
                     [gs::column $sizes CLK XMS1C - low] [gs::column $sizes CLK XMS1C2 - low] \
@@ -56,9 +55,8 @@ gs::rails
 gs::wells
 
 # Delay the clock for the S1 window
-set a1 [gs::delay_stage $a1_start $a1_columns CLKN CLKW 1]
+set a1 [gs::inverter_pair $a1_start $a1_columns CLKN CLKW]
 set clkw_strip [dict get $a1 right]
-gs::label AT1 [gs::contact_rect [dict get $a1 strip] 1 n] locali
 
 # Close the S1 window
 set b1 [gs::strip $b1_start $b1_columns]
