@@ -222,6 +222,14 @@ proc setbench::main {bench} {
             {*}$say "filter edge: [dict get $kept q_fc] fC from [dict get $kept start_ps] ps (strike at [dict get $kept t0_ps] ps) stores the 1,\
                 [dict get $lost q_fc] fC from [dict get $lost start_ps] ps (strike at [dict get $lost t0_ps] ps) loses it"
         }
+
+        # State a filter edge beyond the charge ceiling as a lower bound
+        if {[dict exists $results filter filter_ceiling]} {
+            set kept [dict get $results filter filter_ceiling]
+            {*}$say "filter edge: no charge up to $errormap::charge_ceiling fC loses the 1, so the edge lies above\
+                [dict get $kept pulse_ps] ps, the narrowest pulse of [dict get $kept q_fc] fC over the starts struck"
+            dict set figures filter_edge_above_ps [dict get $kept pulse_ps]
+        }
         foreach {job key name} {filter filter_edge_ps filter_edge_ps filter filter_start_ps filter_start_ps
             exposure exposure_0to1_ps exposure_0to1_ps} {
             if {[dict exists $results $job $key]} {

@@ -632,7 +632,9 @@ proc errormap::earliest {target_ps widest_ps wider vdd} {
 # follows the loss as it narrows. The kept charge is struck at every coarse start as well, and a
 # loss there moves the window and resumes the bisection. Gives the row of the kept charge with the
 # narrowest pulse over its starts, the losing row of the lost charge at the worst start, and the row
-# of the kept charge at that start.
+# of the kept charge at that start. Where no charge up to the ceiling loses the 1, gives the row of the
+# largest charge with the narrowest pulse over the coarse starts and no other row, since that pulse
+# is then only a lower bound of the edge.
 proc errormap::filter_edge {latest_ps first_ps q_fc vdd} {
     variable log_resolution
     variable charge_ceiling
@@ -649,7 +651,7 @@ proc errormap::filter_edge {latest_ps first_ps q_fc vdd} {
     while {$lost eq ""} {
         set low $high
         set high [expr {$high + log(4.0)}]
-        if {exp($high) > $charge_ceiling} {error "no charge up to $charge_ceiling fC gives a 1-to-0 error"}
+        if {exp($high) > $charge_ceiling} {return [list [errormap::narrowest $low] {} {}]}
         set lost [errormap::losses $high $coarse $vdd]
     }
 
@@ -695,18 +697,24 @@ proc errormap::filter_edge {latest_ps first_ps q_fc vdd} {
         set worst [errormap::middle [errormap::window $low [errormap::middle $lost] $bounds $vdd]]
     }
 
-    # Take the narrowest pulse of the kept charge over its starts
+    set lost_row [errormap::losing [errormap::strike_rows $high $worst $vdd]]
+    set kept_row [lindex [errormap::strike_rows $low $worst $vdd] end]
+    return [list [errormap::narrowest $low] $lost_row $kept_row]
+}
+
+# Give the narrowest pulse of a charge over the starts that the filter search struck
+proc errormap::narrowest {log_q} {
+    variable searched
     set kept {}
     dict for {key struck} $searched {
-        lassign $key kind log_q
-        if {$kind ne "filter" || [errormap::charge $log_q] ne [errormap::charge $low]} continue
+        lassign $key kind charge
+        if {$kind ne "filter" || [errormap::charge $charge] ne [errormap::charge $log_q]} continue
         foreach row $struck {
             if {$kept eq "" || [dict get $row pulse_ps] < [dict get $kept pulse_ps]} {set kept $row}
         }
     }
-    set lost_row [errormap::losing [errormap::strike_rows $high $worst $vdd]]
-    set kept_row [lindex [errormap::strike_rows $low $worst $vdd] end]
-    return [list $kept $lost_row $kept_row]
+    if {$kept eq ""} {error "the filter search struck no start with [errormap::charge $log_q] fC"}
+    return $kept
 }
 
 # Give the coarse starts of the filter edge

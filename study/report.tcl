@@ -142,6 +142,9 @@ proc report::line {cells widths} {
 # Give a value of a summary, or a note where the search found none
 proc report::figure {summary name} {
     if {[dict exists $summary $name]} {return [dict get $summary $name]}
+    if {$name eq "filter_edge_ps" && [dict exists $summary filter_edge_above_ps]} {
+        return "above [dict get $summary filter_edge_above_ps]"
+    }
     return "not found"
 }
 
@@ -254,6 +257,7 @@ proc report::text {target maps commit tau_ps tau_max_ps} {
             The starts lie 10 ps apart between the edge and the latest start that hides D from S1, and 2 ps apart within 4 ps of the start where the 1 is first lost.\
             exposure_0to1_ps is the latest start after the edge at which a 0-to-1 pulse of 100 fC at D is stored.\
             separation_ps is the delay from CLK to CLKD at half swing.\
+            Where no charge up to the search's ceiling loses the 1, filter_edge_ps is given as above the narrowest pulse of the largest charge struck.\
             A figure is not found where its search found no boundary." ""
         lappend lines [report::table [list corner {*}$dsff_figures] $rows] ""
     }

@@ -53,11 +53,16 @@ proc run {task} {
                 if {[dict get $task filter]} {
                     lassign [errormap::filter_edge [dict get $row start_ps] [dict get $late first] \
                         [dict get $row q_fc] $vdd] kept lost at_worst
-                    dict set result filter_edge_ps [dict get $kept pulse_ps]
-                    dict set result filter_lost_ps [dict get $lost pulse_ps]
-                    dict set result filter_start_ps [dict get $lost start_ps]
-                    dict set result filter_kept $at_worst
-                    dict set result filter_lost $lost
+                    if {$lost eq ""} {
+                        dict set result filter_edge_above_ps [dict get $kept pulse_ps]
+                        dict set result filter_ceiling $kept
+                    } else {
+                        dict set result filter_edge_ps [dict get $kept pulse_ps]
+                        dict set result filter_lost_ps [dict get $lost pulse_ps]
+                        dict set result filter_start_ps [dict get $lost start_ps]
+                        dict set result filter_kept $at_worst
+                        dict set result filter_lost $lost
+                    }
                 }
             }
         }

@@ -471,6 +471,31 @@ proc rows_of {q_fc} {
     return $found
 }
 
+# With pulses lost only past 800 ps, the 4-fold charge steps stop at 18176 fC and 751 ps below the
+# ceiling of 25600 fC.
+test errormap-search-filter-ceiling {a filter edge beyond the charge ceiling gives the widest charge struck as a bound} -body {
+    set ::loss {{start width} {expr {$width > 800}}}
+    with_model {
+        lassign [errormap::filter_edge 70 -40 71 1.8] kept lost worst
+        set errors 0
+        foreach row [rows_of [dict get $kept q_fc]] {incr errors [dict get $row error]}
+        puts "    bound [dict get $kept pulse_ps] ps at [dict get $kept q_fc] fC, [llength $errormap::rows] runs"
+        list [expr {abs([dict get $kept pulse_ps] - 751) < 1}] $lost $worst $errors
+    }
+} -cleanup {
+    set ::loss {}
+} -result {1 {} {} 0}
+
+test errormap-search-filter-below-ceiling {a loss just inside the last charge step is still bisected} -body {
+    set ::loss {{start width} {expr {$width > 740}}}
+    with_model {
+        lassign [errormap::filter_edge 70 -40 71 1.8] kept lost
+        list [expr {[dict get $kept pulse_ps] <= 740 && [dict get $lost pulse_ps] > 740}] [dict get $lost error]
+    }
+} -cleanup {
+    set ::loss {}
+} -result {1 1}
+
 # The loss has its deepest point at a start of 20.6 ps. A pulse of 320 ps loses the 1 from starts
 # of 19 to 22 ps but keeps it at the coarse starts of 15 and 25 ps, where only pulses wider than
 # 344 ps lose it.

@@ -201,6 +201,18 @@ test report-filtered-no-d {a map without D at a stored 1 gives nothing} -body {
     report::filtered [list [point x 1 150.0 1] [point D 0 80.0 0]]
 } -result {}
 
+test report-figure-found {a searched figure of the summary is given as it is} -body {
+    report::figure {filter_edge_ps 448.6 filter_edge_above_ps 700.0} filter_edge_ps
+} -result 448.6
+
+test report-figure-above {a filter edge beyond the ceiling is given as a bound} -body {
+    report::figure {filter_edge_above_ps 612.4} filter_edge_ps
+} -result {above 612.4}
+
+test report-figure-missing {a figure that the summary lacks is not found} -body {
+    list [report::figure {filter_edge_above_ps 612.4} exposure_0to1_ps] [report::figure {} filter_edge_ps]
+} -result {{not found} {not found}}
+
 test report-counts {grid points and errors are counted a map, search points left out} -body {
     report::counts [list [point D 1 100.0 1] [point D 1 90.0 0] [point D 1 95.0 1 search] [point x 1 0.0 0]]
 } -result {{gs_dsff_1 tt D nfet 1} {points 2 errors 1 least 20} {gs_dsff_1 tt x nfet 1} {points 1 errors 0 least {}}}
