@@ -3,10 +3,11 @@
 .subckt gs_dsff_1 CLK D Q VPWR VGND VPB VNB
 
 * Delay the clock for the S1 closing path, as in gs_sdff_1
-* XMA2P is narrower than gs_sdff_1's 0.64 um, because the S1 hold is longer on this cell's larger X
-* and a plain copy leaves the window less its hold short of gs_sdff_1's at ss.
+* The pfets are 0.42 um wide against gs_sdff_1's 0.64 um, which delays the close of the window. The
+* S1 hold is longer on this cell's larger X, and a plain copy leaves the window less its hold short
+* of gs_sdff_1's at ss.
 XMA1N CLKN CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMA1P CLKN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XMA1P CLKN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMA2N CLKW CLKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMA2P CLKW CLKN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
