@@ -17,6 +17,11 @@ namespace eval setbench {
     # Its 16 points go to three workers, which with their reference runs and the check make 20 runs.
     variable sweep_job_points 6
 
+    # Strike offsets around the widest pulse of dsff_sweep, in ps
+    # The widest pulse lies across CLK's falling edge, where the grid's 125 ps steps miss its peak by
+    # a few ps.
+    variable sweep_offsets {-50 -37.5 -25 -12.5 12.5 25 37.5 50}
+
     # Fractions of the separation placed across the S1 window
     variable narrow_fractions {0.5 0.75 0.95}
 
@@ -79,6 +84,14 @@ proc setbench::result {folder} {
     return $result
 }
 
+# Split the strikes around the widest pulse into two jobs
+proc setbench::fine_jobs {t0_ps q_fc} {
+    variable sweep_offsets
+    set points [lmap offset $sweep_offsets {list 1 $q_fc [expr {$t0_ps + $offset}]}]
+    set half [expr {[llength $points] / 2}]
+    return [list [lrange $points 0 [expr {$half - 1}]] [lrange $points $half end]]
+}
+
 # Give the figures of dsff_sweep
 # rows are the sweep's points and windows the check's result. The widest pulse is taken over the
 # stored 1s at the charge q_fc, wherever they lie against the clock. Fails where a row is garbled,
@@ -119,6 +132,7 @@ proc setbench::main {bench} {
     variable charges
     variable job_points
     variable sweep_job_points
+    variable sweep_offsets
     if {![dict exists $benches $bench]} {error "unknown SET bench $bench"}
     set cell [dict get $benches $bench cell]
     set sweep [dict get $benches $bench sweep]
@@ -178,6 +192,26 @@ proc setbench::main {bench} {
     if {$failed ne ""} {
         foreach {task lines} $failed {puts "[file tail [file dirname $task]] failed:\n$lines"}
         error "[expr {[llength $failed] / 2}] of [llength $tasks] jobs failed"
+    }
+
+    # Strike around the widest pulse of the sweep
+    if {$sweep} {
+        set struck_rows {}
+        foreach task $tasks {lappend struck_rows {*}[errormap::read_csv [file join [file dirname $task] rows.csv]]}
+        set widest [lindex [setbench::sweep_figures $struck_rows [lindex $struck end] $windows] 1]
+        set fine [setbench::fine_jobs [dict get $widest t0_ps] [lindex $struck end]]
+        set fine_tasks {}
+        foreach points $fine {
+            lappend fine_tasks [setbench::task $folder grid[incr number] [dict merge $common \
+                [dict create kind grid node D polarity nfet points $points]]]
+        }
+        {*}$say "striking [llength $sweep_offsets] times around the widest pulse, from [dict get $widest t0_ps] ps"
+        set failed [errormap::pool $fine_tasks $workers $say]
+        if {$failed ne ""} {
+            foreach {task lines} $failed {puts "[file tail [file dirname $task]] failed:\n$lines"}
+            error "[expr {[llength $failed] / 2}] of [llength $fine_tasks] jobs around the widest pulse failed"
+        }
+        lappend tasks {*}$fine_tasks
     }
 
     # Gather the points into one map

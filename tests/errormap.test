@@ -278,6 +278,11 @@ proc sweep {pulses {separation 234.3}} {
     lindex [setbench::sweep_figures $rows 100 [dict create separation_ps $separation window1_ps 246.0]] 0
 }
 
+test sweep-fine {the strikes around the widest pulse lie 12.5 ps apart on both sides, in two jobs} -body {
+    set jobs [setbench::fine_jobs 750 100]
+    list [llength $jobs] [lmap point [concat {*}$jobs] {lindex $point 2}] [lsort -unique [lmap point [concat {*}$jobs] {lrange $point 0 1}]]
+} -result {2 {700 712.5 725 737.5 762.5 775 787.5 800} {{1 100}}}
+
 test sweep-widest-last {the widest pulse is picked when it comes last} -body {
     dict get [sweep {0.0 120.0 244.0 244.1}] widest_pulse_ps
 } -result 244.1
