@@ -52,6 +52,32 @@ proc report::counts {rows} {
     return $counts
 }
 
+# Set the errors at D of both polarities side by side
+# Gives a row for each cell and corner with the grid errors of a stored 1 struck at the driver's nfet
+# drain, of a stored 0 struck at its pfet drain, and their sum. A polarity without a map gives
+# "not mapped" and no sum.
+proc report::at_d {counts} {
+    set cells [dict create]
+    dict for {key count} $counts {
+        lassign $key cell corner node polarity stored
+        if {$node ne "D"} continue
+        if {$polarity eq "nfet" && $stored == 1} {
+            dict set cells [list $cell $corner] one [dict get $count errors]
+        } elseif {$polarity eq "pfet" && $stored == 0} {
+            dict set cells [list $cell $corner] zero [dict get $count errors]
+        }
+    }
+    set rows {}
+    foreach key [lsort [dict keys $cells]] {
+        set found [dict get $cells $key]
+        set one [expr {[dict exists $found one] ? [dict get $found one] : "not mapped"}]
+        set zero [expr {[dict exists $found zero] ? [dict get $found zero] : "not mapped"}]
+        set total [expr {[string is integer $one] && [string is integer $zero] ? $one + $zero : "none"}]
+        lappend rows [list {*}$key $one $zero $total]
+    }
+    return $rows
+}
+
 # Pick the widest 1-to-0 pulse at D that a flip-flop filters on the grid
 # A charge is filtered only where it erred at no strike time of the grid, since a pulse that keeps
 # the 1 by landing far from the sampling window says nothing about the filter. The widest pulse of
@@ -210,6 +236,16 @@ proc report::text {target maps commit tau_ps tau_max_ps} {
         }
     }
     lappend lines [report::table {cell corner node polarity stored points errors "least charge in error (fC)"} $rows] ""
+
+    # Set the errors at D side by side
+    set counts [dict create]
+    dict for {name map} $maps {set counts [dict merge $counts [report::counts [dict get $map rows]]]}
+    set rows [report::at_d $counts]
+    if {$rows ne ""} {
+        lappend lines "The errors at D of both polarities are set side by side below, from the same grid points.\
+            A 1-to-0 error is a stored 1 lost under a strike at the driver's nfet drain, and a 0-to-1 error a stored 0 lost under a strike at its pfet drain." ""
+        lappend lines [report::table {cell corner "1-to-0 errors at D" "0-to-1 errors at D" "all errors at D"} $rows] ""
+    }
 
     # Pick the filtered pulse of each flip-flop
     lappend lines "Widest filtered pulse at D" "--------------------------" ""

@@ -201,6 +201,23 @@ test report-filtered-no-d {a map without D at a stored 1 gives nothing} -body {
     report::filtered [list [point x 1 150.0 1] [point D 0 80.0 0]]
 } -result {}
 
+# Count maps of D for two cells, with the stored 0 of the second not mapped
+set at_d_counts [dict create \
+    {gs_dsff_1 tt D nfet 1} {points 840 errors 0 least {}} \
+    {gs_dsff_1 tt D pfet 0} {points 840 errors 11 least 40} \
+    {gs_dsff_1 tt x nfet 0} {points 840 errors 517 least 15} \
+    {gs_sdff_1 tt D pfet 0} {points 840 errors 44 least 40} \
+    {gs_sdff_1 tt D nfet 1} {points 840 errors 57 least 25} \
+    {sky130_fd_sc_hd__dfxtp_1 tt D nfet 1} {points 840 errors 49 least 35}]
+
+test report-at-d {the errors at D of both polarities are set side by side, whatever order the maps come in} -body {
+    report::at_d $at_d_counts
+} -result {{gs_dsff_1 tt 0 11 11} {gs_sdff_1 tt 57 44 101} {sky130_fd_sc_hd__dfxtp_1 tt 49 {not mapped} none}}
+
+test report-at-d-inner {inner nodes leave no row} -body {
+    report::at_d [dict create {gs_dsff_1 tt x nfet 0} {points 840 errors 517 least 15}]
+} -result {}
+
 test report-figure-found {a searched figure of the summary is given as it is} -body {
     report::figure {filter_edge_ps 448.6 filter_edge_above_ps 700.0} filter_edge_ps
 } -result 448.6
