@@ -267,6 +267,67 @@ if s2_placed
   end
 end
 
+* Bisect on the latest rise of D that the edge under test stores
+* After a stored 0, D is low at the edge, rises once and stays high. S2 still stores it until its
+* window closes, so D rising at the edge must store a 1 and D rising 100 ps after that close a 0.
+* The bracket is run only if that latest rise ends before CLK falls, 1.54 ns after the edge.
+let rise_high = separation + window2 + 100e-12
+let rise_placed = (rise_high + 40e-12) le 1.54e-9
+let rise_found = 0
+let rise_hold = 0
+if rise_placed
+  alterparam stored = 0
+  alterparam dlevel = 1
+  alterparam drise = 0
+  alterparam dfall = 4n
+  let const.start_ok = 1
+  let low = 0
+  let high = rise_high
+  reset
+  tran 1p 3.8n 0 0.99p
+  meas tran q_start find v(q) at=1.8n
+  meas tran q_end find v(q) at=3.7n
+  let half = v(vdd)[0] / 2
+  let const.start_ok = const.start_ok * (time[length(time) - 1] ge 3.7e-9)
+  let const.start_ok = const.start_ok * (q_start lt half)
+  let const.low_end = q_end gt half
+  let const.runs = const.runs + 1
+  setplot const
+  alterparam drise = $&high
+  reset
+  tran 1p 3.8n 0 0.99p
+  meas tran q_start find v(q) at=1.8n
+  meas tran q_end find v(q) at=3.7n
+  let half = v(vdd)[0] / 2
+  let const.start_ok = const.start_ok * (time[length(time) - 1] ge 3.7e-9)
+  let const.start_ok = const.start_ok * (q_start lt half)
+  let const.high_end = q_end lt half
+  let const.runs = const.runs + 1
+  setplot const
+  let found = low_end * high_end * start_ok
+  while (high - low > 1e-12) and found
+    let middle = (low + high) / 2
+    alterparam drise = $&middle
+    reset
+    tran 1p 3.8n 0 0.99p
+    meas tran q_start find v(q) at=1.8n
+    meas tran q_end find v(q) at=3.7n
+    let half = v(vdd)[0] / 2
+    let const.start_ok = const.start_ok * (time[length(time) - 1] ge 3.7e-9)
+    let const.start_ok = const.start_ok * (q_start lt half)
+    let const.runs = const.runs + 1
+    if q_end gt half
+      let const.low = const.middle
+    else
+      let const.high = const.middle
+    end
+    setplot const
+    let found = found * start_ok
+  end
+  let rise_hold = low
+  let rise_found = found
+end
+
 * Print the S1 hold from each start and the longer of the two
 if found_zero
   let hold_from_zero_ps = hold_zero * 1e12
@@ -330,6 +391,18 @@ if hold1_found * hold2_found
   echo "window2_over_holds = $&window2_over_holds"
 else
   echo "no window2_over_holds: the S1 or the S2 hold was not measured"
+end
+
+* Print the latest rise of D that is stored
+if rise_placed eq 0
+  echo "no rise hold: D rising 100 ps after the S2 window closes would not reach its high level before CLK falls"
+else
+  if rise_found
+    let rise_hold_ps = rise_hold * 1e12
+    echo "rise_hold_ps = $&rise_hold_ps"
+  else
+    echo "no rise hold: the first edge stored no 0, a run stopped early, D rising at the edge stored a 0, or D rising 100 ps after the S2 window closed stored a 1"
+  end
 end
 echo "ngspice runs: $&runs"
 .endc

@@ -131,6 +131,7 @@ set hold2_start [expr {[dict get $windows hold2_from_one_ps] > [dict get $window
 set s2_rise [expr {$window1 + 20}]
 set hold2_rise [expr {$separation + $hold}]
 set s2_close [expr {$separation + $window2}]
+set rise_hold [dict get $windows rise_hold_ps]
 
 test dsff-separation-raw {CLK to CLKD from the raw waveform matches the bench within 1 ps} -body {
     set wave [held_low]
@@ -183,6 +184,19 @@ test dsff-hold2-below {D rising one S1 hold after CLKD and high 2 ps short of th
     puts [format "    stored %d, D high from %.2f ps to %.2f ps after the edge, bench rise %s ps, hold2 %s ps" \
         $hold2_start $hold2_rise $fall [dict get $windows hold2_rise_ps] $hold2]
     hold_case hold2_below $hold2_start $hold2_rise $fall
+} -result 0
+
+# Raise D once from a stored 0, 2 ps either side of the bench's latest stored rise
+test dsff-rise-hold-before {D rising 2 ps before the bench's rise hold and staying high stores a 1} -body {
+    set rise [expr {$rise_hold - 2}]
+    puts [format "    stored 0, D rises %.2f ps after the edge, rise hold %s ps" $rise $rise_hold]
+    hold_case rise_hold_before 0 $rise 4000
+} -result 1
+
+test dsff-rise-hold-after {D rising 2 ps after the bench's rise hold and staying high stores a 0} -body {
+    set rise [expr {$rise_hold + 2}]
+    puts [format "    stored 0, D rises %.2f ps after the edge, rise hold %s ps" $rise $rise_hold]
+    hold_case rise_hold_after 0 $rise 4000
 } -result 0
 
 # End the pulse as the bench does, at the S1 window's close or 20 ps before CLKD rises

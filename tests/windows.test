@@ -14,15 +14,16 @@ set env(SPICE_USERINIT_DIR) $scratch
 
 # Run a bench on the model cells with the given holds
 # zero and one are the holds from a stored 0 and a stored 1 in ps, power_up is the level that Q takes
-# at the operating point, with lost set the first edge stores nothing, and close is the time in ps
-# after the edge at which the S2 window of gs_dsff_1 closes.
-proc model_run {bench name zero one power_up {lost 0} {close 510}} {
+# at the operating point, with lost set the first edge stores nothing, close is the time in ps
+# after the edge at which the S2 window of gs_dsff_1 closes, and late is how long after that close
+# the model still counts D high.
+proc model_run {bench name zero one power_up {lost 0} {close 510} {late 0}} {
     global root scratch
     set folder [file join $scratch $bench.$name]
     file mkdir $folder
     set handle [open [file join $root tests cases windows cells.spice]]
     set text [string map [list @HOLD_ZERO@ ${zero}p @HOLD_ONE@ ${one}p @POWER_UP@ $power_up \
-        @ARMED@ [expr {$lost ? "1n" : "0"}] @S2_CLOSE@ ${close}p] [read $handle]]
+        @ARMED@ [expr {$lost ? "1n" : "0"}] @S2_CLOSE@ ${close}p @S2_LATE@ ${late}p] [read $handle]]
     close $handle
     set cells [file join $folder cells.spice]
     set handle [open $cells w]
@@ -118,6 +119,53 @@ test windows-dsff-no-one {a first edge that stores no 1 leaves the S1 hold from 
 test windows-dsff-s1-past-bracket {an S1 hold past its bracket leaves every figure of the S2 holds unprinted} -body {
     printed [model_run dsff_windows s1_past_bracket 215 90 1] $dsff_holds
 } -result {0 1 0 0 0 0 0 0 0}
+
+# Read the latest stored rise of D, or an empty string where none was printed
+proc rise_hold {figures} {
+    if {![dict exists $figures rise_hold_ps]} {return ""}
+    return [dict get $figures rise_hold_ps]
+}
+
+# Check the latest rise against the model's count end less its hold from a stored 0
+proc rise_within {figures expected} {
+    set value [rise_hold $figures]
+    expr {$value ne "" && abs($value - $expected) <= 2.0}
+}
+
+test windows-dsff-rise-hold {D rising up to the S2 close less the hold from a stored 0 is stored} -body {
+    rise_within [model_run dsff_windows rise_hold 120 90 1] 390
+} -result 1
+
+# Place the latest rise 5 ps either side of the edge
+test windows-dsff-rise-at-edge {a hold from a stored 0 5 ps shorter than the S2 close gives a latest rise 5 ps after the edge} -body {
+    rise_within [model_run dsff_windows rise_at_edge 505 90 1] 5
+} -result 1
+
+test windows-dsff-rise-before-edge {a hold from a stored 0 5 ps longer than the S2 close leaves D rising at the edge unstored and prints no rise hold} -body {
+    rise_hold [model_run dsff_windows rise_before_edge 515 90 1]
+} -result {}
+
+# Count D past the S2 close, so that the latest rise falls 5 ps either side of the bracket's end
+test windows-dsff-rise-inside-bracket {a latest rise 95 ps after the S2 close is printed} -body {
+    rise_within [model_run dsff_windows rise_inside_bracket 90 120 1 0 510 185] 605
+} -result 1
+
+test windows-dsff-rise-past-bracket {a latest rise 105 ps after the S2 close stores D rising at the bracket's end and prints no rise hold} -body {
+    rise_hold [model_run dsff_windows rise_past_bracket 90 120 1 0 510 195]
+} -result {}
+
+# Close the S2 window so that D rising 100 ps later ends its ramp 5 ps either side of CLK falling
+test windows-dsff-rise-clock-fits {a bracket whose D ramp ends 5 ps before CLK falls is run} -body {
+    rise_within [model_run dsff_windows rise_clock_fits 120 90 1 0 1395] 1275
+} -result 1
+
+test windows-dsff-rise-clock-short {a bracket whose D ramp ends 5 ps after CLK falls is not run and prints no rise hold} -body {
+    rise_hold [model_run dsff_windows rise_clock_short 120 90 1 0 1405]
+} -result {}
+
+test windows-dsff-rise-no-zero {a first edge that stores no 0 prints no rise hold} -body {
+    rise_hold [model_run dsff_windows rise_no_zero 120 90 1 1]
+} -result {}
 
 test windows-sdff-zero-longer {with the longer hold from a stored 0, sdff_windows prints it} -body {
     set figures [model_run sdff_windows zero_longer 120 90 1]

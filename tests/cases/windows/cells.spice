@@ -1,9 +1,11 @@
 * Window bench models of gs_dsff_1, gs_sdff_1 and gs_inv_1
 
-* Count the time that D is high while CLK is high
-* acc rises by 1 V every 100 ps and is cleared while CLK is low.
-.subckt hold_counter CLK D acc VGND
-Bacc VGND acc I = v(CLK) > 0.9 ? (v(D) > 0.9 ? 10m : 0) : -v(acc)
+* Count the time that D is high while CLK is high, up to count_end after CLK rises
+* acc and elapsed rise by 1 V every 100 ps and are cleared while CLK is low.
+.subckt hold_counter CLK D acc VGND count_end=1
+Belapsed VGND elapsed I = v(CLK) > 0.9 ? 10m : -v(elapsed)
+Celapsed elapsed VGND 1p
+Bacc VGND acc I = v(CLK) > 0.9 ? (v(D) > 0.9 && v(elapsed) < count_end * 1e10 ? 10m : 0) : -v(acc)
 Cacc acc VGND 1p
 .ends
 
@@ -26,13 +28,14 @@ Rend out VGND 1k
 
 * Model gs_dsff_1 with a 230 ps separation, a 240 ps S1 window and an S2 window closing @S2_CLOSE@
 * after the edge
+* D counts until @S2_LATE@ after the S2 window closes, so that a rising D may be stored past it.
 .subckt gs_dsff_1 CLK D Q VPWR VGND VPB VNB
 Xclkd CLK clkd VGND clock_delay delay=230p
 Xclkw CLK clkw VGND clock_delay delay=240p
 Xclkdw CLK clkdw VGND clock_delay delay=@S2_CLOSE@
 Bclkb clkb VGND V = v(VPWR) - v(clkw)
 Bclkbd clkbd VGND V = v(VPWR) - v(clkdw)
-Xcount CLK D acc VGND hold_counter
+Xcount CLK D acc VGND hold_counter count_end={@S2_CLOSE@+@S2_LATE@}
 Xlatch CLK acc Q VPWR VGND hold_latch
 .ends
 
