@@ -28,7 +28,7 @@ The cell needs CLK low for long enough that X is precharged before the next edge
 
 Ordinary capture needs only the S1 hold, since S1 stores the value in the first window. SET filtering needs more. A falling D must stay high until S2 has sampled it, because a transient that hides D from S1 is caught only if D is still high in the S2 window. The test dsff-falling-d-within-separation shows the loss. Keep the data path's falling-D hold at least the separation plus the S2 hold. Since CLKD falls soon after CLK, S2 stops sampling when CLK falls, so SET filtering also needs CLK high for at least set_clock_high_ps, the separation plus the S2 window.
 
-A rising D is still stored by S2 until its window closes, so two gs_dsff_1 with no logic between them do not shift. Liberty states this hold.
+A rising D is still stored by S2 until its window closes, so the hold for a rising D is rise_hold_ps, 386.9 ps at tt and 691.7 ps at ss. Two gs_dsff_1 with no logic between them therefore do not shift.
 
 Ports
 -----
@@ -146,6 +146,7 @@ hold2_from_one_ps                     101.2     154.8
 hold2_ps                              145.1     222.5
 window2_over_holds                    1.14      1.29      at least 1.15 (project row),
                                                           missed at tt
+rise_hold_ps                          386.9     691.7     reported
 s1_capture, s2_capture                1, 1      1, 1      at least 1
 contention_ps                         0         0         at most 1
 crowbar_fc (fC)                       1.6e-6    2.2e-5    reported, see below
@@ -157,6 +158,8 @@ x_low_restored_pct                    2.26      7.31      at most 20 (project ro
 ====================================  ========  ========  ===============================
 
 hold2_rise_ps, the S2 holds and window2_over_holds came after that run, with D rising at hold2_rise_ps for the S2 hold. Their values are from ``signoff sim signoff/gatedsampling.toml dsff_windows --corner tt --out build/sim_windows_tt`` and the same at ss (``--out build/sim_windows_ss``) on the extracted netlist, and every other figure of ``dsff_windows`` in those runs equals the table's.
+
+rise_hold_ps is the latest time after the edge at which D, low at the edge after a stored 0, may rise and stay high and still be stored at that edge, found by bisection between the edge and 100 ps after the S2 window closes. It came after that run, from ``taskset -c 5-7 signoff sim signoff/gatedsampling.toml dsff_windows --corner tt --out build/sim_rise_tt`` and the same at ss (``--out build/sim_rise_ss``) on the extracted netlist, and every other figure of ``dsff_windows`` in those runs equals the table's.
 
 crowbar_fc and crowbar_at_node_fc came after that run. Their values are from ``signoff sim signoff/gatedsampling.toml dsff_windows --corner tt --out build/sim_case3_tt`` and the same at ss (``--out build/sim_case3_ss``) on the extracted netlist, and every other figure of ``dsff_windows`` in those runs equals the table's.
 
@@ -183,7 +186,7 @@ dsff_min_clock_low_ps                 417       660       at most 600 (tt), 800 
 
 The energy row is open. The cell's supply energy is 113.0 fJ a cycle at tt, against 35.8 fJ for gs_sdff_1, because the delayed clock CLKD, the S2 closing chain and the S2 closing signal switch every cycle as a second clock tree. Re-sizing brought the ratio down from 2.74, which ``flop_compare`` gave at tt on the first drawn cells. In a trial on a drawn copy with narrower ID2 and precharge pfets, run with a scratch deck of the same definition and not kept, the ratio reached 2.33 only by giving up about 100 ps of the CLK-low margin at ss. Reaching 2.0 needs a change of the circuit, such as one closing chain serving both samplers.
 
-The bench ``dsff_windows`` takes 44 ngspice runs at tt and 48 at ss. One run with D low gives the separation, the falling delay of CLKD and both windows, and it must store a 0, since it is the lower end of both captures. The captures are single runs, with D high only up to the close of the S1 window (and 20 ps before CLKD rises, if that is sooner) for S1, and only from 20 ps after the S1 window to the close of the S2 window for S2. A capture counts only when the D-low run stored a 0. Each hold is found twice, once after a first edge has stored a 0 and once after it has stored a 1, and hold_ps and hold2_ps are each the longer of their two. A run counts only if Q still holds the stored level at the edge under test. From a stored 1 the cell evaluates again, so a D that falls too early leaves X high, the second stage pulls Y low and Q falls to 0. Q = 1 after the cycle is therefore the pass from either start. The S1 hold is bisected with D falling before CLKD rises, so that S2 never sees it. Both S1 holds are found first, and the S2 hold is then bisected with D rising at hold2_rise_ps, the separation plus hold_ps. Both ends of each bracket are simulated before the bisection starts. The lower end of the S1 hold is D falling at the edge, and that of the S2 hold is D never high. A hold whose bracket does not hold a 0 at its lower end and a 1 at its upper end is not printed. hold_ps and hold2_ps are printed only when both of their holds were measured, and window2_over_holds only when both were printed. Without hold_ps the S2 holds are not run, and they are also not run when the S2 window closes less than 40 ps, the ramp of D, after hold2_rise_ps.
+The bench ``dsff_windows`` takes 56 ngspice runs at tt and 60 at ss. One run with D low gives the separation, the falling delay of CLKD and both windows, and it must store a 0, since it is the lower end of both captures. The captures are single runs, with D high only up to the close of the S1 window (and 20 ps before CLKD rises, if that is sooner) for S1, and only from 20 ps after the S1 window to the close of the S2 window for S2. A capture counts only when the D-low run stored a 0. Each hold is found twice, once after a first edge has stored a 0 and once after it has stored a 1, and hold_ps and hold2_ps are each the longer of their two. A run counts only if Q still holds the stored level at the edge under test. From a stored 1 the cell evaluates again, so a D that falls too early leaves X high, the second stage pulls Y low and Q falls to 0. Q = 1 after the cycle is therefore the pass from either start. The S1 hold is bisected with D falling before CLKD rises, so that S2 never sees it. Both S1 holds are found first, and the S2 hold is then bisected with D rising at hold2_rise_ps, the separation plus hold_ps. Both ends of each bracket are simulated before the bisection starts. The lower end of the S1 hold is D falling at the edge, and that of the S2 hold is D never high. A hold whose bracket does not hold a 0 at its lower end and a 1 at its upper end is not printed. hold_ps and hold2_ps are printed only when both of their holds were measured, and window2_over_holds only when both were printed. Without hold_ps the S2 holds are not run, and they are also not run when the S2 window closes less than 40 ps, the ramp of D, after hold2_rise_ps. rise_hold_ps takes 12 runs at each corner, the two ends of its bracket and 10 steps. It is run only when D rising 100 ps after the S2 window closes ends its ramp before CLK falls.
 
 The contention comes from one cycle with D held at 1. The bench writes every waveform of that cycle, and the script ``benches/contention.tcl`` reads the netlist that was simulated. It traces every transistor path from X to VPWR and from X to VGND, and integrates the time during which at least one path of each kind has all its gates past half swing in the conducting sense. The keeper transistors, gated by XB, are left out because they are sized to lose every fight. Since the paths come from the simulated netlist and not from the net names of the design, a precharge transistor wired to the wrong clock is seen. Nets joined by resistors are one net, so the pieces that an RC extraction makes of X (``x__*``) and of the rails are traced as X and the rails. The script fails, and prints no figure, when X, XB or a rail is no net of the cell, when a net named ``x__*`` is joined to X by no resistor, when a path would pass more than six transistors, or when it finds no pull-up or no pull-down path on X, since each of these would otherwise read 0 ps and pass the row. Where no pull-down path on X passes a transistor gated by CLKD, as in a copy with S2 cut off, the script prints contention_ps alone, since no crowbar charge can pass through S2. It cannot tell a net that was renamed to X from X itself. With ``parasitics = "rc"`` (not the project's setting), in a trial run of the bench at tt from a scratch copy of the configuration that was not kept, the script found the same 2 pull-up and 4 pull-down paths and read contention_ps = 1.000 ps, at the row's limit: the wires delay the pieces of CLK so that XMPRC's gate is still below half swing for 1 ps while those of XMS1C and XMS1C2 are past it.
 
@@ -203,7 +206,7 @@ The bench ``flop_compare`` takes 13 ngspice runs a corner. One run holds the com
 Tests
 -----
 
-``tests/dsff.test`` repeats one point of each figure in a separate deck, ``tests/cases/dsff_raw.spice``, and measures it from the written waveform. Each timing figure agrees with the bench within 1 ps, and each hold is bracketed 2 ps either side, with D rising for the S2 hold at separation_ps plus hold_ps, after the bench's first edge has stored the level that gives the longer hold. The same file holds two tests of the clock-high. With CLK high for exactly set_clock_high_ps and D high only for the S2 hold plus 10 ps before the S2 window closes, the 1 is stored (dsff-late-s2-capture). With CLK high for 0.9 times set_clock_high_ps, a D seen only by S2 is still stored, because S2 goes on sampling until CLKD falls, so the test dsff-r2-short-clock, which expects the 1 to be lost, is a listed miss.
+``tests/dsff.test`` repeats one point of each figure in a separate deck, ``tests/cases/dsff_raw.spice``, and measures it from the written waveform. Each timing figure agrees with the bench within 1 ps, and each hold is bracketed 2 ps either side, with D rising for the S2 hold at separation_ps plus hold_ps, after the bench's first edge has stored the level that gives the longer hold. D rising once 2 ps before rise_hold_ps after a stored 0 is stored, and 2 ps after it is not. The same file holds two tests of the clock-high. With CLK high for exactly set_clock_high_ps and D high only for the S2 hold plus 10 ps before the S2 window closes, the 1 is stored (dsff-late-s2-capture). With CLK high for 0.9 times set_clock_high_ps, a D seen only by S2 is still stored, because S2 goes on sampling until CLKD falls, so the test dsff-r2-short-clock, which expects the 1 to be lost, is a listed miss.
 
 The test dsff-crowbar-raw repeats the crowbar charges at tt in a deck of its own, ``tests/cases/dsff_crowbar.spice``, on the schematic with 0 V sources at both ends of the precharge and of S2, saving the channel currents of their nine transistors by their schematic names. Over the cycle, which starts and ends with X precharged, each end's channel current, with the direction that the nodes' levels give it, carries the charge of its source within 0.2% (0.819 fC against 0.818 fC from X into S2, where the size alone would give 2.594 fC). Formed again from those currents, the charge at X is 0.2051 fC with its largest current between CLK's fall and the end of CLKD's fall, and ``dsff_windows`` run on the same schematic gives 0.2051 fC (within 10% is required); the charge from rail to rail is 2.8e-7 fC in both, under 1% of the charge at X. On the schematic about half of the charge at X flows while CLK is high, as NP, pushed above VDD by CLK's rise, leaks into X through the off XMPRC while S2 holds X low, so the schematic's 0.2051 fC and the extracted 0.207 fC agree by chance; the test compares each simulation with the bench on the same netlist. The test adds a run of the bench on the schematic at tt (22 transient runs in one ngspice) and the deck's one run, about 50 s of CPU.
 
@@ -222,7 +225,7 @@ dsff-windows-q-high        Q held at VPWR                          s1_capture an
 dsff-windows-s1-cut        S1's D transistors gated by VGND        s1_capture 0, no hold and no ratio printed
 =========================  ======================================  ==================================================
 
-``tests/windows.test`` runs ``dsff_windows`` with plain ngspice on a model cell whose holds from a stored 0 and a stored 1 are set apart by 30 ps, in both orders, with the operating point at the level of the shorter hold. It expects the longer of each pair as hold_ps and hold2_ps, hold2_rise_ps within 2 ps of separation_ps plus hold_ps, and window_minus_hold_ps and window2_over_holds taken from them. An S2 hold 6 ps shorter than the S2 window left after hold2_rise_ps is found. One 6 ps longer, from either stored level, is not, since D high to the close of the window then stores a 0. On a model whose first edge stores nothing, and on one whose S1 hold from a stored 0 is 5 ps past its bracket, it expects no S1 hold from that start and no figure of the S2 holds. A model whose S2 window closes 35 ps after hold2_rise_ps prints hold2_rise_ps and no S2 hold.
+``tests/windows.test`` runs ``dsff_windows`` with plain ngspice on a model cell whose holds from a stored 0 and a stored 1 are set apart by 30 ps, in both orders, with the operating point at the level of the shorter hold. It expects the longer of each pair as hold_ps and hold2_ps, hold2_rise_ps within 2 ps of separation_ps plus hold_ps, and window_minus_hold_ps and window2_over_holds taken from them. An S2 hold 6 ps shorter than the S2 window left after hold2_rise_ps is found. One 6 ps longer, from either stored level, is not, since D high to the close of the window then stores a 0. On a model whose first edge stores nothing, and on one whose S1 hold from a stored 0 is 5 ps past its bracket, it expects no S1 hold from that start and no figure of the S2 holds. A model whose S2 window closes 35 ps after hold2_rise_ps prints hold2_rise_ps and no S2 hold. The model counts a rising D only until the S2 window closes, and rise_hold_ps is expected within 2 ps of that close less the hold from a stored 0. No rise_hold_ps is printed where the latest stored rise is 5 ps before the edge or 105 ps after the close, where D rising 100 ps after the close would end its ramp 5 ps after CLK falls, or where the first edge stores nothing.
 
 The test dsff-hold-one-transition starts from a stored 0 and lets D fall in 0.5 ps steps across the hold, and expects Q to cross half swing at most once while CLK is high. It passes. ``tests/flop_compare.test`` checks the bench's own arithmetic and its bisections on recorded logs, compares dfxtp_1's CLK-to-Q, CLK pin and energy a cycle with the kit's Liberty at the same slew and load, and runs the bench on two planted copies. With the landed schematics put back, CLK-to-Q and energy fail their rows, while the shortest CLK-low of those schematics without wiring stays at 566 ps, inside its row, so that test is a listed miss. A drawn copy whose CLK precharge pfet is narrowed to 0.42 um and lengthened to 0.3 um needs 954 ps of CLK-low at tt, past its row (flop-compare-weak-precharge). The tests flop-sim-clock-low-stored and flop-sim-clock-low-lost repeat the shortest CLK-low at tt in a deck of their own, ``tests/cases/flop_compare/clock_low.spice``, with a 50% clock built from a pulse source and 1 ps steps. The 0 after a 1 is stored at the bench's dsff_min_clock_low_ps and lost 4 ps below it, which covers the bisection's 2 ps and the 1 ps by which this deck has found the edge below the bench's.
 
