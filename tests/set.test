@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches waveform.tcl]
-source [file join $root study errormap.tcl]
+source [file join $root benches set.tcl]
 source [file join $root tests cases bench.tcl]
 set cases [file join $root tests cases set]
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
@@ -144,10 +144,10 @@ test set-point-error-0to1 {the same for a 0-to-1 point, which is stored} -body {
 } -result {1 1 1}
 
 # Strike the filter edge of the bench in a deck of its own
-# These are the charges of filter_edge_ps from signoff sim of dsff_set at tt on this release, both
-# struck 21.6 ps after the edge, so that the pulse at D starts at the worst start of the search,
-# 23.2 ps after it.
-set filter_edge {kept 1479.314 lost 1483.325 t0_ps 21.6}
+# These are the charges of filter_edge_ps from signoff sim of dsff_set at tt at 8e85bc8, both
+# struck 25.7 ps after the edge, so that the pulse at D starts at the worst start of the search,
+# 26.5 ps after it.
+set filter_edge {kept 3629.864 lost 3639.706 t0_ps 25.7}
 foreach {name factor} {kept 1.0 lost 1.0 below 0.98 above 1.02} {
     set charge [dict get $filter_edge [expr {$name in {kept below} ? "kept" : "lost"}]]
     set charge [format %.3f [expr {$factor * $charge}]]
@@ -207,13 +207,33 @@ proc planted_cells {patch} {
     return $planted($patch)
 }
 
+# Write the header of a corner
+# The kit's ss section takes nominal resistors and capacitors where signoff's takes high ones, and the
+# extracted cells use neither model.
+proc corner_header {corner} {
+    global scratch library header
+    if {$corner eq "tt"} {return $header}
+    set path [file join $scratch header_$corner.spice]
+    set handle [open $path w]
+    puts $handle ".lib \"$library\" ss\n.temp 100\n.param vdd=1.6\n.param tau_max_ps=200"
+    close $handle
+    return $path
+}
+
 # Run some of the bench's tasks on a planted copy at tt
-# Each task is a dict of the fields that differ from the check, and the check runs first.
-proc planted_map {patch tasks} {
-    global scratch header
+proc planted_map {patch tasks {corner tt}} {
     set name [file rootname $patch]
-    set common [dict create cell gs_dsff_1 corner tt header $header netlists [planted_cells $patch] vdd 1.8 \
-        node D polarity nfet]
+    if {$corner ne "tt"} {append name _$corner}
+    task_map $name [planted_cells $patch] $tasks $corner
+}
+
+# Run some of the bench's tasks on the given cells
+# Each task is a dict of the fields that differ from the check, and the check runs first.
+proc task_map {name netlists tasks corner} {
+    global scratch
+    set vdd [dict get {tt 1.8 ss 1.6} $corner]
+    set common [dict create cell gs_dsff_1 corner $corner header [corner_header $corner] netlists $netlists \
+        vdd $vdd node D polarity nfet]
     set say [list apply {{line} {puts "    $line"}}]
 
     set check [file join $scratch $name check task.txt]
@@ -327,6 +347,69 @@ test set-planted-mild-chain {a separation of about 150 ps loses a 1 under a puls
     puts "    $counts"
     expr {[dict get $counts errors_1to0_tau_max] > 0}
 } -result 1
+
+# Strike the 100 fC row of the grid on a copy whose separation lies under the sweep's widest pulse
+# Only the sweep's margin can catch this copy, since its separation still passes its own row.
+test set-planted-chain-under-sweep {a separation above tau_max_ps but under the widest pulse at 100 fC fails only the sweep's margin} -body {
+    set points [lmap t0_ps $setbench::times {list 1 100 $t0_ps}]
+    set tasks [list early [dict create kind grid points [lrange $points 0 7]] \
+        late [dict create kind grid points [lrange $points 8 end]]]
+    lassign [planted_map dsff_chain_under_sweep.patch $tasks] windows rows
+    set figures [lindex [setbench::sweep_figures $rows 100 $windows] 0]
+    puts "    $figures"
+    list [expr {[dict get $figures separation_ps] >= [bench::limit $root dsff_separation min]}] \
+        [expr {[dict get $figures separation_margin_ps] < [bench::limit $root dsff_separation_covers_sweep min]}]
+} -result {1 1}
+
+# Read the hidden points of the sign-off run
+# Each corner's points are struck as grid points, one task a point.
+proc hidden_tasks {corner} {
+    global cases
+    set handle [open [file join $cases hidden_points.txt]]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set tasks {}
+    foreach line $lines {
+        if {[string match "#*" $line]} continue
+        lassign $line point_corner kind q_fc t0_ps pulse_ps start_ps
+        if {$point_corner ne $corner} continue
+        lappend tasks point[expr {[llength $tasks] / 2}] [dict create kind grid points [list [list 1 $q_fc $t0_ps]]]
+    }
+    if {$tasks eq ""} {error "the fixture holds no hidden point at $corner"}
+    return $tasks
+}
+
+# Give each point's pulse, hidden flag and error
+proc hidden_outcomes {result} {
+    lmap row [lindex $result 1] {
+        list [dict get $row pulse_ps] [dict get $row hidden] [dict get $row error]
+    }
+}
+
+# Check the hidden points of both corners on the cell and on two copies without S2
+# On the cell each point must still hide D from S1 and keep the 1, so that the fixture is the
+# cell's. The S2-cut copy drops S2's drains and wire from X, which makes X lighter, while the
+# S2-open copy leaves X's load as it is and only stops S2 from reaching VGND.
+foreach corner {tt ss} {
+    test set-hidden-stored-$corner "every hidden point of the sign-off run at $corner hides D from S1 and keeps the 1" -body {
+        set outcomes [hidden_outcomes [task_map hidden_$corner \
+            [list [file join $extracted gs_dsff_1.spice] [file join $extracted gs_inv_1.spice]] [hidden_tasks $corner] $corner]]
+        puts "    width, hidden, error: $outcomes"
+        lsort -unique [lmap outcome $outcomes {lrange $outcome 1 2}]
+    } -result {{1 0}}
+
+    foreach {copy patch} {cut dsff_s2_cut.patch open dsff_s2_open.patch} {
+        test set-hidden-s2-$copy-$corner "on the S2-$copy copy, every hidden point at $corner still hides D from S1 and loses the 1" -body {
+            set ::hidden($copy,$corner) [hidden_outcomes [planted_map $patch [hidden_tasks $corner] $corner]]
+            puts "    width, hidden, error: $::hidden($copy,$corner)"
+            lsort -unique [lmap outcome $::hidden($copy,$corner) {lrange $outcome 1 2}]
+        } -result {{1 1}}
+
+        test set-hidden-s2-$copy-lost-$corner "on the S2-$copy copy, every hidden point at $corner loses the 1" -body {
+            lsort -unique [lmap outcome $::hidden($copy,$corner) {lindex $outcome 2}]
+        } -result 1
+    }
+}
 
 file delete -force $scratch
 cleanupTests

@@ -10,7 +10,7 @@ This release holds the row template, its first cells, both flip-flops and the SE
 | gs_tap | well and substrate ties | 1 | 1.5984 |
 | gs_fill_1 | filler | 1 | 1.5984 |
 | gs_sdff_1 | semidynamic D flip-flop, rising edge | 32 | 51.1488 |
-| gs_dsff_1 | dual-sampling D flip-flop, rising edge, SET-filtering | 56 | 89.5104 |
+| gs_dsff_1 | dual-sampling D flip-flop, rising edge, SET-filtering | 54 | 86.3136 |
 
 The template is described in `doc/template.rst`, each cell in `doc/cells/`, the SET study in `doc/study/set.rst`, and the open findings of the design review in `doc/design_review.rst`.
 
