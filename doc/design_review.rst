@@ -268,3 +268,98 @@ Both flip-flops were re-sized for speed, clock cost and a short CLK-low, and gs_
      - low, known
      - Liberty states the hold of a rising D, which covers the S2 window, and the cell's document gives the figure.
      - The Liberty of gs_dsff_1, once characterised (pending ``todo:review_E7``).
+
+Third review, before the windows change
+---------------------------------------
+
+The re-sized gs_dsff_1 filtered 1-to-0 pulses far beyond its separation, because its S1 window was 2.7 times its hold and a partial discharge by S1 was still on X when S2 opened. At ss no pulse under tau_max_ps hid D from S1, and a chain shortened to about 104 ps still filtered 270 ps pulses. The plan was changed so that S1 takes gs_sdff_1's closing path, with its window less hold within 25% of gs_sdff_1's, and so that the separation must exceed the widest 1-to-0 pulse that the sweep puts at D. A reviewer worked the cases below from the recorded run outputs before the change was made. The figures in the last column come from ``signoff sim signoff/gatedsampling.toml`` of the benches named there at 8e85bc8 and @SIGNOFF_RUN@, on the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The precharge pfets and the S2 nfets share CLKD. During CLKD's fall after a stored 1 both paths have their gates past the device thresholds for 48 ps at tt and 65 ps at ss, against a 1 ps row, while the crowbar current is small.
+     - high, taken in part
+     - contention_ps stays at half swing, where only a rewired gate can move it. The bench fails when it finds no path, and the crowbar charge of the shared edge is stated beside the figure.
+     - dsff_no_contention (0 ps at tt and ss), with crowbar_fc and crowbar_at_node_fc printed beside it. contention-script-no-path and the other no-path cases of ``tests/contention.test``, dsff-contention-rewired (the copy with the precharge gated by CLK), and dsff-crowbar-raw, a second simulation of the crowbar charges.
+   * - F2
+     - The short-chain patch leaves a separation of about 104 ps, below tau_max_ps, so dsff_separation catches it too, and a bench that subtracted tau_max_ps in place of the measured pulse would pass the test while passing a cell that the new rule fails.
+     - medium
+     - A second planted copy puts the separation between tau_max_ps and the widest pulse, which only dsff_separation_covers_sweep can catch.
+     - set-planted-chain-under-sweep in ``tests/set.test``, on ``dsff_chain_under_sweep.patch``, which puts ID2's tied nfet back at L = 1.0 um. At tt its separation is 234.6 ps, above tau_max_ps, and its margin -10.1 ps.
+   * - F3
+     - The short-chain copy filters 270 ps and 454 ps pulses, so a fault entry against the tau_max count can never be caught, and its re-run of dsff_set costs about 1,130 runs a CI.
+     - high
+     - The fault of the short chain is dsff_short_chain_sweep, against a row whose figure comes from the small bench dsff_sweep. The miss against the tau_max count is kept as a listed project test at tt.
+     - The fault dsff_short_chain_sweep, with a separation of @SHORT_TT@ ps at tt and @SHORT_SS@ ps at ss against the widest pulse. set-planted-short-chain stays in ``tests/misses``.
+   * - F4
+     - With gs_sdff_1's window in S1, the bench's S2 hold, which let D rise 20 ps after the S1 window, would include the wait for CLKD, and window 2 over both holds would fall to about 1.08 at tt. An exact copy of gs_sdff_1's closing path gives S1 a window less hold of 73% of gs_sdff_1's at ss, under the band.
+     - medium
+     - The S2 hold is measured with D rising at the separation plus the S1 hold. S1's closing path is sized to the band at ss rather than copied.
+     - dsff_window2_covers_holds (@RATIO_TT@ at tt and @RATIO_SS@ at ss) and dsff_window_covers_hold, with hold2_rise_ps printed by dsff_windows. ``tests/windows.test`` checks the rise on model cells, and dsff-hold2-above and dsff-hold2-below repeat the S2 hold in a deck of their own.
+   * - F5
+     - At 100 fC the pulse at D is 242.3 to 242.6 ps away from the clock edges but 244.8 ps across CLK's falling edge at tt, so a separation of 244 ps would pass with pulses of the sweep wider than it.
+     - low
+     - widest_pulse_ps is the widest pulse over every strike time of the grid's row at 100 fC, wherever it lies against the clock.
+     - dsff_separation_covers_sweep (22.6 ps at tt and 164.3 ps at ss), and the sweep cases of ``tests/errormap.test``, which pick the widest pulse in both orders.
+
+Review of the windows change
+----------------------------
+
+The change was drawn on a trial copy and given, with the figures of its first runs, to a reviewer who had no part in it. The reviewer read the plan, the reviews, the specification and both cells, ran about 140 transients on the extracted trial cell and its schematic at tt and ss, and ran signoff's drawn checks on a copy. The trial had XMA1P at 0.64 um, which the drawn cell changed after G1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - XMA1P at 0.64 um and XMA2P at 0.42 um shared one strip, and signoff's drc check found three poly.4 markers in its pfet row, which abutment repeated.
+     - high
+     - Both pfets of S1's closing path are 0.42 um wide. The band of window less hold still holds at both corners (see F4).
+     - signoff's drc and abutment checks on the drawn cell.
+   * - G2
+     - The fault patches of gs_dsff_1 no longer applied to the new schematic, so signoff's faults check and the planted tests would fail, and their headers stated the old figures.
+     - high
+     - Every patch was written again against the new schematic, with its header measured on a drawn copy. The long-window patch lengthens XMA2N and XMA2P to 0.5 um, since the tied nfet it lengthened is gone.
+     - signoff's faults check, and the planted tests of ``tests/set.test``, ``tests/dsff.test`` and ``tests/flop_compare.test``, which apply the patches to copies.
+   * - G3
+     - The windows were measured from the operating point, with no first edge. After a stored 0 they are 13.6 ps and 13.4 ps shorter at tt, and the longer holds come from a stored 0, so window less hold and window 2 over both holds read long.
+     - medium
+     - @G3_FIX@
+     - @G3_COVER@
+   * - G4
+     - The committed LEF and the cell document described the old cell.
+     - medium
+     - The LEF was written again from the new layout, and the document gives the new devices and figures beside the old.
+     - signoff's rebuilt check, and ``doc/cells/gs_dsff_1.rst``.
+   * - G5
+     - ngspice lowercases the control lines of a deck, so dsff_windows run from a folder whose path has capitals cannot start its contention script, and every contention figure reads not measured.
+     - low, known
+     - Runs are made from folders without capitals. A missing figure fails its row, so the case cannot pass.
+     - The row dsff_no_contention, which fails on a missing figure.
+   * - G6
+     - The 0-to-1 exposure grows with the later close of the S2 window, to about 491 ps at tt and 809 ps at ss against 434.2 ps and 750.5 ps.
+     - low
+     - The exposure is stated beside the filter edge in the cell document and the SET report.
+     - exposure_0to1_ps of dsff_set (490.8 ps at tt and 840.5 ps at ss), and the SET report.
+   * - G7
+     - The energy row stays open and is a little worse, 2.43 at tt on the trial.
+     - low
+     - No fix in this change. The drawn cell reads 2.41 at tt and 2.40 at ss, against 2.40 and 2.38 before.
+     - The pending row of dsff_clock_energy_vs_sdff.
+   * - G8
+     - Strikes between the grid's strike times give a pulse of 247.3 ps at tt against 244.8 ps on the grid, and the separation shrinks by a few ps when a pulse ends during CLKD's rise, so the margin is thinner than the sweep reports.
+     - low
+     - dsff_sweep strikes 8 more times, 12.5 ps apart around the widest pulse of the grid, and takes the widest of all.
+     - sweep-fine in ``tests/errormap.test``. dsff_sweep gives 246.1 ps at tt, and the margin of 22.6 ps leaves room for the few ps by which the separation shrinks.

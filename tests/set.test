@@ -341,7 +341,7 @@ test set-planted-short-chain {with ID2 at a separation of about 100 ps, a 1 is l
     expr {[dict get $counts errors_1to0_tau_max] > 0}
 } -result 1
 
-test set-planted-mild-chain {a separation of about 150 ps loses a 1 under a pulse narrower than tau_max_ps at tt} -body {
+test set-planted-mild-chain {a separation of about 175 ps loses a 1 under a pulse narrower than tau_max_ps at tt} -body {
     set counts [planted_counts [planted_map dsff_short_chain_mild.patch \
         [list tau [dict create kind aimed target_ps 196 step_ps 10 filter 0]]]]
     puts "    $counts"

@@ -19,7 +19,9 @@ Q           D
 
 S2 never conducts while X precharges. The precharge path needs CLKD low and S2 needs CLKD high, so the two cannot overlap at half swing. Within CLKD's fall both have their gates past threshold for a few tens of ps, but X is then just below ground and S2 feeds it rather than draining it; the bench states the charge (crowbar_fc, under Figures). The keeper nfet of X reaches VGND through an nfet gated by CLKD, so it is off whenever the precharge is on and the two never fight. The latch's feedback nfet reaches VGND through an nfet gated by X, so the latch lets go of a low Y as soon as X falls, and the second stage raises Y without a fight.
 
-The delay chains use long nfets whose gates are tied to VPWR, in series with the pull-down of one inverter each, so that they slow one edge without loading a clock with a long gate. In ID2, the tied nfet delays the rising edge of CLKD by the separation. The falling edge of CLKD is not delayed beyond two inverters, so the precharge starts soon after CLK falls. In the S1 and S2 closing chains, the tied nfets delay the closing edge, while the re-arming edge after CLK falls is fast.
+S1 is gs_sdff_1's sampler, so that gs_dsff_1 is gs_sdff_1 with S2 added and the two compare point for point. Its closing chain is two plain inverters, as in gs_sdff_1, with pfets of 0.42 um in place of 0.64 um. X is larger here than in gs_sdff_1, so its S1 hold is longer, and the narrower pfets keep the S1 window less its hold within a quarter of gs_sdff_1's at both corners.
+
+ID2 and the S2 closing chain use long nfets whose gates are tied to VPWR, in series with the pull-down of one inverter each, so that they slow one edge without loading a clock with a long gate. In ID2, the tied nfet delays the rising edge of CLKD by the separation, which is longer than the widest 1-to-0 pulse that a strike of 100 fC puts at D. The falling edge of CLKD is not delayed beyond two inverters, so the precharge starts soon after CLK falls. In the S2 closing chain, the tied nfet delays the closing edge, while the re-arming edge after CLK falls is fast.
 
 Clock timing
 ------------
@@ -56,7 +58,6 @@ NP      node between the precharge pfets
 KN      node between the keeper nfet and its CLKD nfet
 CLKN    CLK after the first S1 closing-chain stage
 CLKW    CLK after the second S1 closing-chain stage
-AT1     node above the tied nfet of the S1 closing chain
 CLKB    S1 closing signal, high during the S1 window
 DN1     node inside ID2
 DT1     node above the tied nfet of ID2
@@ -86,21 +87,21 @@ YB      complement of Y, drives the output inverter
 Devices
 -------
 
-All devices are sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8. The layout takes every size from the schematic, so the two cannot drift apart. The nfets of one strip share a width, because a narrower gate beside a wider diffusion breaks the poly-to-diffusion spacing.
+All devices are sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8. The layout takes every size from the schematic, so the two cannot drift apart. The devices of one row in a strip share a width, because a narrower gate beside a wider diffusion breaks the poly-to-diffusion spacing, and the two devices of one column share a length.
 
 =============  ===============================  =========  =========  ===========================================
 device         function                         W (um)     L (um)     reason
 =============  ===============================  =========  =========  ===========================================
 XMA1N/P        S1 closing chain, first stage    0.42       0.15       a short gate on CLK
-XMA1T          its tied nfet                    0.42       1.0        lengthens the S1 window to about the
-                                                                      separation, see below
-XMA2N/P        S1 closing chain, second stage   0.42       0.15
+XMA2N/P        S1 closing chain, second stage   0.42       0.15       pfets narrower than gs_sdff_1's 0.64 um, so
+                                                                      that the window covers the longer S1 hold
 XMD1N/P        ID2, first stage                 0.42/0.96  0.15       the wide pfet lets CLKD fall soon after CLK
-XMD1T          its tied nfet                    0.42       1.0        sets the separation at 233 ps at tt
+XMD1T          its tied nfet                    0.42       1.4        sets the separation above the widest pulse
+                                                                      of the sweep at D
 XMD2N/P        ID2, second stage                0.42/0.64  0.15       gives CLKD a sharp rising edge
 XME1N/P        S2 closing chain, first stage    0.42       0.15
 XME1T          its tied nfet                    0.42       1.0        delays the closing of the S2 window
-XME2N/P        S2 closing chain, second stage   0.42       0.15
+XME2N/P        S2 closing chain, second stage   0.42       0.18       lengthens the S2 window, see below
 XMPRC          precharge pfet on CLK            0.96       0.15       the widest pfet of the row
 XMPRD, XMPRD2  precharge pfets on CLKD          0.96 each  0.15       in parallel, so that the series precharge
                                                                       finishes within the CLK-low at ss
@@ -120,9 +121,9 @@ XMLN/P         latch inverter                   0.55/0.96  0.15       drives YB 
 XMQN/P         output inverter                  0.55/0.96  0.15
 =============  ===============================  =========  =========  ===========================================
 
-The S2 window is held by a rule from the second review of the plan. A pulse as wide as the separation that starts just before the S1 hold has passed hides D from S1 and ends one S1 hold after CLKD rises. S2 then needs its own hold to discharge X, so window 2 must cover the S1 hold plus the S2 hold. The bench measures the S2 hold with D rising at the separation plus the S1 hold, where the latest such pulse narrower than the separation ends, and the project's row ``dsff_window2_covers_holds`` holds window 2 to at least 1.15 times the sum at both corners. A longer tied nfet in the S2 closing chain hardly lengthens window 2, because its channel first takes the charge of CLKDN. The S1 window was lengthened instead, to about the separation. That shortened the S2 hold as the bench then measured it, with D rising 20 ps after the S1 window, but it no longer sets where D rises for the S2 hold.
+The S2 window is held by a rule from the second review of the plan. A pulse as wide as the separation that starts just before the S1 hold has passed hides D from S1 and ends one S1 hold after CLKD rises. S2 then needs its own hold to discharge X, so window 2 must cover the S1 hold plus the S2 hold. The bench measures the S2 hold with D rising at the separation plus the S1 hold, where the latest such pulse narrower than the separation ends, and the project's row ``dsff_window2_covers_holds`` holds window 2 to at least 1.15 times the sum at both corners. A longer tied nfet in the S2 closing chain hardly lengthens window 2, because its channel first takes the charge of CLKDN. CLKDN therefore falls slowly, and the threshold of the second stage sets the close of the window. Gates of 0.18 um in that stage lengthen window 2 by about 23 ps at tt, and 0.25 um gates lengthened it by 79 ps in a trial on a drawn copy.
 
-The sizes were chosen by extracting drawn copies and running the benches of this section on each. A single S2 stack left S2 unable to store a 1 in its window, and a 0.84 um keeper pfet, which would have raised x_high_restored_pct at ss to 93%, lengthened both holds until window 2 covered them only 1.13 times at tt. The review of these changes is kept in the design review, section "Review of the re-sized flip-flops".
+The sizes were chosen by extracting drawn copies and running the benches of this section on each. A single S2 stack left S2 unable to store a 1 in its window, and a 0.84 um keeper pfet, which would have raised x_high_restored_pct at ss to 93%, lengthened both holds until window 2 covered them only 1.13 times at tt. The reviews of these changes are kept in the design review, sections "Review of the re-sized flip-flops" and "Review of the windows change".
 
 Figures
 -------
