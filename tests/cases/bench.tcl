@@ -13,15 +13,26 @@ proc bench::signoff {project args} {
 
 # Read the figures that a bench prints at one corner
 # Each run gets its own folder, because signoff refuses a folder that another run of the same bench
-# or cells is using.
+# or cells is using. signoff's summary line names at most 30 figures, so the figures are read from
+# the bench's own logs in that folder, the deck's and the post script's.
 proc bench::figures {project bench corner out {options {}}} {
     puts "  signoff sim $bench at $corner $options"
     set config [file join $project signoff gatedsampling.toml]
     set output [bench::signoff $project sim $config $bench --corner $corner --out $out {*}$options]
-    if {![regexp -line "^$bench $corner: (.*)\$" $output -> line]} {error "signoff sim $bench printed no figures:\n$output"}
+    if {![regexp -line "^$bench $corner: " $output]} {error "signoff sim $bench printed no figures:\n$output"}
     set figures [dict create]
-    foreach {-> name value} [regexp -all -inline {(\w+)=([-+0-9.e]+)(?:,|$)} $line] {
-        dict set figures $name $value
+    foreach log {run.log post.log} {
+        set path [file join $out spec $bench $corner $log]
+        if {![file exists $path]} {
+            if {$log eq "run.log"} {error "signoff sim $bench left no $path"}
+            continue
+        }
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        foreach {-> name value} [regexp -all -line -inline {^(\w+) = ([-+0-9.e]+)$} $text] {
+            dict set figures $name $value
+        }
     }
     return $figures
 }
