@@ -15,24 +15,15 @@ Xload q qb vdd 0 vdd 0 gs_inv_1
 
 .control
 set num_threads=1
-
-* Measure the window with D held low
-tran 1p 2.2n
-let half = v(vdd)[0] / 2
-meas tran window_s trig v(clk) val=$&half rise=1 targ v(xdut.clkb) val=$&half fall=1
 setplot const
-let half = tran1.half
-let window_ps = tran1.window_s * 1e12
-echo "window_ps = $&window_ps"
-
-* Move the edge under test behind a first edge for the hold
-* The first edge stores a 0 or a 1. A run below counts only if it reaches the read of Q and Q still
-* holds the stored level at the edge under test. The pass is Q = 1 after the cycle from either
-* start. From a stored 1 the cell evaluates again: a D that falls too early leaves X high, the
-* second stage pulls Y low and Q falls to 0, so Q = 1 shows that the D-high time was enough.
-* These runs take steps of at most 0.99 ps. With 1 ps steps the time points can fall a few ulps
-* short of CLK's falling breakpoint, and ngspice then stops with a time step too small.
-let runs = 1
+let runs = 0
+let half = 0
+let window = 0
+let window_zero = 0
+let window_one = 0
+let window_ok = 0
+let window_found_zero = 0
+let window_found_one = 0
 let low = 0
 let high = 0
 let low_end = 0
@@ -42,9 +33,73 @@ let hold_zero = 0
 let hold_one = 0
 let found_zero = 0
 let found_one = 0
+
+* Move the edge under test behind a first edge
+* The first edge stores a 0 or a 1. A run below counts only if it reaches 3.7 ns, where the hold
+* runs read Q, and Q still holds the stored level at the edge under test. These runs take steps of
+* at most 0.99 ps. With 1 ps steps the time points can fall a few ulps short of CLK's falling
+* breakpoint, and ngspice then stops with a time step too small.
 alterparam first = 1
 alterparam edge = 1.8n
 alterparam dset = 0.8n
+
+* Measure the window after a first edge that stores each level
+* D is low at the edge under test, so X stays high and the window closes. A start counts only if the
+* window closes as well. ngspice leaves a failed meas undefined, so the window is set to -1 before
+* it is measured.
+foreach start 0 1
+  alterparam stored = $start
+  reset
+  tran 1p 3.8n 0 0.99p
+  let half = v(vdd)[0] / 2
+  let window_s = -1
+  meas tran q_start find v(q) at=1.8n
+  meas tran window_s trig v(clk) val=$&half rise=1 td=1.8n targ v(xdut.clkb) val=$&half fall=1 td=1.8n
+  let const.half = half
+  let const.window_ok = time[length(time) - 1] ge 3.7e-9
+  let const.window_ok = const.window_ok * ((q_start gt half) eq $start)
+  let const.window_ok = const.window_ok * (window_s gt 0)
+  let const.window = window_s
+  let const.runs = const.runs + 1
+  setplot const
+  if $start eq 0
+    let window_zero = window
+    let window_found_zero = window_ok
+  else
+    let window_one = window
+    let window_found_one = window_ok
+  end
+end
+
+* Print the window from each start and the shorter of the two
+let window_found = window_found_zero * window_found_one
+if window_found_zero
+  let window_from_zero_ps = window_zero * 1e12
+  echo "window_from_zero_ps = $&window_from_zero_ps"
+else
+  echo "no window from a stored 0: the first edge stored no 0, the run stopped early, or the window did not close"
+end
+if window_found_one
+  let window_from_one_ps = window_one * 1e12
+  echo "window_from_one_ps = $&window_from_one_ps"
+else
+  echo "no window from a stored 1: the first edge stored no 1, the run stopped early, or the window did not close"
+end
+if window_found
+  let window = window_zero
+  if window_one lt window
+    let window = window_one
+  end
+  let window_ps = window * 1e12
+  echo "window_ps = $&window_ps"
+else
+  echo "no window: the window was not measured from both stored levels"
+end
+
+* Bisect the hold from each start
+* The pass is Q = 1 after the cycle from either start. From a stored 1 the cell evaluates again: a D
+* that falls too early leaves X high, the second stage pulls Y low and Q falls to 0, so Q = 1 shows
+* that the D-high time was enough.
 alterparam dlevel = 1
 foreach start 0 1
   alterparam stored = $start
@@ -123,9 +178,13 @@ if found_zero * found_one
     let hold = hold_one
   end
   let hold_ps = hold * 1e12
-  let window_minus_hold_ps = window_ps - hold_ps
   echo "hold_ps = $&hold_ps"
-  echo "window_minus_hold_ps = $&window_minus_hold_ps"
+  if window_found
+    let window_minus_hold_ps = (window - hold) * 1e12
+    echo "window_minus_hold_ps = $&window_minus_hold_ps"
+  else
+    echo "no window_minus_hold_ps: the window was not measured from both stored levels"
+  end
 else
   echo "no hold: the hold was not measured from both stored levels"
 end

@@ -98,13 +98,28 @@ proc hold_case {name level drise dfall} {
     return [expr {$q > 0.9}]
 }
 
-# Run the D-low case once for the three edge tests
+# Run the D-low case from the start-up state once
 proc held_low {} {
     global held_low_wave
     if {![info exists held_low_wave]} {
         set held_low_wave [raw_case held_low {}]
     }
     return $held_low_wave
+}
+
+# Run the D-low case after a first edge that stores level, once for each level
+# D keeps level until 0.8 ns and is low at the edge under test at 1.8 ns, as in the bench's window runs.
+proc stored_low {level} {
+    global hold_clock stored_low_waves
+    if {![info exists stored_low_waves($level)]} {
+        set data "Vd d 0 pwl(0 {$level*vdd} 0.8n {$level*vdd} 0.84n 0)"
+        set wave [raw_case stored_low_$level [dict create @CLOCK@ $hold_clock @DATA@ $data @TRAN@ "1p 3n 0 0.99p"]]
+        set start [waveform::at $wave v(q) 1.8e-9]
+        puts [format "    Q at 1.8 ns: %.3f V" $start]
+        if {($start > 0.9) != $level} {error "the first edge did not store a $level"}
+        set stored_low_waves($level) $wave
+    }
+    return $stored_low_waves($level)
 }
 
 # Extract the cells once
@@ -128,7 +143,7 @@ set hold [dict get $windows hold_ps]
 set hold2 [dict get $windows hold2_ps]
 set hold_start [expr {[dict get $windows hold_from_one_ps] > [dict get $windows hold_from_zero_ps]}]
 set hold2_start [expr {[dict get $windows hold2_from_one_ps] > [dict get $windows hold2_from_zero_ps]}]
-set s2_rise [expr {$window1 + 20}]
+set s2_rise [expr {[dict get $windows window1_from_start_up_ps] + 20}]
 set hold2_rise [expr {$separation + $hold}]
 set s2_close [expr {$separation + $window2}]
 set rise_hold [dict get $windows rise_hold_ps]
@@ -142,21 +157,24 @@ test dsff-separation-raw {CLK to CLKD from the raw waveform matches the bench wi
     expr {abs($raw - $separation) <= 1.0}
 } -result 1
 
-test dsff-window1-raw {the S1 window from the raw waveform matches the bench within 1 ps} -body {
-    set wave [held_low]
-    set start [waveform::crossing $wave v(clk) 0.9 rise]
+# Measure each window after a first edge that stored the level that gave the bench the shorter window
+test dsff-window1-raw {the S1 window from the raw waveform after the same first edge matches the bench within 1 ps} -body {
+    set level [expr {[dict get $windows window1_from_one_ps] < [dict get $windows window1_from_zero_ps]}]
+    set wave [stored_low $level]
+    set start [waveform::crossing $wave v(clk) 0.9 rise 1.7e-9]
     set end [waveform::crossing $wave v(xdut.clkb) 0.9 fall $start]
     set raw [expr {($end - $start) * 1e12}]
-    puts [format "    window1: raw %.2f ps, bench %s ps" $raw $window1]
+    puts [format "    window1 after a stored %d: raw %.2f ps, bench %s ps" $level $raw $window1]
     expr {abs($raw - $window1) <= 1.0}
 } -result 1
 
-test dsff-window2-raw {the S2 window from the raw waveform matches the bench within 1 ps} -body {
-    set wave [held_low]
-    set start [waveform::crossing $wave v(xdut.clkd) 0.9 rise]
+test dsff-window2-raw {the S2 window from the raw waveform after the same first edge matches the bench within 1 ps} -body {
+    set level [expr {[dict get $windows window2_from_one_ps] < [dict get $windows window2_from_zero_ps]}]
+    set wave [stored_low $level]
+    set start [waveform::crossing $wave v(xdut.clkd) 0.9 rise 1.7e-9]
     set end [waveform::crossing $wave v(xdut.clkbd) 0.9 fall $start]
     set raw [expr {($end - $start) * 1e12}]
-    puts [format "    window2: raw %.2f ps, bench %s ps" $raw $window2]
+    puts [format "    window2 after a stored %d: raw %.2f ps, bench %s ps" $level $raw $window2]
     expr {abs($raw - $window2) <= 1.0}
 } -result 1
 
@@ -355,11 +373,13 @@ test dsff-crowbar-raw {the crowbar charges match a schematic run with 0 V source
 set hold_names {hold_from_zero_ps hold_from_one_ps hold_ps window_minus_hold_ps hold2_rise_ps \
     hold2_from_zero_ps hold2_from_one_ps hold2_ps window2_over_holds}
 
-test dsff-windows-q-high {with Q held high the bench reports no capture and prints no hold} -body {
+# With Q held high no first edge stores a 0, so the windows are measured only after a stored 1
+test dsff-windows-q-high {with Q held high the bench prints no window from a stored 0, no capture and no hold} -body {
     set figures [planted_figures dsff_q_tied_high.patch dsff_windows]
-    set printed [lmap name $hold_names {dict exists $figures $name}]
-    list [dict get $figures s1_capture] [dict get $figures s2_capture] $printed
-} -result {0 0 {0 0 0 0 0 0 0 0 0}}
+    set windows_printed [lmap name {window1_from_zero_ps window1_from_one_ps window1_ps window2_ps s1_capture s2_capture} \
+        {dict exists $figures $name}]
+    list $windows_printed [lmap name $hold_names {dict exists $figures $name}]
+} -result {{0 1 0 0 0 0} {0 0 0 0 0 0 0 0 0}}
 
 test dsff-windows-s1-cut {with S1 held off the bench prints no S1 hold, and so no S2 hold and no ratio} -body {
     set figures [planted_figures dsff_s1_cut.patch dsff_windows]

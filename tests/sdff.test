@@ -50,8 +50,6 @@ proc raw_case {name values {corner tt}} {
 }
 
 # Stimulus of the window and hold cases
-set edge_clock "Vclk clk 0 pulse(0 {vdd} 1n 40p 40p 1.5n 4n)"
-set edge_data "Vd d 0 pwl(0 0 0.4n 0 0.44n {dlevel*vdd} {1.0n+dfall} {dlevel*vdd} {1.04n+dfall} 0)"
 set stopped_clock "Vclk clk 0 pwl(0 0 1n 0 1.04n {vdd})"
 set hold_clock "Vclk clk 0 pwl(0 0 100p 0 140p {vdd} 800p {vdd} 840p 0 1.8n 0 1.84n {vdd} 3.34n {vdd} 3.38n 0)"
 set keeper_data "Vd d 0 pwl(0 {(1-high)*vdd} 1.6n {(1-high)*vdd} 1.64n {high*vdd})"
@@ -69,14 +67,19 @@ set hold_start [expr {[dict get $windows hold_from_one_ps] > [dict get $windows 
 set keeper [bench_figures sdff_keeper tt]
 set keeper_slow [bench_figures sdff_keeper ss]
 
-test sdff-window-raw {the window from the raw waveform matches the bench within 1 ps} -body {
+# Measure the window after a first edge that stored the level that gave the bench the shorter window
+# D keeps that level until 0.8 ns and is low at the edge under test at 1.8 ns.
+test sdff-window-raw {the window from the raw waveform after the same first edge matches the bench within 1 ps} -body {
+    set level [expr {[dict get $windows window_from_one_ps] < [dict get $windows window_from_zero_ps]}]
+    set data "Vd d 0 pwl(0 {$level*vdd} 0.8n {$level*vdd} 0.84n 0)"
     set wave [raw_case window [dict create @DLEVEL@ 0 @DFALL@ 400p @HIGH@ 1 @CHARGE@ 0 \
-        @CLOCK@ $edge_clock @DATA@ $edge_data @TRAN@ "1p 2.2n"]]
-    set start [waveform::crossing $wave v(clk) 0.9 rise]
+        @CLOCK@ $hold_clock @DATA@ $data @TRAN@ "1p 3n 0 0.99p"]]
+    if {([waveform::at $wave v(q) 1.8e-9] > 0.9) != $level} {error "the first edge did not store a $level"}
+    set start [waveform::crossing $wave v(clk) 0.9 rise 1.7e-9]
     set end [waveform::crossing $wave v(xdut.clkb) 0.9 fall $start]
     set raw [expr {($end - $start) * 1e12}]
     set bench [dict get $windows window_ps]
-    puts "    window: raw $raw ps, bench $bench ps"
+    puts [format "    window after a stored %d: raw %.2f ps, bench %s ps" $level $raw $bench]
     expr {abs($raw - $bench) <= 1.0}
 } -result 1
 
@@ -123,12 +126,14 @@ test sdff-x-low-raw {the highest X through 10 us at ss matches the bench within 
     expr {abs($raw - $bench) <= 0.02 * abs($bench) + 1e-6}
 } -result 1
 
-test sdff-windows-q-high {with Q held high the bench prints no hold} -body {
+# With Q held high no first edge stores a 0, so the window is measured only after a stored 1
+test sdff-windows-q-high {with Q held high the bench prints no window from a stored 0, no window and no hold} -body {
     set patch [file join $root tests faults sdff_q_tied_high.patch]
     set copy [bench::planted $root [file join $scratch sdff_q_tied_high] $patch]
     set figures [bench::figures $copy sdff_windows tt [file join $copy build sim] --schematic]
-    lmap name {window_ps hold_from_zero_ps hold_from_one_ps hold_ps window_minus_hold_ps} {dict exists $figures $name}
-} -result {1 0 0 0 0}
+    lmap name {window_from_zero_ps window_from_one_ps window_ps hold_from_zero_ps hold_from_one_ps hold_ps \
+        window_minus_hold_ps} {dict exists $figures $name}
+} -result {0 1 0 0 0 0 0}
 
 # Simulate one flip-flop for each D fall time in a single deck
 # A first edge with D low stores a 0, so Q is low at the edge under test whatever the operating

@@ -15,15 +15,16 @@ set env(SPICE_USERINIT_DIR) $scratch
 # Run a bench on the model cells with the given holds
 # zero and one are the holds from a stored 0 and a stored 1 in ps, power_up is the level that Q takes
 # at the operating point, with lost set the first edge stores nothing, close is the time in ps
-# after the edge at which the S2 window of gs_dsff_1 closes, and late is how long after that close
-# the model still counts D high.
-proc model_run {bench name zero one power_up {lost 0} {close 510} {late 0}} {
+# after the edge at which the S2 window of gs_dsff_1 closes, late is how long after that close the
+# model still counts D high, and shift in ps closes the windows that much sooner while Q is low.
+proc model_run {bench name zero one power_up {lost 0} {close 510} {late 0} {shift 0}} {
     global root scratch
     set folder [file join $scratch $bench.$name]
     file mkdir $folder
     set handle [open [file join $root tests cases windows cells.spice]]
     set text [string map [list @HOLD_ZERO@ ${zero}p @HOLD_ONE@ ${one}p @POWER_UP@ $power_up \
-        @ARMED@ [expr {$lost ? "1n" : "0"}] @S2_CLOSE@ ${close}p @S2_LATE@ ${late}p] [read $handle]]
+        @ARMED@ [expr {$lost ? "1n" : "0"}] @S2_CLOSE@ ${close}p @S2_LATE@ ${late}p \
+        @ZERO_SHIFT@ ${shift}p] [read $handle]]
     close $handle
     set cells [file join $folder cells.spice]
     set handle [open $cells w]
@@ -31,7 +32,7 @@ proc model_run {bench name zero one power_up {lost 0} {close 510} {late 0}} {
     close $handle
     set figures [bench::model_figures $root $bench $cells $folder]
     dict for {figure value} $figures {
-        if {[string match *hold* $figure] || $figure eq "separation_ps"} {puts "    $figure = $value"}
+        if {[regexp {hold|window|capture|clock_high} $figure] || $figure eq "separation_ps"} {puts "    $figure = $value"}
     }
     return $figures
 }
@@ -167,6 +168,57 @@ test windows-dsff-rise-no-zero {a first edge that stores no 0 prints no rise hol
     rise_hold [model_run dsff_windows rise_no_zero 120 90 1 1]
 } -result {}
 
+# List the windows that are missing or more than 0.5 ps from the model's
+proc window_misses {figures expected} {
+    set misses {}
+    dict for {figure value} $expected {
+        if {![dict exists $figures $figure] || abs([dict get $figures $figure] - $value) > 0.5} {
+            lappend misses $figure
+        }
+    }
+    return $misses
+}
+
+# Start the operating point at the level with the longer windows, so that a bench that measures them
+# from it reads the longer windows
+test windows-dsff-window-zero-shorter {with the shorter windows from a stored 0, dsff_windows prints them and builds its figures on them} -body {
+    set figures [model_run dsff_windows window_zero_shorter 120 90 1 0 510 0 15]
+    list [window_misses $figures {window1_from_zero_ps 225 window1_from_one_ps 240 window1_ps 225 \
+        window2_from_zero_ps 265 window2_from_one_ps 280 window2_ps 265 set_clock_high_ps 495}] \
+        [dsff_arithmetic $figures]
+} -result {{} {1 1 1}}
+
+test windows-dsff-window-one-shorter {with the shorter windows from a stored 1, dsff_windows prints them and builds its figures on them} -body {
+    set figures [model_run dsff_windows window_one_shorter 100 130 0 0 510 0 -15]
+    list [window_misses $figures {window1_from_zero_ps 255 window1_from_one_ps 240 window1_ps 240 \
+        window2_from_zero_ps 295 window2_from_one_ps 280 window2_ps 280 set_clock_high_ps 510}] \
+        [dsff_arithmetic $figures]
+} -result {{} {1 1 1}}
+
+# Leave the shorter S2 window 131 ps after D rises, 6 ps less than the S2 hold of 137 ps, and the
+# longer 143 ps
+test windows-dsff-s2-shorter-window {an S2 hold that fits only the longer S2 window is not found} -body {
+    set figures [model_run dsff_windows s2_shorter_window 137 100 1 0 510 0 12]
+    list [hold_misses $figures {hold_ps 137 hold2_rise_ps 367 hold2_from_one_ps 100}] [printed $figures $dsff_holds]
+} -result {{} {1 1 1 1 1 0 1 0 0}}
+
+set dsff_windows {window1_from_zero_ps window1_from_one_ps window1_ps window2_from_zero_ps window2_from_one_ps \
+    window2_ps set_clock_high_ps window_minus_hold_ps window2_over_holds s1_capture s2_capture}
+
+test windows-dsff-windows-no-zero {a first edge that stores no 0 leaves the windows from a stored 0, the shorter windows and the figures built on them unprinted} -body {
+    printed [model_run dsff_windows windows_no_zero 120 90 1 1] $dsff_windows
+} -result {0 1 0 0 1 0 0 0 0 0 0}
+
+test windows-dsff-windows-no-one {a first edge that stores no 1 leaves the windows from a stored 1, the shorter windows and the figures built on them unprinted} -body {
+    printed [model_run dsff_windows windows_no_one 90 120 0 1] $dsff_windows
+} -result {1 0 0 1 0 0 0 0 0 0 0}
+
+# Delay both closes after a stored 0 by 3.7 ns more, past the end of the run even for the first edge
+test windows-dsff-window-open {windows that do not close after a stored 0 leave every figure built on them unprinted, and the S1 hold printed} -body {
+    set figures [model_run dsff_windows window_open 120 90 1 0 510 0 -3700]
+    list [printed $figures $dsff_windows] [printed $figures {hold_ps hold2_ps rise_hold_ps}]
+} -result {{0 1 0 0 1 0 0 0 0 0 0} {1 0 0}}
+
 test windows-sdff-zero-longer {with the longer hold from a stored 0, sdff_windows prints it} -body {
     set figures [model_run sdff_windows zero_longer 120 90 1]
     set margin [expr {[dict get $figures window_ps] - [dict get $figures hold_ps]}]
@@ -190,6 +242,37 @@ test windows-sdff-no-zero {a first edge that stores no 0 leaves the hold from a 
 test windows-sdff-no-one {a first edge that stores no 1 leaves the hold from a stored 1 and the longer hold unprinted} -body {
     printed [model_run sdff_windows no_one 90 120 0 1] $sdff_holds
 } -result {1 0 0 0}
+
+# Start the operating point at the level with the longer window
+test windows-sdff-window-zero-shorter {with the shorter window from a stored 0, sdff_windows prints it and sets the hold against it} -body {
+    set figures [model_run sdff_windows window_zero_shorter 120 90 1 0 510 0 15]
+    set margin [expr {[dict get $figures window_ps] - [dict get $figures hold_ps]}]
+    list [window_misses $figures {window_from_zero_ps 125 window_from_one_ps 140 window_ps 125}] \
+        [expr {abs([dict get $figures window_minus_hold_ps] - $margin) < 0.01}]
+} -result {{} 1}
+
+test windows-sdff-window-one-shorter {with the shorter window from a stored 1, sdff_windows prints it and sets the hold against it} -body {
+    set figures [model_run sdff_windows window_one_shorter 100 130 0 0 510 0 -15]
+    set margin [expr {[dict get $figures window_ps] - [dict get $figures hold_ps]}]
+    list [window_misses $figures {window_from_zero_ps 155 window_from_one_ps 140 window_ps 140}] \
+        [expr {abs([dict get $figures window_minus_hold_ps] - $margin) < 0.01}]
+} -result {{} 1}
+
+set sdff_windows {window_from_zero_ps window_from_one_ps window_ps window_minus_hold_ps}
+
+test windows-sdff-windows-no-zero {a first edge that stores no 0 leaves the window from a stored 0, the shorter window and window_minus_hold_ps unprinted} -body {
+    printed [model_run sdff_windows windows_no_zero 120 90 1 1] $sdff_windows
+} -result {0 1 0 0}
+
+test windows-sdff-windows-no-one {a first edge that stores no 1 leaves the window from a stored 1, the shorter window and window_minus_hold_ps unprinted} -body {
+    printed [model_run sdff_windows windows_no_one 90 120 0 1] $sdff_windows
+} -result {1 0 0 0}
+
+# Delay the close after a stored 0 by 3.7 ns more, past the end of the run even for the first edge
+test windows-sdff-window-open {a window that does not close after a stored 0 leaves window_ps and window_minus_hold_ps unprinted, and the hold printed} -body {
+    set figures [model_run sdff_windows window_open 120 90 1 0 510 0 -3700]
+    list [printed $figures $sdff_windows] [printed $figures {hold_ps}]
+} -result {{0 1 0 0} 1}
 
 file delete -force $scratch
 cleanupTests

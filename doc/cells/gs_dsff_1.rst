@@ -186,7 +186,7 @@ dsff_min_clock_low_ps                 417       660       at most 600 (tt), 800 
 
 The energy row is open. The cell's supply energy is 113.0 fJ a cycle at tt, against 35.8 fJ for gs_sdff_1, because the delayed clock CLKD, the S2 closing chain and the S2 closing signal switch every cycle as a second clock tree. Re-sizing brought the ratio down from 2.74, which ``flop_compare`` gave at tt on the first drawn cells. In a trial on a drawn copy with narrower ID2 and precharge pfets, run with a scratch deck of the same definition and not kept, the ratio reached 2.33 only by giving up about 100 ps of the CLK-low margin at ss. Reaching 2.0 needs a change of the circuit, such as one closing chain serving both samplers.
 
-The bench ``dsff_windows`` takes 56 ngspice runs at tt and 60 at ss. One run with D low gives the separation, the falling delay of CLKD and both windows, and it must store a 0, since it is the lower end of both captures. The captures are single runs, with D high only up to the close of the S1 window (and 20 ps before CLKD rises, if that is sooner) for S1, and only from 20 ps after the S1 window to the close of the S2 window for S2. A capture counts only when the D-low run stored a 0. Each hold is found twice, once after a first edge has stored a 0 and once after it has stored a 1, and hold_ps and hold2_ps are each the longer of their two. A run counts only if Q still holds the stored level at the edge under test. From a stored 1 the cell evaluates again, so a D that falls too early leaves X high, the second stage pulls Y low and Q falls to 0. Q = 1 after the cycle is therefore the pass from either start. The S1 hold is bisected with D falling before CLKD rises, so that S2 never sees it. Both S1 holds are found first, and the S2 hold is then bisected with D rising at hold2_rise_ps, the separation plus hold_ps. Both ends of each bracket are simulated before the bisection starts. The lower end of the S1 hold is D falling at the edge, and that of the S2 hold is D never high. A hold whose bracket does not hold a 0 at its lower end and a 1 at its upper end is not printed. hold_ps and hold2_ps are printed only when both of their holds were measured, and window2_over_holds only when both were printed. Without hold_ps the S2 holds are not run, and they are also not run when the S2 window closes less than 40 ps, the ramp of D, after hold2_rise_ps. rise_hold_ps takes 12 runs at each corner, the two ends of its bracket and 10 steps. It is run only when D rising 100 ps after the S2 window closes ends its ramp before CLK falls.
+The bench ``dsff_windows`` takes 56 ngspice runs at tt and 60 at ss. One run with D low from the start-up state gives the separation and the falling delay of CLKD, and it must store a 0, since it is the lower end of both captures. Both windows are measured with D low at the edge under test, once after a first edge has stored a 0 and once after it has stored a 1, and window1_ps and window2_ps are the shorter of each pair, so that window_minus_hold_ps, window2_over_holds and set_clock_high_ps set the shorter windows against the longer holds. The captures are single runs from the start-up state, with D high only up to the close of the shorter S1 window (and 20 ps before CLKD rises, if that is sooner) for S1, and only from 20 ps after the start-up state's S1 window to the close of the shorter S2 window for S2. A capture counts only when the D-low run stored a 0. Each hold is found twice, once after a first edge has stored a 0 and once after it has stored a 1, and hold_ps and hold2_ps are each the longer of their two. A run counts only if Q still holds the stored level at the edge under test. From a stored 1 the cell evaluates again, so a D that falls too early leaves X high, the second stage pulls Y low and Q falls to 0. Q = 1 after the cycle is therefore the pass from either start. The S1 hold is bisected with D falling before CLKD rises, so that S2 never sees it. Both S1 holds are found first, and the S2 hold is then bisected with D rising at hold2_rise_ps, the separation plus hold_ps. Both ends of each bracket are simulated before the bisection starts. The lower end of the S1 hold is D falling at the edge, and that of the S2 hold is D never high. A hold whose bracket does not hold a 0 at its lower end and a 1 at its upper end is not printed. hold_ps and hold2_ps are printed only when both of their holds were measured, and window2_over_holds only when both were printed. Without hold_ps the S2 holds are not run, and they are also not run when the S2 window closes less than 40 ps, the ramp of D, after hold2_rise_ps. rise_hold_ps takes 12 runs at each corner, the two ends of its bracket and 10 steps. It is run only when D rising 100 ps after the S2 window closes ends its ramp before CLK falls.
 
 The contention comes from one cycle with D held at 1. The bench writes every waveform of that cycle, and the script ``benches/contention.tcl`` reads the netlist that was simulated. It traces every transistor path from X to VPWR and from X to VGND, and integrates the time during which at least one path of each kind has all its gates past half swing in the conducting sense. The keeper transistors, gated by XB, are left out because they are sized to lose every fight. Since the paths come from the simulated netlist and not from the net names of the design, a precharge transistor wired to the wrong clock is seen. Nets joined by resistors are one net, so the pieces that an RC extraction makes of X (``x__*``) and of the rails are traced as X and the rails. The script fails, and prints no figure, when X, XB or a rail is no net of the cell, when a net named ``x__*`` is joined to X by no resistor, when a path would pass more than six transistors, or when it finds no pull-up or no pull-down path on X, since each of these would otherwise read 0 ps and pass the row. Where no pull-down path on X passes a transistor gated by CLKD, as in a copy with S2 cut off, the script prints contention_ps alone, since no crowbar charge can pass through S2. It cannot tell a net that was renamed to X from X itself. With ``parasitics = "rc"`` (not the project's setting), in a trial run of the bench at tt from a scratch copy of the configuration that was not kept, the script found the same 2 pull-up and 4 pull-down paths and read contention_ps = 1.000 ps, at the row's limit: the wires delay the pieces of CLK so that XMPRC's gate is still below half swing for 1 ps while those of XMS1C and XMS1C2 are past it.
 

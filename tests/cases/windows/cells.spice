@@ -29,20 +29,24 @@ Rend out VGND 1k
 * Model gs_dsff_1 with a 230 ps separation, a 240 ps S1 window and an S2 window closing @S2_CLOSE@
 * after the edge
 * D counts until @S2_LATE@ after the S2 window closes, so that a rising D may be stored past it.
+* While Q is low both windows close @ZERO_SHIFT@ sooner, and a negative shift closes them later.
 .subckt gs_dsff_1 CLK D Q VPWR VGND VPB VNB
 Xclkd CLK clkd VGND clock_delay delay=230p
 Xclkw CLK clkw VGND clock_delay delay=240p
+Xclkwz CLK clkwz VGND clock_delay delay={240p-@ZERO_SHIFT@}
 Xclkdw CLK clkdw VGND clock_delay delay=@S2_CLOSE@
-Bclkb clkb VGND V = v(VPWR) - v(clkw)
-Bclkbd clkbd VGND V = v(VPWR) - v(clkdw)
+Xclkdwz CLK clkdwz VGND clock_delay delay={@S2_CLOSE@-@ZERO_SHIFT@}
+Bclkb clkb VGND V = v(VPWR) - (v(Q) > 0.9 ? v(clkw) : v(clkwz))
+Bclkbd clkbd VGND V = v(VPWR) - (v(Q) > 0.9 ? v(clkdw) : v(clkdwz))
 Xcount CLK D acc VGND hold_counter count_end={@S2_CLOSE@+@S2_LATE@}
 Xlatch CLK acc Q VPWR VGND hold_latch
 .ends
 
-* Model gs_sdff_1 with a 140 ps window
+* Model gs_sdff_1 with a 140 ps window, shifted as that of gs_dsff_1 while Q is low
 .subckt gs_sdff_1 CLK D Q VPWR VGND VPB VNB
 Xclkw CLK clkw VGND clock_delay delay=140p
-Bclkb clkb VGND V = v(VPWR) - v(clkw)
+Xclkwz CLK clkwz VGND clock_delay delay={140p-@ZERO_SHIFT@}
+Bclkb clkb VGND V = v(VPWR) - (v(Q) > 0.9 ? v(clkw) : v(clkwz))
 Xcount CLK D acc VGND hold_counter
 Xlatch CLK acc Q VPWR VGND hold_latch
 .ends
