@@ -29,7 +29,7 @@ Findings of the first review
      - A shortened delay chain also shrinks the measured separation, so the SET grid caught it only when a t0 point fell into a narrow band.
      - high
      - dsff_set adds aimed pulses just under tau_max_ps and at 0.95 times the separation, and the short-chain fault is split into one entry against the SET row and one against the separation row.
-     - In part. dsff_set places a pulse of 196 ps and one of 0.95 times the separation at their latest hiding starts, and one of about 0.6 times tau_max_ps at its earliest, each by bisection on the charge and the start. The short-chain patch is the fault dsff_short_chain_separation, which dsff_separation catches. Against dsff_no_1to0_within_tau_max the same patch cannot be caught, because S2 alone filters pulses wider than tau_max_ps even with ID2 at its shortest (see D1). That case is the project test set-planted-short-chain at tt on the aimed pulse under tau_max_ps, a listed miss, in place of a fault entry that re-ran dsff_set at both corners.
+     - In part. dsff_set places a pulse of 196 ps and one of 0.95 times the separation at their latest hiding starts, and one of about 0.6 times tau_max_ps at its earliest, each by bisection on the charge and the start. The short-chain patch is the fault dsff_short_chain_separation, which dsff_separation catches, and the fault dsff_short_chain_sweep, which dsff_separation_covers_sweep catches (F3). Against dsff_no_1to0_within_tau_max the same patch cannot be caught, because S2 alone filters pulses wider than tau_max_ps even with ID2 at its shortest (see D1). That case is the project test set-planted-short-chain at tt on the aimed pulse under tau_max_ps, a listed miss, in place of a fault entry that re-ran dsff_set at both corners.
    * - R4
      - About 8,700 transients were planned for CI, well past 60 minutes on two cores.
      - high
@@ -85,7 +85,7 @@ These cases were found by reading the plan. Where a case concerns a part that is
    * - C3
      - A pulse that starts just before S1's hold ends one hold after CLKD rises, so S2 needs a window of about twice the hold, more than the 1.15 times the hold that the sizing rule gives. A wider window then lets the latency search find captures later than hold plus separation.
      - The S2 window is sized for S1's hold plus S2's own discharge time, with 15% margin at both corners. dsff_latency searches only pulses up to the separation in width.
-     - Fixed for the window. The bench dsff_windows measures the S2 hold, and the project's row dsff_window2_covers_holds holds window 2 to at least 1.15 times the sum of both holds. With every hold taken from a stored 0 as well as a stored 1 (P15), and D rising for the S2 hold at the separation plus the S1 hold, it reads 1.14 at tt and 1.29 at ss, and the row is open at tt (pending ``gatedsampling:spec:dsff_window2_covers_holds``). The bounded latency search waits for dsff_latency (``todo:case_s2_window_and_latency``).
+     - Fixed for the window. The bench dsff_windows measures the S2 hold, and the project's row dsff_window2_covers_holds holds window 2 to at least 1.15 times the sum of both holds. With every hold taken from a stored 0 as well as a stored 1 (P15), D rising for the S2 hold at the separation plus the S1 hold (F4), the windows taken after each stored level (G3) and the longer S2 closing gates of the windows change, it reads 1.17 at tt and 1.33 at ss, and the row is met. The bounded latency search waits for dsff_latency (``todo:case_s2_window_and_latency``).
 
 Findings of the second review
 -----------------------------
@@ -105,12 +105,12 @@ A second review read the plan, the specification and the first drawn gs_dsff_1 b
      - S2 still stores a 1 when D rises late in its window, so the widest filtered 1-to-0 pulse is about the separation plus the margin W2 − h1 − h2, not the separation. A short-chain patch that trims ID2 by less than that margin leaves every aimed pulse under tau_max_ps filtered, and the fault is never caught.
      - high
      - The short-chain patch for the SET row shortens ID2 by more than the window margin at both corners. dsff_set prints filter_edge_ps and exposure_0to1_ps, and the study report states the filter edge beside the separation.
-     - In part. dsff_set prints filter_edge_ps (399.8 ps at tt, 559.2 ps at ss) and exposure_0to1_ps, and the study report gives the widest pulse of a filtered charge for each flip-flop. The margin beyond the separation is 166 ps at tt and 170 ps at ss, wider than W2 − h1 − h2 (14 ps and 79 ps with the holds of P15), since at the worst start, about 23 ps after the edge at tt, S1 has barely begun to pull X down. With the tied nfet of ID2 removed the separation is 103.8 ps at tt, yet the filter edge of that copy is still 269.2 ps, so no patch of ID2 alone brings it under tau_max_ps. The project test set-planted-short-chain keeps that case as a listed miss.
+     - In part. dsff_set prints filter_edge_ps (448.6 ps at tt, and above 568.4 ps at ss, where no charge up to the search's ceiling loses the 1) and exposure_0to1_ps, and the study report gives the widest pulse of a filtered charge for each flip-flop. The margin beyond the separation is 180 ps at tt. With the tied nfet of ID2 removed the separation is 103.8 ps at tt, yet the aimed pulse just under tau_max_ps is still filtered, so no patch of ID2 alone is caught by the SET row. The project test set-planted-short-chain keeps that case as a listed miss, and the rule that the separation covers the sweep's widest pulse catches the patch (F3).
    * - D2
      - The aimed pulse at 0.95 times the separation is wider than tau_max_ps at both corners, so it never counts as a hidden case under tau_max_ps, and dsff_set_hidden would rest on where grid points fall.
      - medium
      - Two aimed pulses under tau_max_ps hide D from S1 at each corner, one just under tau_max_ps at the latest hiding start and one at about 0.6 times tau_max_ps at the earliest.
-     - In part. At tt the row passes with 3, from the aimed pulses of 195.8 ps and 130.0 ps (the 0.6 times tau_max_ps target widened to the narrowest pulse that hid) and one grid point. At ss no pulse under tau_max_ps hides D from S1, because the S1 window of 423 ps is long against the S1 hold, so the row reads 0 and stays open (pending ``gatedsampling:spec:dsff_set_hidden``).
+     - Fixed. Since S1 took gs_sdff_1's closing path, the row dsff_set_hidden passes with 7 at tt and 3 at ss, each with the two aimed pulses under tau_max_ps (195.7 ps and 119.0 ps at tt, 195.7 ps and 119.8 ps at ss). set-hidden-s2-open-lost-tt and set-hidden-s2-open-lost-ss in ``tests/set.test`` show that each hidden point loses the 1 on a copy whose S2 cannot reach VGND.
    * - D3
      - A pulse up to the filter edge is still stored, and one that ends late in the S2 window gives a later Q than any pulse narrower than the separation.
      - medium, accepted in part
@@ -212,7 +212,7 @@ A probe of the SET benches and the comparison bench reproduced the figures of th
      - errormap-narrow-count and the other errormap-narrow cases, and errormap-count-aimed-under
    * - P15
      - Both window benches measured their holds from the operating point, which leaves Q at 1. From a stored 0 the S1 hold of gs_dsff_1 is 97.5 ps at tt against 88.4 ps, and its S2 hold 164.5 ps against 131.2 ps.
-     - A first clock edge stores a known 0 or 1, each hold is bisected from both, and the longer is printed as hold_ps or hold2_ps. A start that did not store its value prints no hold. window2_over_holds now misses its row at tt (pending ``gatedsampling:spec:dsff_window2_covers_holds``).
+     - A first clock edge stores a known 0 or 1, each hold is bisected from both, and the longer is printed as hold_ps or hold2_ps. A start that did not store its value prints no hold. window2_over_holds then missed its row at tt until the windows change (C3).
      - ``tests/windows.test``, which runs both benches on model cells whose holds from the two starts differ in both orders, and the raw hold checks of ``tests/dsff.test`` and ``tests/sdff.test``, which now start from a stored 0
    * - P16
      - ``make test`` ran the project's tests before ``signoff run``, and CI took 74.5 CPU-minutes on a loaded machine before Liberty, the block and the skewed chains.
@@ -236,7 +236,7 @@ Both flip-flops were re-sized for speed, clock cost and a short CLK-low, and gs_
    * - E1
      - S2, a single stack, discharged X too slowly for its window. On the schematic at tt, D high only around the S2 window stored a 0, and window 2 over both holds was 0.64 to 0.75.
      - high
-     - S2 is drawn as two parallel stacks, as S1 is. A tied nfet in the S1 closing chain lengthens the S1 window to about the separation, so a pulse that hides D from S1 ends closer to CLKD and the S2 hold, which the bench counts from the close of the S1 window, is shorter.
+     - S2 is drawn as two parallel stacks, as S1 is. A tied nfet in the S1 closing chain lengthened the S1 window to about the separation, so that the S2 hold, which the bench then counted from the close of the S1 window, was shorter. The windows change removed that tied nfet again, and window 2 is now held by 0.18 um gates in the second stage of the S2 closing chain (F4).
      - The rows dsff_s2_capture and dsff_window2_covers_holds on the extracted cell at tt and ss.
    * - E2
      - With D falling within about 1 ps of the hold boundary, Q rises to a full 1 and falls back while CLK is still high. X is left near 0.85 V, where the XB inverter reads it as high and the second stage reads it as low. The test sdff-hold-one-transition shows it on the drawn gs_sdff_1 at tt for D falling 82.8 and 83.3 ps after the edge, while gs_dsff_1 passes the same test.
@@ -246,7 +246,7 @@ Both flip-flops were re-sized for speed, clock cost and a short CLK-low, and gs_
    * - E3
      - On the schematic, the separation and window 2 hardly moved with the length of the tied nfets, since the always-on channel is a large capacitance that the chain node first shares its charge with. The separation then depended on the wiring.
      - medium, accepted
-     - The separation and the windows are measured on the extracted cell at both corners on every run. On the drawn cell the tied nfets of ID2 and of the S1 closing chain do set their delays (shortening XMD1T to L = 0.39 um moves the separation from 233 ps to 153 ps, and the short-chain fault, which removes it, to 104 ps). Window 2 still moves little with XME1T, so it is held by the S1 window instead (E1).
+     - The separation and the windows are measured on the extracted cell at both corners on every run. On the drawn cell the tied nfets of ID2 and of the S1 closing chain do set their delays (shortening XMD1T to L = 0.39 um moves the separation from 233 ps to 153 ps, and the short-chain fault, which removes it, to 104 ps). Window 2 still moves little with XME1T, so it was held by the S1 window and is now held by the second stage of the S2 closing chain (E1). ID2's tied nfet is 1.4 um long since the windows change, which gives 268.1 ps at tt.
      - The rows dsff_separation and dsff_window2_covers_holds, and the fault dsff_short_chain_separation.
    * - E4
      - x_high_restored_pct had only 5% margin at ss on the estimated schematic of gs_dsff_1, after S1 was doubled and the keeper pfet lengthened.
@@ -272,7 +272,7 @@ Both flip-flops were re-sized for speed, clock cost and a short CLK-low, and gs_
 Third review, before the windows change
 ---------------------------------------
 
-The re-sized gs_dsff_1 filtered 1-to-0 pulses far beyond its separation, because its S1 window was 2.7 times its hold and a partial discharge by S1 was still on X when S2 opened. At ss no pulse under tau_max_ps hid D from S1, and a chain shortened to about 104 ps still filtered 270 ps pulses. The plan was changed so that S1 takes gs_sdff_1's closing path, with its window less hold within 25% of gs_sdff_1's, and so that the separation must exceed the widest 1-to-0 pulse that the sweep puts at D. A reviewer worked the cases below from the recorded run outputs before the change was made. The figures in the last column come from ``signoff sim signoff/gatedsampling.toml`` of the benches named there at 8e85bc8 and @SIGNOFF_RUN@, on the extracted cells.
+The re-sized gs_dsff_1 filtered 1-to-0 pulses far beyond its separation, because its S1 window was 2.7 times its hold and a partial discharge by S1 was still on X when S2 opened. At ss no pulse under tau_max_ps hid D from S1, and a chain shortened to about 104 ps still filtered 270 ps pulses. The plan was changed so that S1 takes gs_sdff_1's closing path, with its window less hold within 25% of gs_sdff_1's, and so that the separation must exceed the widest 1-to-0 pulse that the sweep puts at D. A reviewer worked the cases below from the recorded run outputs before the change was made. The figures in the last column come from the sign-off run at e518df5 (``signoff run signoff/gatedsampling.toml``), on the extracted cells.
 
 .. list-table::
    :header-rows: 1
@@ -297,12 +297,12 @@ The re-sized gs_dsff_1 filtered 1-to-0 pulses far beyond its separation, because
      - The short-chain copy filters 270 ps and 454 ps pulses, so a fault entry against the tau_max count can never be caught, and its re-run of dsff_set costs about 1,130 runs a CI.
      - high
      - The fault of the short chain is dsff_short_chain_sweep, against a row whose figure comes from the small bench dsff_sweep. The miss against the tau_max count is kept as a listed project test at tt.
-     - The fault dsff_short_chain_sweep, with a separation of @SHORT_TT@ ps at tt and @SHORT_SS@ ps at ss against the widest pulse. set-planted-short-chain stays in ``tests/misses``.
+     - The fault dsff_short_chain_sweep, with margins of -142.2 ps at tt and -142.1 ps at ss. set-planted-short-chain stays in ``tests/misses``.
    * - F4
      - With gs_sdff_1's window in S1, the bench's S2 hold, which let D rise 20 ps after the S1 window, would include the wait for CLKD, and window 2 over both holds would fall to about 1.08 at tt. An exact copy of gs_sdff_1's closing path gives S1 a window less hold of 73% of gs_sdff_1's at ss, under the band.
      - medium
      - The S2 hold is measured with D rising at the separation plus the S1 hold. S1's closing path is sized to the band at ss rather than copied.
-     - dsff_window2_covers_holds (@RATIO_TT@ at tt and @RATIO_SS@ at ss) and dsff_window_covers_hold, with hold2_rise_ps printed by dsff_windows. ``tests/windows.test`` checks the rise on model cells, and dsff-hold2-above and dsff-hold2-below repeat the S2 hold in a deck of their own.
+     - dsff_window2_covers_holds (1.17 at tt and 1.33 at ss) and dsff_window_covers_hold, with hold2_rise_ps printed by dsff_windows. ``tests/windows.test`` checks the rise on model cells, and dsff-hold2-above and dsff-hold2-below repeat the S2 hold in a deck of their own.
    * - F5
      - At 100 fC the pulse at D is 242.3 to 242.6 ps away from the clock edges but 244.8 ps across CLK's falling edge at tt, so a separation of 244 ps would pass with pulses of the sweep wider than it.
      - low
@@ -336,8 +336,8 @@ The change was drawn on a trial copy and given, with the figures of its first ru
    * - G3
      - The windows were measured from the operating point, with no first edge. After a stored 0 they are 13.6 ps and 13.4 ps shorter at tt, and the longer holds come from a stored 0, so window less hold and window 2 over both holds read long.
      - medium
-     - @G3_FIX@
-     - @G3_COVER@
+     - Both benches measure the windows after a first edge that stored each level and print the shorter, which the figures built on the windows take. The band of window less hold was checked again on those windows (F4), and the S2 closing gates were kept at 0.18 um, which leaves window 2 over both holds at 1.17 at tt.
+     - ``tests/windows.test``, on model cells whose windows close sooner after a stored 0 or a stored 1, and dsff-window1-raw, dsff-window2-raw and sdff-window-raw, which measure the window after a stored 0 in a deck of their own.
    * - G4
      - The committed LEF and the cell document described the old cell.
      - medium
@@ -362,4 +362,4 @@ The change was drawn on a trial copy and given, with the figures of its first ru
      - Strikes between the grid's strike times give a pulse of 247.3 ps at tt against 244.8 ps on the grid, and the separation shrinks by a few ps when a pulse ends during CLKD's rise, so the margin is thinner than the sweep reports.
      - low
      - dsff_sweep strikes 8 more times, 12.5 ps apart around the widest pulse of the grid, and takes the widest of all.
-     - sweep-fine in ``tests/errormap.test``. dsff_sweep gives 246.1 ps at tt, and the margin of 22.6 ps leaves room for the few ps by which the separation shrinks.
+     - sweep-fine in ``tests/errormap.test``. dsff_sweep gives 246.1 ps at tt and a margin of 22.6 ps. With the separation shrunk as the reviewer estimated, about 15 ps would remain, and no pulse narrower than the separation lost the 1 in the reviewer's runs or in dsff_set.

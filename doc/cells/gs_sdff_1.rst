@@ -89,16 +89,18 @@ The first drawn cell rose about twice as slowly as it fell, because Y rose only 
 Figures
 -------
 
-The figures below come from the whole sign-off run of this release (``signoff run signoff/gatedsampling.toml``, ``spec/values.csv`` and each bench's log), on the extracted netlist. The first five come from ``signoff sim signoff/gatedsampling.toml sdff_windows`` at each corner, on the extracted netlist, with the holds measured from both stored levels.
+The figures below come from the whole sign-off run at e518df5 (``signoff run signoff/gatedsampling.toml``, each bench's log under build/signoff/gatedsampling/spec), on the extracted netlist.
 
 ====================================  ========  ========  ===============
 figure                                tt        ss        specification
 ====================================  ========  ========  ===============
-window_ps                             135.2     221.6
+window_from_zero_ps                   122.2     197.2
+window_from_one_ps                    142.3     238.4
+window_ps                             122.2     197.2
 hold_from_zero_ps                     82.8      129.7
 hold_from_one_ps                      76.6      103.9
 hold_ps                               82.8      129.7
-window_minus_hold_ps                  52.4      91.9      at least 0
+window_minus_hold_ps                  39.4      67.5      at least 0
 critical charge on X (fC)             17.2      14.1
 x_high_restored_pct                   91.7      85.0      at least 80
 x_low_max_pct                         0.013     0.016     at most 20
@@ -113,9 +115,9 @@ sdff_energy_over_dfxtp                1.30      1.31      at most 1.0 (stretch)
 
 The last five figures come from the bench ``flop_compare``, which is described with gs_dsff_1. Its conditions are a 400 MHz clock of 50% duty, 40 ps edges (10 to 90%) on CLK and D, and Q loaded by gs_inv_1 and 2 fF. The kit's sky130_fd_sc_hd__dfxtp_1, extracted alike, gives 310.5 / 313.9 ps at tt and 506.8 / 523.4 ps at ss, and 48.7 fJ a cycle at tt.
 
-The bench ``sdff_windows`` measures the window with D low at the edge under test, once after a first edge has stored a 0 and once after it has stored a 1, and window_ps is the shorter of the two, so that window_minus_hold_ps sets the shorter window against the longer hold. It then finds the hold by bisection to under 1 ps on the time that D stays high after the edge. The hold is found twice, once after a first edge has stored a 0 and once after it has stored a 1, and hold_ps is the longer of the two. A run counts only if Q still holds the stored level at the edge under test. From a stored 1 the cell evaluates again, so a D that falls too early lets the second stage pull Y low and Q falls to 0. Q = 1 after the cycle is therefore the pass from either start. Both ends of each bracket are simulated first, D falling at the edge must store a 0 and D falling 400 ps after it a 1, and otherwise that hold is not printed. hold_ps is printed only when both holds were measured. It takes 23 ngspice runs a corner. The bench ``sdff_keeper`` stores a 0 with CLK stopped high, lets D rise after the window has closed so that X shares its charge with the stack nodes, and strikes X 200 ps later with a collected-charge pulse (tau = 50 ps). The critical charge is found by bisection, and X is read 1 ns after a strike of half of it. The bench then stores a 1 and watches X for 10 us with CLK stopped high and D fallen. It takes 12 ngspice runs a corner.
+The bench ``sdff_windows`` measures the window with D low at the edge under test, once after a first edge has stored a 0 and once after it has stored a 1, and window_ps is the shorter of the two, so that window_minus_hold_ps sets the shorter window against the longer hold. It then finds the hold by bisection to under 1 ps on the time that D stays high after the edge. The hold is found twice, once after a first edge has stored a 0 and once after it has stored a 1, and hold_ps is the longer of the two. A run counts only if Q still holds the stored level at the edge under test. From a stored 1 the cell evaluates again, so a D that falls too early lets the second stage pull Y low and Q falls to 0. Q = 1 after the cycle is therefore the pass from either start. Both ends of each bracket are simulated first, D falling at the edge must store a 0 and D falling 400 ps after it a 1, and otherwise that hold is not printed. hold_ps is printed only when both holds were measured. It takes 24 ngspice runs a corner. The bench ``sdff_keeper`` stores a 0 with CLK stopped high, lets D rise after the window has closed so that X shares its charge with the stack nodes, and strikes X 200 ps later with a collected-charge pulse (tau = 50 ps). The critical charge is found by bisection, and X is read 1 ns after a strike of half of it. The bench then stores a 1 and watches X for 10 us with CLK stopped high and D fallen. It takes 12 ngspice runs a corner.
 
-The test ``tests/sdff.test`` repeats one point of each figure at tt in a separate deck, ``tests/cases/sdff_raw.spice``, and measures it from the written waveform. The low level of X is compared at ss, where it moves enough to be told apart. The decks of both use the kit's ngspice start-up file, which selects HSPICE-compatible behaviour. The hold cases start from the stored level that gives the longer hold, with the bench's first edge. The test sdff-windows-q-high runs ``sdff_windows`` on the schematic of a copy whose Q is held at VPWR, and expects the window but no hold to be printed. ``tests/windows.test`` runs the bench with plain ngspice on a model cell whose holds from a stored 0 and a stored 1 are set apart by 30 ps, in both orders, and expects the longer as hold_ps. On a model whose first edge stores nothing, it expects no hold from that start and no hold_ps. The test sdff-hold-one-transition starts from a stored 0 and lets D fall in 0.5 ps steps across the hold, and expects Q to cross half swing at most once while CLK is high. With D falling 82.8 and 83.3 ps after the edge at tt, X stays near 0.8 V for about 1 ns, and Q rises to a full 1 and falls back to 0 while CLK is still high, so the test is a listed miss. The band lies at the hold boundary, so the hold that Liberty states must cover it.
+The test ``tests/sdff.test`` repeats one point of each figure at tt in a separate deck, ``tests/cases/sdff_raw.spice``, and measures it from the written waveform. The low level of X is compared at ss, where it moves enough to be told apart. The decks of both use the kit's ngspice start-up file, which selects HSPICE-compatible behaviour. The hold cases start from the stored level that gives the longer hold, with the bench's first edge. The test sdff-windows-q-high runs ``sdff_windows`` on the schematic of a copy whose Q is held at VPWR, and expects only the window from a stored 1 to be printed, since the first edge stores no 0. ``tests/windows.test`` runs the bench with plain ngspice on a model cell whose holds from a stored 0 and a stored 1 are set apart by 30 ps, in both orders, and expects the longer as hold_ps. On a model whose first edge stores nothing, it expects no hold from that start and no hold_ps. The test sdff-hold-one-transition starts from a stored 0 and lets D fall in 0.5 ps steps across the hold, and expects Q to cross half swing at most once while CLK is high. With D falling 82.8 and 83.3 ps after the edge at tt, X stays near 0.8 V for about 1 ns, and Q rises to a full 1 and falls back to 0 while CLK is still high, so the test is a listed miss. The band lies at the hold boundary, so the hold that Liberty states must cover it.
 
 The bench ``sdff_set`` drives D from gs_inv_1 and strikes the driver's nfet drain on the same grid as ``dsff_set`` of gs_dsff_1, with a 1 stored, at tt. Three points with a 1-to-0 pulse at D narrower than tau_max_ps lost the 1 (errors_1to0_tau_max, reported by a stretch row, from ``signoff sim`` of this release). The kit's sky130_fd_sc_hd__dfxtp_1 also loses 3 points in ``dfxtp_set``, while gs_dsff_1 loses none. The SET study in ``doc/study/set.rst`` gives the maps.
 
