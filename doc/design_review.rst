@@ -34,7 +34,7 @@ Findings of the first review
      - About 8,700 transients were planned for CI, well past 60 minutes on two cores.
      - high
      - Every bench states a run count, each grid is simulated once, skew_chain runs at tt only with bisection on charge, and the full grids move to ``make study``.
-     - In part. Each phase of ``make test`` prints its ngspice runs, wall time and CPU time (P16), and the CI time of each landing is stated in its closing note. In a run of ``make -j8 test`` at ba929c2 on an 8-core machine, the tests took 829 runs and 29.1 CPU-minutes and ``signoff run`` 1,853 runs and 23.7 CPU-minutes, 52.9 CPU-minutes in all. dsff_set still takes about 580 runs a corner against the 240 of the budget (pending ``todo:review_R4``).
+     - In part. Each phase of ``make test`` prints its ngspice runs, wall time and CPU time (P16), and the CI time of each landing is stated in its closing note. In ``.ci/run`` at 8433d66 on an 8-core machine, the tests took 43.4 CPU-minutes and ``signoff run`` 2,023 runs and 42.4 CPU-minutes, 85.9 CPU-minutes in all, within the plan's 100 but over its shares. dsff_set still takes about 570 runs a corner against the 240 of the budget, and the windows benches and their planted copies have grown (pending ``todo:review_R4``).
    * - R5
      - The closing path slows less than the nfet stack from tt to ss, so the S1 window fell short of the S1 hold at ss.
      - high

@@ -362,20 +362,24 @@ test set-planted-chain-under-sweep {a separation above tau_max_ps but under the 
 } -result {1 1}
 
 # Read the hidden points of the sign-off run
-# Each corner's points are struck as grid points, one task a point.
+# Each corner's points are struck as grid points, in two tasks so that each worker loads the models
+# once.
 proc hidden_tasks {corner} {
     global cases
     set handle [open [file join $cases hidden_points.txt]]
     set lines [split [string trim [read $handle]] \n]
     close $handle
-    set tasks {}
+    set points {}
     foreach line $lines {
         if {[string match "#*" $line]} continue
         lassign $line point_corner kind q_fc t0_ps pulse_ps start_ps
         if {$point_corner ne $corner} continue
-        lappend tasks point[expr {[llength $tasks] / 2}] [dict create kind grid points [list [list 1 $q_fc $t0_ps]]]
+        lappend points [list 1 $q_fc $t0_ps]
     }
-    if {$tasks eq ""} {error "the fixture holds no hidden point at $corner"}
+    if {$points eq ""} {error "the fixture holds no hidden point at $corner"}
+    set half [expr {([llength $points] + 1) / 2}]
+    set tasks [list first [dict create kind grid points [lrange $points 0 [expr {$half - 1}]]]]
+    if {[llength $points] > 1} {lappend tasks second [dict create kind grid points [lrange $points $half end]]}
     return $tasks
 }
 

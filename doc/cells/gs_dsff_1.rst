@@ -323,7 +323,7 @@ dsff_min_clock_low_ps                 417             660             414       
 
 The latency sum is hold_ps plus separation_ps plus the slower CLK-to-Q edge of ``flop_compare``, the sum of "Dual-Sampling Skewed CMOS Design for Soft-Error Tolerance", Table I, against which the worst-case latency is to be set. The after columns come from the sign-off run at e518df5, and the study's 0-to-1 errors from ``make study STUDY_NODES="D x"`` at 00bad69 (``doc/study/set.rst``). The before columns for the windows, holds, set_clock_high_ps, rise_hold_ps, the latency sum and dsff_min_clock_low_ps come from ``signoff sim signoff/gatedsampling.toml dsff_windows flop_compare`` at e518df5 on a copy with the schematic and layout of cbec38f put back, so that both cells are measured by the same benches. The other before figures come from the sign-off run and ``make study`` of the landed release, at cbec38f and ba929c2, with the widest pulse from the 16 grid strikes alone.
 
-The shorter S1 window is what lets pulses under tau_max_ps hide D from S1 at ss, so that S2 is exercised at both corners. The longer separation and window 2 move the close of the S2 window later, and with it the filter edge, the 0-to-1 exposure, the clock-high that SET filtering needs and the rising-D hold. The 0-to-1 errors at D on the study grid still fall, by 16% at tt and 25% at ss.
+The shorter S1 window is what lets pulses under tau_max_ps hide D from S1 at ss, so that S2 is exercised at both corners. The longer separation and window 2 move the close of the S2 window later, and with it the filter edge, the 0-to-1 exposure, the clock-high that SET filtering needs and the rising-D hold. The 0-to-1 errors at D on the study grid still fall, by 16% at tt and 25% at ss. The shortest CLK-low at ss grew from 660 ps to 710 ps, still set by S2 alone, since a 50% trial clock must stay high for the longer separation before S2 can store. It stays within its row of 800 ps, and at tt it fell from 417 ps to 414 ps. The energy a cycle grew by 0.6 fJ at tt and 0.7 fJ at ss, and the keeper figures moved by less than 0.3% of VDD.
 
 Faults
 ------
