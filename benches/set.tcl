@@ -15,6 +15,7 @@ namespace eval setbench {
 
     # Points a job of dsff_sweep
     # Its 16 points go to three workers, which with their reference runs and the check make 20 runs.
+    # The strikes around the widest pulse add two jobs of four points, 10 runs more.
     variable sweep_job_points 6
 
     # Strike offsets around the widest pulse of dsff_sweep, in ps
