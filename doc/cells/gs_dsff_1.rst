@@ -121,7 +121,7 @@ XMLN/P         latch inverter                   0.55/0.96  0.15       drives YB 
 XMQN/P         output inverter                  0.55/0.96  0.15
 =============  ===============================  =========  =========  ===========================================
 
-The S2 window is held by a rule from the second review of the plan. A pulse as wide as the separation that starts just before the S1 hold has passed hides D from S1 and ends one S1 hold after CLKD rises. S2 then needs its own hold to discharge X, so window 2 must cover the S1 hold plus the S2 hold. The bench measures the S2 hold with D rising at the separation plus the S1 hold, where the latest such pulse narrower than the separation ends, and the project's row ``dsff_window2_covers_holds`` holds window 2 to at least 1.15 times the sum at both corners. A longer tied nfet in the S2 closing chain hardly lengthens window 2, because its channel first takes the charge of CLKDN. CLKDN therefore falls slowly, and the threshold of the second stage sets the close of the window. Gates of 0.18 um in that stage lengthen window 2 by about 23 ps at tt, and 0.25 um gates lengthened it by 79 ps in a trial on a drawn copy.
+The S2 window is held by a rule from the second review of the plan. A pulse as wide as the separation that starts just before the S1 hold has passed hides D from S1 and ends one S1 hold after CLKD rises. S2 then needs its own hold to discharge X, so window 2 must cover the S1 hold plus the S2 hold. The bench measures the S2 hold with D rising at the separation plus the S1 hold, where the latest such pulse narrower than the separation ends, and the project's row ``dsff_window2_covers_holds`` holds window 2 to at least 1.15 times the sum at both corners. A longer tied nfet in the S2 closing chain hardly lengthens window 2, because its channel first takes the charge of CLKDN. CLKDN therefore falls slowly, and the threshold of the second stage sets the close of the window. In trials on drawn copies, run with ``signoff sim`` of dsff_windows from the start-up state and not kept, gates of 0.18 um in that stage lengthened window 2 by 23 ps at tt and gates of 0.25 um by 79 ps.
 
 The sizes were chosen by extracting drawn copies and running the benches of this section on each. A single S2 stack left S2 unable to store a 1 in its window, and a 0.84 um keeper pfet, which would have raised x_high_restored_pct at ss to 93%, lengthened both holds until window 2 covered them only 1.13 times at tt. The reviews of these changes are kept in the design review, sections "Review of the re-sized flip-flops" and "Review of the windows change".
 
